@@ -1,0 +1,36 @@
+from filterbench import Corner, LOAD_FARADS, SOURCE_OHMS, broken_filter, report, simulate, trim_pins
+from model import measure, spice
+
+NODES = {"in": ("n1p", "n1n"), "mid": ("n2p", "n2n"), "out": ("outp", "outn")}
+CODES = (0, 16, 31)
+
+corner = Corner()
+figures = {}
+for node, nets in NODES.items():
+    margins = []
+    for code in CODES:
+        ports, lines, loops = broken_filter(nets)
+        pins = dict(zip(ports, ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vdd", *trim_pins(code).split()]))
+        netlist = "\n".join(" ".join(pins.get(net, net) for net in line.split()) for line in lines)
+        name = f"cm_{node}_{code}"
+        body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ecm cm 0 vcm 0 1
+rsp cm inp {SOURCE_OHMS / 2:g}
+rsn cm inn {SOURCE_OHMS / 2:g}
+clp outp 0 {LOAD_FARADS:g}
+cln outn 0 {LOAD_FARADS:g}
+vinj inj 0 dc 0 ac 1
+{netlist}
+.control
+ac dec 40 1 100meg
+let loop = -(v({nets[0]}) + v({nets[1]})) / 2
+wrdata {name}.dat loop
+.endc
+"""
+        simulate(corner, name, f"patgyr common-mode loops at node {node}, code {code}, {loops} loops broken", body)
+        data = spice.read_wrdata(corner.folder / f"{name}.dat", ["loop"])
+        margins.append(measure.phase_margin_deg(data["frequency"], data["loop"]))
+    figures[f"pm_{node}_deg"] = measure.worst(margins)
+report(figures)

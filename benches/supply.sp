@@ -1,0 +1,22 @@
+patgyr supply current after start-up
+.include cells/gyrator.spice
+.include cells/patgyr.spice
+
+* the supply ramps from zero, so the idle state is reached by start-up and not by a dc solution
+vdd vdd 0 pwl(0 0 10u {vdd})
+vss vss 0 0
+xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd patgyr
+
+ecm cm 0 vcm 0 1
+rsp cm inp 5k
+rsn cm inn 5k
+clp outp 0 2p
+cln outn 0 2p
+
+.control
+tran 1u 3m 0 5u uic
+meas tran idd avg i(vdd) from=2.5m to=3m
+let idd_ua = -idd * 1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,95 @@
+from collections.abc import Mapping
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import ladder, measure
+
+CODES = 32
+TARGET_KHZ = 7.3
+GROUPS = {"G": ("G_src", "G_load"), "g": ("g_a1", "g_a2", "g_b1", "g_b2")}
+TRIMMED = GROUPS["G"] + GROUPS["g"]
+
+# the first point stands for DC
+SWEEP_HZ = np.logspace(0.0, 5.0, 5001)
+
+
+@dataclass
+class TrimResult:
+    code: int
+    edges_khz: np.ndarray
+
+    @property
+    def edge_khz(self):
+        return float(self.edges_khz[self.code])
+
+
+def per_code(name, values):
+    """Transconductance against code as an array of 32, checked for gaps, sign and order."""
+    if isinstance(values, Mapping):
+        missing = [code for code in range(CODES) if code not in values]
+        extra = [code for code in values if code not in range(CODES)]
+        if missing or extra:
+            raise ValueError(f"trim table {name}: missing codes {missing}, unknown codes {extra}")
+        values = [values[code] for code in range(CODES)]
+    else:
+        values = list(values)
+        if len(values) != CODES:
+            raise ValueError(f"trim table {name}: {len(values)} codes given, {CODES} expected")
+
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"trim table {name}: non-numeric value") from None
+    bad = [code for code in range(CODES) if not (np.isfinite(values[code]) and values[code] > 0.0)]
+    if bad:
+        raise ValueError(f"trim table {name}: non-finite or non-positive value at codes {bad}")
+    falling = [code for code in range(1, CODES) if values[code] <= values[code - 1]]
+    if falling:
+        raise ValueError(f"trim table {name}: not monotonic, no increase at codes {falling}")
+    return values
+
+
+def expand_table(table):
+    """Per-element tables, with "G" standing for gsrc and gload and "g" for all gyrator gms."""
+    expanded = {}
+    for key, values in table.items():
+        names = GROUPS.get(key, (key,))
+        for name in names:
+            if name not in TRIMMED:
+                raise ValueError(f"trim table: {name} is not a trimmed transconductance {TRIMMED}")
+            if name in expanded:
+                raise ValueError(f"trim table: {name} is given twice")
+            expanded[name] = per_code(key, values)
+    missing = [name for name in TRIMMED if name not in expanded]
+    if missing:
+        raise ValueError(f"trim table: no values for {missing}")
+    return expanded
+
+
+def elements_at(table, fixed, code):
+    """Ladder element set at one code. fixed holds G_in, the go_* and the capacitances."""
+    clash = [name for name in fixed if name in TRIMMED]
+    if clash:
+        raise ValueError(f"trimmed elements {clash} must come from the table, not the fixed set")
+    values = dict(fixed)
+    values.update({name: table[name][code] for name in TRIMMED})
+    return ladder.measured_elements(values)
+
+
+def model_edge_khz(elements):
+    gain_db = 20.0 * np.log10(np.abs(ladder.response(elements, SWEEP_HZ)))
+    return measure.edge_hz(SWEEP_HZ, gain_db) / 1e3
+
+
+def search(table, fixed, target_khz=TARGET_KHZ):
+    """Code whose model -1 dB edge lies nearest the target, with the edge at every code."""
+    table = expand_table(table)
+    edges = np.array([model_edge_khz(elements_at(table, fixed, code)) for code in range(CODES)])
+    code = int(np.argmin(np.abs(edges - target_khz)))
+
+    if code in (0, CODES - 1):
+        raise RuntimeError(
+            f"trim out of range: nearest edge to {target_khz} kHz is at code {code} "
+            f"({edges[code]:.3f} kHz), edges span {edges.min():.3f} to {edges.max():.3f} kHz")
+    return TrimResult(code, edges)
