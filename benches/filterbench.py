@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -278,6 +279,19 @@ def model_elements(entry, mims):
     return values
 
 
+def trim_law(table):
+    """Reach and largest step of every trimmed gm, relative to the mid code."""
+    low, high, step = [], [], []
+    for instance, _, _, element in INSTANCES:
+        if element == "G_in":
+            continue
+        values = np.array([table[code][instance]["gm"] for code in range(CODES)])
+        low.append(values[0] / values[MID_CODE])
+        high.append(values[-1] / values[MID_CODE])
+        step.append(np.max(np.abs(np.diff(values) / values[:-1])) * 100)
+    return {"gm_code0_ratio": max(low), "gm_code31_ratio": min(high), "gm_step_max_pct": max(step)}
+
+
 def trim_search(corner):
     """Production-style trim: the model proposes a code, the filter on transistors picks among it and its neighbours."""
     table, mims = characterise(corner, range(CODES))
@@ -296,12 +310,14 @@ def trim_search(corner):
     if code in (0, CODES - 1):
         raise RuntimeError(f"trim out of range: transistors chose code {code}")
 
+    shutil.copyfile(corner.folder / f"trim_{code}.dat", corner.folder / "trimmed_response.dat")
     model_edge = trim.model_edge_khz(ladder.measured_elements(model_elements(table[code], mims)))
     figures = dict(candidates[code][2])
     figures["model_edge_khz"] = model_edge
     figures["model_error_pct"] = abs(model_edge / figures["edge_khz"] - 1) * 100
     figures["model_code"] = proposal.code
     figures["code"] = code
+    figures.update(trim_law(table))
     return figures, table, mims
 
 

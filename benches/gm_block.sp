@@ -3,8 +3,8 @@ gm and cmfb block characterisation
 .include cells/gm.spice
 .include cells/cmfb.spice
 
-.param lrd_unit=628u lrd_gyrator=384u lrd_input=1472u
-.param ib_unit=100n ib_gyrator=150n trim_pct=100
+.param lrd_unit=875u lrd_gyrator=550u lrd_input=2219u
+.param ib_unit=125n ib_gyrator=187.5n ib_input=250n trim_pct=100
 .param ib_trimmed={ib_unit*trim_pct/100} ib_gyr_trimmed={ib_gyrator*trim_pct/100}
 
 vsup vdd 0 {vdd}
@@ -50,8 +50,8 @@ einpi inpi vcm diffi 0 0.5
 einni inni vcm diffi 0 -0.5
 xgi inpi inni outpi outni cmci ibgi vdd 0 gm lrd={lrd_input}
 xci outpi outni vcm cmci ibci vdd 0 cmfb
-ibgi ibgi 0 {ib_unit}
-ibci ibci 0 {ib_unit}
+ibgi ibgi 0 {ib_input}
+ibci ibci 0 {ib_input}
 vopi outpi vcm 0
 voni outni vcm 0
 

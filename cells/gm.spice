@@ -1,5 +1,5 @@
 * gm
-.subckt gm inp inn outp outn cmc ibias vdd vss lrd=628u
+.subckt gm inp inn outp outn cmc ibias vdd vss lrd=875u
 
 * bias mirror
 xbias ibias ibias vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes ibias from the provider
@@ -8,8 +8,8 @@ xtailn srcn ibias vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=
 
 * input pair
 * bulks tie to their own sources so that gmb does not scale R_D
-xpairp outp inn srcp srcp sg13_lv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, long for output resistance
-xpairn outn inp srcn srcn sg13_lv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, long for output resistance
+xpairp outp inn srcp srcp sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion, long for output resistance
+xpairn outn inp srcn srcn sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion, long for output resistance
 xrd srcp srcn vss rppd w=0.5u l={lrd} ; degeneration R_D, sets Gm
 
 * cascoded loads

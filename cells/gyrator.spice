@@ -2,11 +2,11 @@
 .subckt gyrator in_p in_n mid_p mid_n cmc_fwd cmc_back vcm ib_fwd ib_back cb_fwd cb_back vdd vss
 
 * forward, in to mid
-xgm_fwd in_p in_n mid_p mid_n cmc_fwd ib_fwd vdd vss gm lrd=384u
+xgm_fwd in_p in_n mid_p mid_n cmc_fwd ib_fwd vdd vss gm lrd=550u
 xcm_fwd mid_p mid_n vcm cmc_fwd cb_fwd vdd vss cmfb
 
 * backward, mid to in with the polarity crossed
-xgm_back mid_n mid_p in_p in_n cmc_back ib_back vdd vss gm lrd=384u
+xgm_back mid_n mid_p in_p in_n cmc_back ib_back vdd vss gm lrd=550u
 xcm_back in_p in_n vcm cmc_back cb_back vdd vss cmfb
 
 * half of c_mid, two halves with swapped plates so each side sees one bottom plate

@@ -7,11 +7,11 @@ xtrim trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2
 + c_src c_load c_a1 c_a2 c_b1 c_b2 vdd vss trim
 
 * input conversion, untrimmed
-xgm_in inp inn n1p n1n cmc_in g_in vdd vss gm lrd=1472u
+xgm_in inp inn n1p n1n cmc_in g_in vdd vss gm lrd=2219u
 xcm_in n1p n1n vcm cmc_in c_in vdd vss cmfb
 
 * source termination
-xgm_src n1n n1p n1p n1n cmc_src g_src vdd vss gm lrd=628u
+xgm_src n1n n1p n1p n1n cmc_src g_src vdd vss gm lrd=875u
 xcm_src n1p n1n vcm cmc_src c_src vdd vss cmfb
 
 * simulated inductor: in to mid, then mid to out with one port crossed
@@ -19,7 +19,7 @@ xgyr_a n1p n1n n2p n2n cmc_a2 cmc_a1 vcm g_a2 g_a1 c_a2 c_a1 vdd vss gyrator
 xgyr_b outn outp n2p n2n cmc_b2 cmc_b1 vcm g_b2 g_b1 c_b2 c_b1 vdd vss gyrator
 
 * load termination
-xgm_load outn outp outp outn cmc_load g_load vdd vss gm lrd=628u
+xgm_load outn outp outp outn cmc_load g_load vdd vss gm lrd=875u
 xcm_load outp outn vcm cmc_load c_load vdd vss cmfb
 
 * ladder capacitors

@@ -1,0 +1,98 @@
+trim block code sweep
+.include $SIGNOFF_HEADER
+.include cells/trim.spice
+
+.param code=16
+.param iref_nominal=100n
+.param b0={code-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)}
+
+vsup vdd 0 {vdd}
+vload vddl 0 {vdd}
+vt0 trim0 0 {vdd*b0}
+vt1 trim1 0 {vdd*b1}
+vt2 trim2 0 {vdd*b2}
+vt3 trim3 0 {vdd*b3}
+vt4 trim4 0 {vdd*b4}
+isink iref 0 {iref_nominal}
+
+xdut trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 vdd 0 trim
+
+* consumer diodes, with series sources to read the currents
+.subckt load100 port vddl
+vsense vddl top 0
+xm port port top vddl sg13_lv_pmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+.ends load100
+.subckt load150 port vddl
+vsense vddl top 0
+xm port port top vddl sg13_lv_pmos w=12u l=8u ng=12 as=2.62p ad=2.28p ps=19.56u pd=16.56u
+.ends load150
+xlg_src g_src vddl load100
+xlg_load g_load vddl load100
+xlc_src c_src vddl load100
+xlc_load c_load vddl load100
+xlg_a1 g_a1 vddl load150
+xlg_a2 g_a2 vddl load150
+xlg_b1 g_b1 vddl load150
+xlg_b2 g_b2 vddl load150
+xlc_a1 c_a1 vddl load150
+xlc_a2 c_a2 vddl load150
+xlc_b1 c_b1 vddl load150
+xlc_b2 c_b2 vddl load150
+
+.control
+let g_src_all = vector(32)
+let g_a1_all = vector(32)
+let idd_all = vector(32)
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  op
+  let g_src_all[k] = i(v.xlg_src.vsense)
+  let g_a1_all[k] = i(v.xlg_a1.vsense)
+  let idd_all[k] = -i(vsup)
+  let k = k + 1
+end
+
+let step_max = 0
+let step_min = 1
+let k = 0
+while k < 32
+  let g_src_na = g_src_all[k]*1e9
+  let g_a1_na = g_a1_all[k]*1e9
+  echo trim_code = $&k
+  echo g_src_na = $&g_src_na
+  echo g_a1_na = $&g_a1_na
+  if k > 0
+    let step = g_src_all[k]/g_src_all[k-1] - 1
+    if step > step_max
+      let step_max = step
+    end
+    if step < step_min
+      let step_min = step
+    end
+  end
+  let k = k + 1
+end
+
+let step_max_pct = step_max*100
+let step_min_pct = step_min*100
+let trim_ratio = g_src_all[31]/g_src_all[0]
+let g_a1_ratio = g_a1_all[31]/g_a1_all[0]
+let g_src_code16_na = g_src_all[16]*1e9
+let g_a1_code16_na = g_a1_all[16]*1e9
+let idd_code16_ua = idd_all[16]*1e6
+echo step_max_pct = $&step_max_pct
+echo step_min_pct = $&step_min_pct
+echo trim_ratio = $&trim_ratio
+echo g_a1_ratio = $&g_a1_ratio
+echo g_src_code16_na = $&g_src_code16_na
+echo g_a1_code16_na = $&g_a1_code16_na
+echo idd_code16_ua = $&idd_code16_ua
+.endc
+
+.end

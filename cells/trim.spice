@@ -1,0 +1,96 @@
+* trim
+.subckt trim trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 vdd vss
+
+* segment decode
+xmnor_p1 nor1 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg1_n = nor(trim3, trim4)
+xmnor_p2 seg1_n trim4 nor1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nor pull-up
+xmnor_n1 seg1_n trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nor pull-down
+xmnor_n2 seg1_n trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nor pull-down
+xminv1_p seg1 seg1_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg1 inverter
+xminv1_n seg1 seg1_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg1 inverter
+xminv2_p seg2_n trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg2_n = not trim4
+xminv2_n seg2_n trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg2_n inverter
+xmnand_p1 seg3_n trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg3_n = nand(trim3, trim4)
+xmnand_p2 seg3_n trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nand pull-up
+xmnand_n1 seg3_n trim3 nand1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nand pull-down
+xmnand_n2 nand1 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nand pull-down
+xminv3_p seg3 seg3_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg3 inverter
+xminv3_n seg3 seg3_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg3 inverter
+
+* lsb decode
+xminvb0_p trim0_n trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim0 inverter
+xminvb0_n trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim0 inverter
+xminvb1_p trim1_n trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim1 inverter
+xminvb1_n trim1_n trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim1 inverter
+xminvb2_p trim2_n trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim2 inverter
+xminvb2_n trim2_n trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim2 inverter
+
+* reference input
+xmref iref iref vdd vdd sg13_lv_pmos w=56u l=8u ng=56 as=10.94p ad=10.64p ps=79.88u pd=77.28u ; 56 fingers carry iref
+
+* segment current, 33 : 43 : 56 : 73 fingers
+* each segment ratio lies between 1.302 and 1.304, which keeps the boundary step under 3.8% with code 31 at 2.78 times code 0.
+* idle legs are steered to a rail rather than cut, because an off switch leaks several nA at fast_hot and bends the law.
+xmseg0 turn_cas iref vdd vdd sg13_lv_pmos w=33u l=8u ng=33 as=6.42p ad=6.42p ps=46.84u pd=46.84u ; base of every segment
+xmseg1 seg1_d iref vdd vdd sg13_lv_pmos w=10u l=8u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; added from segment 1
+xmseg2 seg2_d iref vdd vdd sg13_lv_pmos w=13u l=8u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u ; added from segment 2
+xmseg3 seg3_d iref vdd vdd sg13_lv_pmos w=17u l=8u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u ; added in segment 3
+xmsw1 turn_cas seg1_n seg1_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
+xmsw2 turn_cas seg2_n seg2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
+xmsw3 turn_cas seg3_n seg3_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
+xmdump1 vss seg1 seg1_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle segment to vss
+xmdump2 vss trim4 seg2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle segment to vss
+xmdump3 vss seg3 seg3_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle segment to vss
+
+* cascoded turnaround to the lsb reference
+* lv nmos current rises about 12% from 0.25 V to 0.95 V of drain even at l = 40u, so every nmos mirror has matched drains.
+xmturn turn_gate turn_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; stacked diode, bottom
+xmturn_c turn_cas turn_cas turn_gate vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; stacked diode, top
+xmturn_copy turn_m turn_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; copy
+xmturn_copy_c lsb_gate turn_cas turn_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; copy cascode
+
+* lsb legs, 27 + f fingers against a 27-finger diode
+xmlsb lsb_gate lsb_gate vdd vdd sg13_lv_pmos w=27u l=8u ng=27 as=5.28p ad=5.28p ps=38.56u pd=38.56u ; one finger carries u_s
+xmbase out_cas lsb_gate vdd vdd sg13_lv_pmos w=27u l=8u ng=27 as=5.28p ad=5.28p ps=38.56u pd=38.56u ; base, 27 u_s
+xmbit0 bit0_d lsb_gate vdd vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 u_s
+xmbit1 bit1_d lsb_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 u_s
+xmbit2 bit2_d lsb_gate vdd vdd sg13_lv_pmos w=4u l=8u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 4 u_s
+xmsb0 out_cas trim0_n bit0_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; lsb switch
+xmsb1 out_cas trim1_n bit1_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; lsb switch
+xmsb2 out_cas trim2_n bit2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; lsb switch
+xmdumpb0 vss trim0 bit0_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit to vss
+xmdumpb1 vss trim1 bit1_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit to vss
+xmdumpb2 vss trim2 bit2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit to vss
+
+* output reference
+xmout out_gate out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; stacked diode, bottom
+xmout_c out_cas out_cas out_gate vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; stacked diode, top
+
+* 100 nA outputs
+xmg_src g_src_m out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 fingers
+xmg_src_c g_src out_cas g_src_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; cascode
+xmg_load g_load_m out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 fingers
+xmg_load_c g_load out_cas g_load_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; cascode
+xmc_src c_src_m out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 fingers
+xmc_src_c c_src out_cas c_src_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; cascode
+xmc_load c_load_m out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 fingers
+xmc_load_c c_load out_cas c_load_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; cascode
+
+* 150 nA outputs, gyrator legs matched
+xmg_a1 g_a1_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
+xmg_a1_c g_a1 out_cas g_a1_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+xmg_a2 g_a2_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
+xmg_a2_c g_a2 out_cas g_a2_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+xmg_b1 g_b1_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
+xmg_b1_c g_b1 out_cas g_b1_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+xmg_b2 g_b2_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
+xmg_b2_c g_b2 out_cas g_b2_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+xmc_a1 c_a1_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
+xmc_a1_c c_a1 out_cas c_a1_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+xmc_a2 c_a2_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
+xmc_a2_c c_a2 out_cas c_a2_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+xmc_b1 c_b1_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
+xmc_b1_c c_b1 out_cas c_b1_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+xmc_b2 c_b2_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
+xmc_b2_c c_b2 out_cas c_b2_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+.ends trim
