@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= response
 
-.PHONY: test pytest signoff pending response sim lock montecarlo clean
+.PHONY: test pytest signoff pending response sim blocks datasheet lock clean
 
 # what CI runs
 test: pytest signoff pending
@@ -24,6 +24,19 @@ response:
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/patgyr.toml $(BENCH) --corner $(CORNER)
+
+# block characterisation at one corner
+blocks:
+	@for bench in gm_block bias_block trim_block; do \
+		signoff sim signoff/patgyr.toml $$bench --corner $(CORNER) --out build/blocks/$$bench || exit 1; \
+	done
+
+# datasheet plots from the trimmed bench at the three corners
+datasheet:
+	@for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/patgyr.toml trimmed --corner $$corner --samples 0 --out build/datasheet/$$corner || exit 1; \
+	done
+	python3 scripts/plot_response.py build/datasheet doc/response.png doc/trim_law.png
 
 # refresh the locked limits from the shared tree
 lock:

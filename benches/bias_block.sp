@@ -1,6 +1,4 @@
 bias block start-up from a supply ramp
-.include $SIGNOFF_HEADER
-.include cells/bias.spice
 
 .param tramp=1u
 .param tsettle=500u

@@ -280,12 +280,17 @@ def model_elements(entry, mims):
 
 
 def trim_law(table):
-    """Reach and largest step of every trimmed gm, relative to the mid code."""
+    """Reach and largest step of every trimmed gm, relative to the mid code; the worst instance counts."""
     low, high, step = [], [], []
     for instance, _, _, element in INSTANCES:
         if element == "G_in":
             continue
-        values = np.array([table[code][instance]["gm"] for code in range(CODES)])
+        missing = [code for code in range(CODES) if instance not in table.get(code, {})]
+        if missing:
+            raise RuntimeError(f"no {instance} at codes {missing} of the gm table")
+        values = np.array([table[code][instance]["gm"] for code in range(CODES)], dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise RuntimeError(f"{instance} has a non-positive or non-finite gm in the table")
         low.append(values[0] / values[MID_CODE])
         high.append(values[-1] / values[MID_CODE])
         step.append(np.max(np.abs(np.diff(values) / values[:-1])) * 100)

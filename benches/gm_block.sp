@@ -1,7 +1,4 @@
 gm and cmfb block characterisation
-.include $SIGNOFF_HEADER
-.include cells/gm.spice
-.include cells/cmfb.spice
 
 .param lrd_unit=875u lrd_gyrator=550u lrd_input=2219u
 .param ib_unit=125n ib_gyrator=187.5n ib_input=250n trim_pct=100

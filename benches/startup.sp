@@ -16,6 +16,8 @@ cln outn 0 2p
 .control
 op
 let idle = i(vdd)
+let idle_ua = -idle * 1e6
+print idle_ua
 tran 1u 4m 0 5u uic
 meas tran ramped avg i(vdd) from=3.5m to=4m
 let bias_ratio = ramped / op1.idle

@@ -1,6 +1,4 @@
 trim block code sweep
-.include $SIGNOFF_HEADER
-.include cells/trim.spice
 
 .param code=16
 .param iref_nominal=100n
@@ -62,11 +60,6 @@ let step_max = 0
 let step_min = 1
 let k = 0
 while k < 32
-  let g_src_na = g_src_all[k]*1e9
-  let g_a1_na = g_a1_all[k]*1e9
-  echo trim_code = $&k
-  echo g_src_na = $&g_src_na
-  echo g_a1_na = $&g_a1_na
   if k > 0
     let step = g_src_all[k]/g_src_all[k-1] - 1
     if step > step_max

@@ -26,15 +26,30 @@ xminvb2_p trim2_n trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 xminvb2_n trim2_n trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim2 inverter
 
 * reference input
-xmref iref iref vdd vdd sg13_lv_pmos w=56u l=8u ng=56 as=10.94p ad=10.64p ps=79.88u pd=77.28u ; 56 fingers carry iref
+xmref iref iref vdd vdd sg13_lv_pmos w=112u l=8u ng=112 as=21.58p ad=21.28p ps=157.2u pd=154.6u ; 112 fingers carry iref
 
-* segment current, 33 : 43 : 56 : 73 fingers
-* each segment ratio lies between 1.302 and 1.304, which keeps the boundary step under 3.8% with code 31 at 2.78 times code 0.
+* a code sets base_j + k unit_j, segment j from trim4 and trim3, k from trim2..trim0.
+* gm loses degeneration as its current rises, so the unit grows faster than the base (3.6% of it in segment 0,
+* 5.4% in segment 3), which holds the largest gm step near 2.3% and gives gm 0.75 to 1.30 of the mid code's.
 * idle legs are steered to a rail rather than cut, because an off switch leaks several nA at fast_hot and bends the law.
-xmseg0 turn_cas iref vdd vdd sg13_lv_pmos w=33u l=8u ng=33 as=6.42p ad=6.42p ps=46.84u pd=46.84u ; base of every segment
-xmseg1 seg1_d iref vdd vdd sg13_lv_pmos w=10u l=8u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; added from segment 1
-xmseg2 seg2_d iref vdd vdd sg13_lv_pmos w=13u l=8u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u ; added from segment 2
-xmseg3 seg3_d iref vdd vdd sg13_lv_pmos w=17u l=8u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u ; added in segment 3
+
+* base, 61 : 79 : 104 : 142 fingers
+xmbase0 out_cas iref vdd vdd sg13_lv_pmos w=61u l=8u ng=61 as=11.74p ad=11.74p ps=85.48u pd=85.48u ; base of every segment
+xmbase1 base1_d iref vdd vdd sg13_lv_pmos w=18u l=8u ng=18 as=3.72p ad=3.42p ps=27.44u pd=24.84u ; added from segment 1
+xmbase2 base2_d iref vdd vdd sg13_lv_pmos w=25u l=8u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u ; added from segment 2
+xmbase3 base3_d iref vdd vdd sg13_lv_pmos w=38u l=8u ng=38 as=7.52p ad=7.22p ps=55.04u pd=52.44u ; added in segment 3
+xmbsw1 out_cas seg1_n base1_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
+xmbsw2 out_cas seg2_n base2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
+xmbsw3 out_cas seg3_n base3_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
+xmbdump1 vss seg1 base1_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle segment to vss
+xmbdump2 vss trim4 base2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle segment to vss
+xmbdump3 vss seg3 base3_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle segment to vss
+
+* unit, 13 : 19 : 27 : 46 fingers over a 6-finger lsb diode
+xmseg0 turn_cas iref vdd vdd sg13_lv_pmos w=13u l=8u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u ; unit of every segment
+xmseg1 seg1_d iref vdd vdd sg13_lv_pmos w=6u l=8u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u ; added from segment 1
+xmseg2 seg2_d iref vdd vdd sg13_lv_pmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; added from segment 2
+xmseg3 seg3_d iref vdd vdd sg13_lv_pmos w=19u l=8u ng=19 as=3.76p ad=3.76p ps=27.52u pd=27.52u ; added in segment 3
 xmsw1 turn_cas seg1_n seg1_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
 xmsw2 turn_cas seg2_n seg2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
 xmsw3 turn_cas seg3_n seg3_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; segment switch
@@ -49,12 +64,11 @@ xmturn_c turn_cas turn_cas turn_gate vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad
 xmturn_copy turn_m turn_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; copy
 xmturn_copy_c lsb_gate turn_cas turn_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; copy cascode
 
-* lsb legs, 27 + f fingers against a 27-finger diode
-xmlsb lsb_gate lsb_gate vdd vdd sg13_lv_pmos w=27u l=8u ng=27 as=5.28p ad=5.28p ps=38.56u pd=38.56u ; one finger carries u_s
-xmbase out_cas lsb_gate vdd vdd sg13_lv_pmos w=27u l=8u ng=27 as=5.28p ad=5.28p ps=38.56u pd=38.56u ; base, 27 u_s
-xmbit0 bit0_d lsb_gate vdd vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 u_s
-xmbit1 bit1_d lsb_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 u_s
-xmbit2 bit2_d lsb_gate vdd vdd sg13_lv_pmos w=4u l=8u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 4 u_s
+* lsb legs, 1, 2 and 4 fingers against a 6-finger diode
+xmlsb lsb_gate lsb_gate vdd vdd sg13_lv_pmos w=6u l=8u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u ; one finger carries a sixth of the unit leg
+xmbit0 bit0_d lsb_gate vdd vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 finger
+xmbit1 bit1_d lsb_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 fingers
+xmbit2 bit2_d lsb_gate vdd vdd sg13_lv_pmos w=4u l=8u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 4 fingers
 xmsb0 out_cas trim0_n bit0_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; lsb switch
 xmsb1 out_cas trim1_n bit1_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; lsb switch
 xmsb2 out_cas trim2_n bit2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; lsb switch

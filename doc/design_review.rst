@@ -28,9 +28,11 @@ Findings
        2.5% needs a base of 24 or more, and then code 31 reaches only 1.17,
        so slow_cold trims no higher than 7.05 kHz.
      - high
-     - Piecewise-geometric law. trim4 and trim3 choose the unit current of
-       the three LSB legs, about 3.3% of current per code, so Gm spans 0.75
-       to 1.30 of its typical-code value in steps of at most 2.5%.
+     - Piecewise-geometric law. trim4 and trim3 choose a base current and
+       the unit of the three LSB legs. The unit grows from 3.6% of the base
+       in the lowest segment to 5.4% in the highest, because Gm loses
+       degeneration as its current rises, so Gm spans 0.75 to 1.30 of its
+       mid-code value in steps of at most 2.5%.
      - The trimmed bench characterises Gm at all 32 codes at every corner and
        prints the code-0 and code-31 ratios and the largest step
        (``gm_code0_ratio``, ``gm_code31_ratio``, ``gm_step_max_pct``). The

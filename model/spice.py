@@ -74,6 +74,21 @@ def check_log(text):
                 raise RuntimeError(f"ngspice log line {number}: {reason}: {line.strip()}")
 
 
+def printed_value(text, name):
+    """The one value that an ngspice log prints as NAME = VALUE."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise RuntimeError(f"log prints {name} {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RuntimeError(f"log prints {name} as {found[0]!r}, not a number") from None
+    if not np.isfinite(value):
+        raise RuntimeError(f"log prints {name} as {found[0]}")
+    return value
+
+
 def run_ngspice(deck_path, cwd, command=("ngspice", "-b"), timeout=TIMEOUT_S):
     """Run a deck in batch mode, keep the log beside it as DECK.log and check it.
 

@@ -128,3 +128,18 @@ def test_run_fails_on_log_or_exit(tmp_path):
         run_fake(tmp_path, "* patgyr bench\nquit 3\n")
     with pytest.raises(FileNotFoundError):
         spice.run_ngspice(tmp_path / "absent.spice", tmp_path)
+
+
+# printed values
+
+def test_printed_value_reads_the_named_line():
+    text = "idle_ua = -9.402e+00\nbias_ratio = 1.000000e+00\n"
+    assert spice.printed_value(text, "idle_ua") == pytest.approx(-9.402)
+    assert spice.printed_value(text, "bias_ratio") == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("text", ["", "idle = 3\n", "idle_ua = 1\nidle_ua = 2\n", "idle_ua = fast\n",
+                                  "idle_ua = nan\n"])
+def test_printed_value_fails_on_missing_repeated_or_garbled(text):
+    with pytest.raises(RuntimeError):
+        spice.printed_value(text, "idle_ua")

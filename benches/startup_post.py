@@ -1,0 +1,21 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
+
+# the powered filter draws several uA; a dead bias loop draws nA
+ALIVE_UA = 1.0
+
+folder = Path(os.environ.get("SIGNOFF_DIR") or sys.exit("startup_post: SIGNOFF_DIR unset"))
+log = folder / "run.log"
+if not log.is_file():
+    sys.exit(f"startup_post: no ngspice log at {log}")
+text = log.read_text(errors="replace")
+spice.check_log(text)
+
+# the ratio means nothing if the operating point itself found the unpowered state
+idle = spice.printed_value(text, "idle_ua")
+if idle < ALIVE_UA:
+    sys.exit(f"startup_post: operating-state supply current {idle:g} uA, the bias loop is off at the operating point")

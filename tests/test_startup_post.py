@@ -1,0 +1,26 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+POST = ROOT / "benches" / "startup_post.py"
+
+
+def run_post(folder, log_text):
+    if log_text is not None:
+        (folder / "run.log").write_text(log_text)
+    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def test_live_operating_point_passes(tmp_path):
+    assert run_post(tmp_path, "idle_ua = 8.6988\nbias_ratio = 1\n").returncode == 0
+
+
+@pytest.mark.parametrize("log_text", ["idle_ua = 0.0021\nbias_ratio = 1\n", "bias_ratio = 1\n", None,
+                                      "idle_ua = 8.7\nTransient op started\n"])
+def test_dead_missing_or_fallback_fails(tmp_path, log_text):
+    assert run_post(tmp_path, log_text).returncode != 0
