@@ -35,7 +35,8 @@ Findings
        mid-code value in steps of at most 2.5%.
      - The trimmed bench characterises Gm at all 32 codes at every corner and
        prints the code-0 and code-31 ratios and the largest step
-       (``gm_code0_ratio``, ``gm_code31_ratio``, ``gm_step_max_pct``). The
+       (``gm_code0_ratio``, ``gm_code31_ratio``, ``gm_step_max_pct``, tested
+       in ``tests/test_trim_law.py``). The
        trim search fails when the model or the transistors pick code 0 or
        31 (``tests/test_trim.py``). The run at the passives crossings is not
        built yet.

@@ -32,7 +32,7 @@ Figures from the whole filter on transistors, simulated from the schematics of t
 | supply current (uA) | at most 50 at tt | 8.70 | | |
 | model edge against transistors (%) | at most 2 | 0.15 | 0.22 | 0.22 |
 
-The common-mode loops, the start-up rows and the mismatch rows are listed in the datasheet. Rows that are not met or not built yet stand in `signoff/pending`, which `make test` prints.
+The common-mode loops, the start-up rows, the mismatch samples and the block figures are in the datasheet in doc/. Rows that are not met or not built yet stand in `signoff/pending`, which `make test` prints.
 
 ## Use
 
