@@ -222,6 +222,21 @@ def characterise(corner, codes, name="block"):
     return results, mims
 
 
+def wire_instances():
+    """Every estimated wire load of the filter netlists as (cell, plus, minus, farads)."""
+    scale = {"f": 1e-15, "p": 1e-12}
+    found = []
+    for cell in ("gyrator", "patgyr"):
+        text = (ROOT / "cells" / f"{cell}.spice").read_text()
+        for match in re.finditer(r"^c\S+\s+(\S+)\s+(\S+)\s+(\S+)", text, re.MULTILINE):
+            plus, minus, value = match.groups()
+            number = re.fullmatch(r"([0-9.]+)([fp])", value)
+            if not number:
+                raise RuntimeError(f"wire load value {value} in cells/{cell}.spice is not in f or p")
+            found.append((cell, plus, minus, float(number.group(1)) * scale[number.group(2)]))
+    return found
+
+
 def gm_lengths():
     """R_D lengths of the three gm sizings, read from the filter netlists."""
     top = (ROOT / "cells" / "patgyr.spice").read_text()
@@ -261,6 +276,14 @@ def node_capacitances(entry, mims):
                 caps["C2"] += value / 4
             else:
                 raise RuntimeError(f"MIM from {a} to {b} in {cell} is not a ladder capacitor")
+    for cell, plus, minus, value in wire_instances():
+        ends = [(plus, minus)] if cell == "patgyr" else [
+            (ports.get(plus, plus), ports.get(minus, minus)) for ports in core_ports.values()]
+        for a, b in ends:
+            if a in pair_of and b == "vss":
+                caps[pair_of[a][0]] += value / 4
+            elif a in pair_of or b in pair_of:
+                raise RuntimeError(f"wire load from {a} to {b} in {cell} is not to vss")
     caps["out"] += LOAD_FARADS / 2
 
     for instance, *_ in INSTANCES:

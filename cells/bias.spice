@@ -41,4 +41,18 @@ xmv1 mid1 mid1 vdd vdd sg13_lv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmv2 vcm vcm mid1 mid1 sg13_lv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divider diode, own well
 xmv3 mid3 mid3 vcm vcm sg13_lv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divider diode, own well
 xmvoff mid3 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; divider enable
+* estimated wire loads, about 0.1 fF per um of route
+cw_en_n en_n vss 1f
+cw_pgate pgate vss 5f ; gate line of the core pmos
+cw_ngate ngate vss 5f ; gate line of every nmos mirror
+cw_ncas ncas vss 5f ; gate line of every nmos cascode
+cw_source source vss 3f ; end of r_b
+cw_n1 n1 vss 1f
+cw_kick kick vss 2f
+cw_kick1 kick1 vss 1f
+cw_mid1 mid1 vss 2f
+cw_mid3 mid3 vss 1f
+cw_iref_m iref_m vss 1f
+cw_g_in_m g_in_m vss 1f
+cw_c_in_m c_in_m vss 1f
 .ends bias

@@ -31,4 +31,9 @@ xdegn sensen vss refn vdd sg13_lv_pmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u p
 
 * cmc diode
 xdiode cmc cmc vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sized as the gm loads, so they mirror it 1:1
+* estimated wire loads, about 0.1 fF per um of route
+cw_sensep sensep vss 2f
+cw_refp refp vss 2f
+cw_sensen sensen vss 2f
+cw_refn refn vss 2f
 .ends

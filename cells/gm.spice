@@ -23,4 +23,12 @@ xloadn dropn cmc vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2
 xtailc vcas ibias vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; feeds the cascode bias leg
 xcascref vcas vcas dropref vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; copy of the cascodes
 xloadref dropref vcas vss vss sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sets the load drain voltage
+* estimated wire loads, about 0.1 fF per um of route
+* plain capacitors, because they stand for routing and not for a device
+cw_srcp srcp vss 5f ; ends of the folded r_d
+cw_srcn srcn vss 5f ; ends of the folded r_d
+cw_dropp dropp vss 2f
+cw_dropn dropn vss 2f
+cw_vcas vcas vss 3f ; cascode gate line
+cw_dropref dropref vss 1f
 .ends

@@ -16,4 +16,11 @@ xcmid_b mid_n mid_p cap_cmim w=77.3u l=77.3u
 * half of the 3 pf per side that holds the common-mode pole at mid
 xcgnd_p mid_p vss cap_cmim w=31.6u l=31.6u
 xcgnd_n mid_n vss cap_cmim w=31.6u l=31.6u
+* estimated wire loads, about 0.1 fF per um of route inside the core
+cw_in_p in_p vss 10f
+cw_in_n in_n vss 10f
+cw_mid_p mid_p vss 10f
+cw_mid_n mid_n vss 10f
+cw_cmc_fwd cmc_fwd vss 3f
+cw_cmc_back cmc_back vss 3f
 .ends gyrator

@@ -33,4 +33,30 @@ xcg_in_p n1p vss cap_cmim w=44.7u l=44.7u
 xcg_in_n n1n vss cap_cmim w=44.7u l=44.7u
 xcg_out_p outp vss cap_cmim w=44.7u l=44.7u
 xcg_out_n outn vss cap_cmim w=44.7u l=44.7u
+* estimated wire loads, about 0.1 fF per um of route between the blocks
+cw_n1p n1p vss 40f ; ladder nodes run around the mim field
+cw_n1n n1n vss 40f
+cw_n2p n2p vss 40f
+cw_n2n n2n vss 40f
+cw_outp outp vss 40f
+cw_outn outn vss 40f
+cw_vcm vcm vss 50f ; reaches all seven cmfb
+cw_iref iref vss 20f
+cw_g_in g_in vss 30f ; bias lines to each transconductor
+cw_c_in c_in vss 30f
+cw_g_src g_src vss 30f
+cw_g_load g_load vss 30f
+cw_g_a1 g_a1 vss 30f
+cw_g_a2 g_a2 vss 30f
+cw_g_b1 g_b1 vss 30f
+cw_g_b2 g_b2 vss 30f
+cw_c_src c_src vss 30f
+cw_c_load c_load vss 30f
+cw_c_a1 c_a1 vss 30f
+cw_c_a2 c_a2 vss 30f
+cw_c_b1 c_b1 vss 30f
+cw_c_b2 c_b2 vss 30f
+cw_cmc_in cmc_in vss 3f
+cw_cmc_src cmc_src vss 3f
+cw_cmc_load cmc_load vss 3f
 .ends patgyr

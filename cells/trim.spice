@@ -107,4 +107,43 @@ xmc_b1 c_b1_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps
 xmc_b1_c c_b1 out_cas c_b1_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
 xmc_b2 c_b2_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
 xmc_b2_c c_b2 out_cas c_b2_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
+* estimated wire loads, about 0.1 fF per um of route
+cw_nor1 nor1 vss 1f
+cw_nand1 nand1 vss 1f
+cw_seg1_n seg1_n vss 3f ; runs to both segment arrays
+cw_seg2_n seg2_n vss 3f
+cw_seg3_n seg3_n vss 3f
+cw_seg1 seg1 vss 3f
+cw_seg3 seg3 vss 3f
+cw_trim0_n trim0_n vss 2f
+cw_trim1_n trim1_n vss 2f
+cw_trim2_n trim2_n vss 2f
+cw_iref iref vss 20f ; gate line along the 280 fingers of the reference and segment arrays
+cw_base1_d base1_d vss 2f
+cw_base2_d base2_d vss 2f
+cw_base3_d base3_d vss 2f
+cw_seg1_d seg1_d vss 2f
+cw_seg2_d seg2_d vss 2f
+cw_seg3_d seg3_d vss 2f
+cw_turn_gate turn_gate vss 2f
+cw_turn_cas turn_cas vss 3f
+cw_turn_m turn_m vss 1f
+cw_lsb_gate lsb_gate vss 2f
+cw_bit0_d bit0_d vss 1f
+cw_bit1_d bit1_d vss 1f
+cw_bit2_d bit2_d vss 1f
+cw_out_gate out_gate vss 10f ; gate line of the twelve output mirrors
+cw_out_cas out_cas vss 10f ; gate line of their cascodes
+cw_g_src_m g_src_m vss 1f
+cw_g_load_m g_load_m vss 1f
+cw_c_src_m c_src_m vss 1f
+cw_c_load_m c_load_m vss 1f
+cw_g_a1_m g_a1_m vss 1f
+cw_g_a2_m g_a2_m vss 1f
+cw_g_b1_m g_b1_m vss 1f
+cw_g_b2_m g_b2_m vss 1f
+cw_c_a1_m c_a1_m vss 1f
+cw_c_a2_m c_a2_m vss 1f
+cw_c_b1_m c_b1_m vss 1f
+cw_c_b2_m c_b2_m vss 1f
 .ends trim

@@ -59,21 +59,21 @@ revision. Ripple is taken from 1 Hz to 7 kHz and attenuation from 11 kHz to
      - dB
    * - attenuation from 11 kHz
      - at least 20
-     - 22.93
      - 22.94
-     - 22.88
+     - 22.94
+     - 22.89
      - dB
    * - -1 dB edge after trim
      - 7.081 to 7.519
-     - 7.348
-     - 7.259
-     - 7.302
+     - 7.342
+     - 7.254
+     - 7.296
      - kHz
    * - -1 dB edge at code 16, before trim
      - reported
-     - 7.193
-     - 5.991
-     - 8.749
+     - 7.189
+     - 5.988
+     - 8.741
      - kHz
    * - margin to the mask after trim
      - at least 0
@@ -97,19 +97,19 @@ revision. Ripple is taken from 1 Hz to 7 kHz and attenuation from 11 kHz to
      - at least 45
      - 106.1
      - 102.3
-     - 107.3
+     - 107.2
      - deg
    * - common-mode phase margin, node mid
      - at least 45
      - 82.4
-     - 79.8
-     - 81.9
+     - 80.4
+     - 82.0
      - deg
    * - common-mode phase margin, node out
      - at least 45
-     - 109.0
-     - 108.8
+     - 108.9
      - 108.7
+     - 108.6
      - deg
    * - bias after a 1 us or 1 ms supply ramp, over operating state
      - at least 0.95
@@ -119,9 +119,9 @@ revision. Ripple is taken from 1 Hz to 7 kHz and attenuation from 11 kHz to
      -
    * - model edge against transistors
      - at most 2
-     - 0.15
+     - 0.16
      - 0.22
-     - 0.22
+     - 0.23
      - %
    * - supply current
      - at most 50 at tt
@@ -142,12 +142,23 @@ Mismatch
 
 Ten fixed-seed mismatch samples at tt, each trimmed by the full search, from
 the same sign-off run. The least mask margin is 0.291 dB and the trimmed edge
-lies between 7.216 kHz and 7.367 kHz. In three samples the transistor check
-kept a neighbour of the model's code, because the block benches draw their own
-mismatch and not the filter's.
+lies between 7.222 kHz and 7.380 kHz. In every sample the transistor check
+kept the model's code. The check still runs, because the block benches draw
+their own mismatch and not the filter's.
 
 ======  ==========  ====  =========  ===============
 sample  model code  code  edge, kHz  model error, %
+======  ==========  ====  =========  ===============
+1       17          17    7.319      0.01
+2       16          16    7.357      0.25
+3       17          17    7.361      0.23
+4       17          17    7.380      0.20
+5       17          17    7.339      0.43
+6       17          17    7.268      0.24
+7       15          15    7.302      0.52
+8       17          17    7.327      0.23
+9       16          16    7.222      0.21
+10      16          16    7.241      0.51
 ======  ==========  ====  =========  ===============
 1       17          17    7.324      0.00
 2       16          15    7.247      0.20

@@ -97,3 +97,14 @@ Measures stopped by par()
 A ``.meas`` line that used ``par()`` to combine two currents made ngspice
 stop the deck with an error. The supply and startup decks now compute the
 figures with ``let`` in the control section and print them.
+
+Wire loads missing
+------------------
+
+The first complete netlists gave every MOS its junction areas but carried no
+estimate of routing capacitance. Each cell now has a plain capacitor to vss on
+every internal node, sized at about 0.1 fF per um of its expected route: 1 to
+20 fF inside the leaf cells, 10 fF on the core's ladder ports, 40 fF per side
+on the ladder nodes that run around the MIM field, and 30 fF on each bias line.
+The edge at code 16 moved from 7.193 kHz to 7.189 kHz (response bench, tt),
+and the model counts the loads on the ladder nodes.

@@ -23,14 +23,14 @@ Figures from the whole filter on transistors, simulated from the schematics of t
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | ripple after trim (dB) | at most 1.0 | 0.685 | 0.696 | 0.664 |
-| attenuation from 11 kHz after trim (dB) | at least 20 | 22.93 | 22.94 | 22.88 |
-| -1 dB edge after trim (kHz) | 7.081 to 7.519 | 7.348 | 7.259 | 7.302 |
-| -1 dB edge at code 16, before trim (kHz) | reported | 7.193 | 5.991 | 8.749 |
+| attenuation from 11 kHz after trim (dB) | at least 20 | 22.94 | 22.94 | 22.89 |
+| -1 dB edge after trim (kHz) | 7.081 to 7.519 | 7.342 | 7.254 | 7.296 |
+| -1 dB edge at code 16, before trim (kHz) | reported | 7.189 | 5.988 | 8.741 |
 | trim code | | 17 | 26 | 6 |
 | input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 80.9 | 89.2 | 74.3 |
 | THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -51.9 | -58.8 | -46.4 |
 | supply current (uA) | at most 50 at tt | 8.70 | | |
-| model edge against transistors (%) | at most 2 | 0.15 | 0.22 | 0.22 |
+| model edge against transistors (%) | at most 2 | 0.16 | 0.22 | 0.23 |
 
 The common-mode loops, the start-up rows, the mismatch samples and the block figures are in the datasheet in doc/. Rows that are not met or not built yet stand in `signoff/pending`, which `make test` prints.
 
