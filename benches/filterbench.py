@@ -261,12 +261,16 @@ def node_capacitances(entry, mims):
     core_ports = {"a": {"in_p": "n1p", "in_n": "n1n", "mid_p": "n2p", "mid_n": "n2n"},
                   "b": {"in_p": "outn", "in_n": "outp", "mid_p": "n2p", "mid_n": "n2n"}}
 
+    def placed(cell, plus, minus):
+        """Top-level nets of a capacitor's ends, once for each gyrator core where it sits in one."""
+        if cell == "patgyr":
+            return [(plus, minus)]
+        return [(ports.get(plus, plus), ports.get(minus, minus)) for ports in core_ports.values()]
+
     caps = {"in": 0.0, "mid": 0.0, "out": 0.0, "C2": 0.0}
     for cell, plus, minus, width, length in mim_instances():
         value = mims[(width, length)]
-        ends = [(plus, minus)] if cell == "patgyr" else [
-            (ports.get(plus, plus), ports.get(minus, minus)) for ports in core_ports.values()]
-        for a, b in ends:
+        for a, b in placed(cell, plus, minus):
             if a in pair_of and b in pair_of and pair_of[a][0] == pair_of[b][0]:
                 caps[pair_of[a][0]] += value
             # one side of a grounded or side-to-side pair carries half its value differentially
@@ -277,9 +281,7 @@ def node_capacitances(entry, mims):
             else:
                 raise RuntimeError(f"MIM from {a} to {b} in {cell} is not a ladder capacitor")
     for cell, plus, minus, value in wire_instances():
-        ends = [(plus, minus)] if cell == "patgyr" else [
-            (ports.get(plus, plus), ports.get(minus, minus)) for ports in core_ports.values()]
-        for a, b in ends:
+        for a, b in placed(cell, plus, minus):
             if a in pair_of and b == "vss":
                 caps[pair_of[a][0]] += value / 4
             elif a in pair_of or b in pair_of:

@@ -8,11 +8,7 @@ from model import spice  # noqa: E402
 # the powered filter draws several uA; a dead bias loop draws nA
 ALIVE_UA = 1.0
 
-folder = Path(os.environ.get("SIGNOFF_DIR") or sys.exit("startup_post: SIGNOFF_DIR unset"))
-log = folder / "run.log"
-if not log.is_file():
-    sys.exit(f"startup_post: no ngspice log at {log}")
-text = log.read_text(errors="replace")
+text = spice.run_log(os.environ)
 spice.check_log(text)
 
 # the ratio means nothing if the operating point itself found the unpowered state

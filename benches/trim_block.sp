@@ -1,7 +1,7 @@
 trim block code sweep
 
 .param code=16
-.param iref_nominal=100n
+.param iref_nominal=130n ; i_b of the bias cell at tt
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -20,26 +20,26 @@ isink iref 0 {iref_nominal}
 xdut trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 vdd 0 trim
 
 * consumer diodes, with series sources to read the currents
-.subckt load100 port vddl
+.subckt load_unit port vddl
 vsense vddl top 0
 xm port port top vddl sg13_lv_pmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-.ends load100
-.subckt load150 port vddl
+.ends load_unit
+.subckt load_gyrator port vddl
 vsense vddl top 0
 xm port port top vddl sg13_lv_pmos w=12u l=8u ng=12 as=2.62p ad=2.28p ps=19.56u pd=16.56u
-.ends load150
-xlg_src g_src vddl load100
-xlg_load g_load vddl load100
-xlc_src c_src vddl load100
-xlc_load c_load vddl load100
-xlg_a1 g_a1 vddl load150
-xlg_a2 g_a2 vddl load150
-xlg_b1 g_b1 vddl load150
-xlg_b2 g_b2 vddl load150
-xlc_a1 c_a1 vddl load150
-xlc_a2 c_a2 vddl load150
-xlc_b1 c_b1 vddl load150
-xlc_b2 c_b2 vddl load150
+.ends load_gyrator
+xlg_src g_src vddl load_unit
+xlg_load g_load vddl load_unit
+xlc_src c_src vddl load_unit
+xlc_load c_load vddl load_unit
+xlg_a1 g_a1 vddl load_gyrator
+xlg_a2 g_a2 vddl load_gyrator
+xlg_b1 g_b1 vddl load_gyrator
+xlg_b2 g_b2 vddl load_gyrator
+xlc_a1 c_a1 vddl load_gyrator
+xlc_a2 c_a2 vddl load_gyrator
+xlc_b1 c_b1 vddl load_gyrator
+xlc_b2 c_b2 vddl load_gyrator
 
 .control
 let g_src_all = vector(32)

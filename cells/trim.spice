@@ -80,7 +80,7 @@ xmdumpb2 vss trim2 bit2_d vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 xmout out_gate out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; stacked diode, bottom
 xmout_c out_cas out_cas out_gate vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; stacked diode, top
 
-* 100 nA outputs
+* unit outputs, the code's current
 xmg_src g_src_m out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 fingers
 xmg_src_c g_src out_cas g_src_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; cascode
 xmg_load g_load_m out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 fingers
@@ -90,7 +90,7 @@ xmc_src_c c_src out_cas c_src_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38
 xmc_load c_load_m out_gate vss vss sg13_lv_nmos w=2u l=40u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 fingers
 xmc_load_c c_load out_cas c_load_m vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; cascode
 
-* 150 nA outputs, gyrator legs matched
+* gyrator outputs, 1.5 times the code's current, legs matched
 xmg_a1 g_a1_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers
 xmg_a1_c g_a1 out_cas g_a1_m vss sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; cascode
 xmg_a2 g_a2_m out_gate vss vss sg13_lv_nmos w=3u l=40u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u ; 3 fingers

@@ -13,8 +13,8 @@ transistors' once the ladder nodes carried their grounded MIMs. The model
 added the full value of each grounded capacitor to the node's
 differential capacitance. A capacitor C from each side of a node to vss adds
 only C / 2 across the pair, so each one counts as C / 4. With that rule in
-``node_capacitances`` the model agrees with the transistors within 0.2% at
-all three corners (trimmed bench, ``model_error_pct``).
+``node_capacitances`` the model agrees with the transistors within 0.23% at
+all three corners (trimmed bench, ``model_error_pct``, full sign-off run).
 
 Input transconductor distortion
 -------------------------------
@@ -30,35 +30,36 @@ trimmed, so passband gain follows R and C of the corner as planned.
 Cascode bias in triode
 ----------------------
 
-The first cascode bias of the gm loads left the load drains near 0.10 V,
-where the 20 um loads sit in triode and the output resistance of the gm
-collapses. A narrower, longer
+The first cascode bias of the gm loads left the load drains too low for the
+long loads to saturate, so they sat in triode and the output resistance of
+the gm collapsed. A narrower, longer
 replica under the cascode copy now places the load drains near 0.2 V, where
 the loads saturate.
 
 Wide single fingers
 -------------------
 
-A PMOS pair drawn as one 20 um finger simulated about 14% below the current
-share of its width in the kit's models, and the constant-gm core's k device
-showed the same effect. Every device wider than about 10 um is now drawn in
+A PMOS pair drawn as one 20 um finger simulated well below the current share
+of its width in the kit's models, and the constant-gm core's k device showed
+the same effect. Every device wider than about 10 um is now drawn in
 fingers (``ng``), and the ratio devices of the bias and trim cells are built
 from equal fingers.
 
 NMOS mirror drain dependence
 ----------------------------
 
-The trim law bent between codes because the long NMOS mirrors of the trim and bias cells still change their current by 12 to 16%
-between 0.25 V and 0.95 V of drain, even at l = 20u to 40u. Every NMOS mirror
-in those cells is now a cascoded pair whose drains match the diode's.
+The trim law bent between codes because the long NMOS mirrors of the trim
+and bias cells still change their current with drain voltage, even at
+l = 20u to 40u. Every NMOS mirror in those cells is now a cascoded pair whose
+drains match the diode's.
 
 Switch leakage at fast_hot
 --------------------------
 
-Segment and LSB legs that were simply cut off leaked several nA through the
-off switch at fast_hot, which bent the low codes of the law. Idle legs are
-now steered to vss rather than cut, so every leg conducts the same current
-whichever code is set.
+Segment and LSB legs that were simply cut off leaked through the off switch
+at fast_hot, which bent the low codes of the law. Idle legs are now steered
+to vss rather than cut, so every leg conducts the same current whichever code
+is set.
 
 Trim reach with a fixed LSB fraction
 ------------------------------------
@@ -69,8 +70,8 @@ its current rises, so its steps fell from 2.3% at code 0 to 1.1% at code 31,
 and the array reached only 0.75 to 1.24 times the mid-code Gm (trimmed bench,
 all three corners). The array now has a separate base and unit for each
 segment, with the unit growing from 3.6% of the base to 5.4%. It reaches
-0.74 to 1.32 times the mid-code Gm with the largest step at 2.35% (trimmed
-bench, slow_cold).
+0.73 to 1.32 times the mid-code Gm with the largest step at 2.35% (trimmed
+bench, slow_cold, full sign-off run).
 
 Start-up pull-up too strong
 ---------------------------
@@ -108,3 +109,11 @@ every internal node, sized at about 0.1 fF per um of its expected route: 1 to
 on the ladder nodes that run around the MIM field, and 30 fF on each bias line.
 The edge at code 16 moved from 7.193 kHz to 7.189 kHz (response bench, tt),
 and the model counts the loads on the ladder nodes.
+
+Leaf cells missing from a command bench
+---------------------------------------
+
+A command bench that named one cell got a ``$SIGNOFF_NETLIST`` holding only
+that cell, so the test top of the cmfb bench, which uses every leaf cell,
+could not be built from it. Every command bench now lists all
+four leaf cells (gm, cmfb, bias, trim).

@@ -66,6 +66,17 @@ def read_wrdata(path, columns):
     return result
 
 
+def run_log(environ):
+    """Text of the ngspice log that signoff leaves in the run folder of a deck."""
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RuntimeError("SIGNOFF_DIR unset, not run by signoff")
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise FileNotFoundError(f"no ngspice log at {log}")
+    return log.read_text(errors="replace")
+
+
 def check_log(text):
     """Raise RuntimeError when an ngspice log shows a failed run."""
     for number, line in enumerate(text.splitlines(), start=1):

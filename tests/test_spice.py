@@ -143,3 +143,17 @@ def test_printed_value_reads_the_named_line():
 def test_printed_value_fails_on_missing_repeated_or_garbled(text):
     with pytest.raises(RuntimeError):
         spice.printed_value(text, "idle_ua")
+
+
+# run folder log
+
+def test_run_log_reads_the_folder_log(tmp_path):
+    (tmp_path / "run.log").write_text("idle_ua = 8.7\n")
+    assert spice.run_log({"SIGNOFF_DIR": str(tmp_path)}) == "idle_ua = 8.7\n"
+
+
+def test_run_log_fails_without_folder_or_log(tmp_path):
+    with pytest.raises(RuntimeError):
+        spice.run_log({})
+    with pytest.raises(FileNotFoundError):
+        spice.run_log({"SIGNOFF_DIR": str(tmp_path)})
