@@ -2,37 +2,97 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= response
 
-.PHONY: test pytest signoff pending response sim blocks datasheet lock clean
+# python of the model and the benches, made on first use
+VENV := .venv
+PYTHON_PACKAGES := numpy scipy matplotlib pytest klayout
+SYSTEM_PYTHON ?= /usr/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: test venv pytest layout rules signoff pending response sim blocks crossings edge-tone datasheet lock clean
 
 # what CI runs
-test: pytest signoff pending
+test: pytest rules signoff pending
 
-pytest:
+$(VENV)/ready:
+	@$(SYSTEM_PYTHON) -c 'import ensurepip, venv' 2>/dev/null || \
+		{ echo "make: $(SYSTEM_PYTHON) cannot make a venv; install python3-venv (apt-get install python3-venv)" >&2; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	@touch $@
+
+venv: $(VENV)/ready
+
+pytest: venv
 	python3 -m pytest -q tests
 
-signoff:
+signoff: venv layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# gyrator core layout: Magic draws and flattens it, then EXTBlock goes over the 40 rppd bodies
+layout: build/layout/gyrator.gds
+
+build/layout/gyrator.gds: layout/gyrator.tcl layout/extblock.py layout/gyrator_lvs.py \
+		cells/gyrator.spice cells/gm.spice cells/cmfb.spice | venv
+	python3 layout/gyrator_lvs.py
+	mkdir -p build/layout
+	rm -f build/layout/gyrator_magic.gds build/layout/gyrator.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/gyrator.tcl </dev/null >build/layout/magic.log
+	python3 layout/extblock.py build/layout/gyrator_magic.gds build/layout/gyrator.gds --bodies 40
+
+# own measurement of LU.b and the wide-line spacing on the drawn core
+rules: layout
+	python3 layout/rules.py build/layout/gyrator.gds
 
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*$$' signoff/pending
 
 # whole filter at typical, mid trim code
-response:
+response: venv layout
 	signoff sim signoff/patgyr.toml response --corner tt
 
 # one bench at one corner while designing
-sim:
+sim: venv layout
 	signoff sim signoff/patgyr.toml $(BENCH) --corner $(CORNER)
 
 # block characterisation at one corner
-blocks:
+blocks: venv
 	@for bench in gm_block bias_block trim_block; do \
 		signoff sim signoff/patgyr.toml $$bench --corner $(CORNER) --out build/blocks/$$bench || exit 1; \
 	done
 
+# shortest bench of each block at the crossings of the specified ranges, outside CI
+# every run is kept with its command, output and exit status, so a failure is recorded and the loop goes on
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_BENCHES := gm_block cmfb bias_block startup trim_block
+CROSSING_RUNS := $(foreach crossing,slow_cold fast_hot_vdd_1.08 fast_hot_passives_wcs slow_cold_passives_bcs,\
+	$(addprefix $(crossing)/,$(CROSSING_BENCHES))) fast_hot_passives_wcs/trimmed slow_cold_passives_bcs/trimmed
+
+crossings: venv layout
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	@printf '%s\n' $(CROSSING_RUNS) > build/crossings/runs
+	@for run in $(CROSSING_RUNS); do \
+		crossing=$${run%/*}; bench=$${run#*/}; \
+		case $$crossing in \
+			fast_hot_vdd_1.08) corner="--corner fast_hot --at vdd=1.08";; \
+			*) corner="--corner $$crossing";; \
+		esac; \
+		mkdir -p build/crossings/$$run; \
+		command="signoff sim $(CROSSING_CONFIG) $$bench $$corner --samples 0 -j 1 --out build/crossings/$$run/sim"; \
+		echo "$$command" | tee build/crossings/$$run/command; \
+		$$command > build/crossings/$$run/output 2>&1; echo $$? > build/crossings/$$run/status; \
+	done
+	python3 scripts/crossings_record.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst
+
+# one transient at 7 kHz and 100 mV near the band edge, at the trimmed code
+edge-tone: venv layout
+	signoff sim signoff/patgyr.toml edge_tone --corner fast_hot --out build/edge_tone
+
 # datasheet plots from the trimmed bench at the three corners
-datasheet:
+datasheet: venv layout
 	@for corner in tt slow_cold fast_hot; do \
 		signoff sim signoff/patgyr.toml trimmed --corner $$corner --samples 0 --out build/datasheet/$$corner || exit 1; \
 	done

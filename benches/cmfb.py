@@ -1,10 +1,12 @@
-from filterbench import Corner, LOAD_FARADS, SOURCE_OHMS, broken_filter, report, simulate, trim_pins
+from filterbench import (Corner, LOAD_FARADS, SOURCE_OHMS, broken_filter, report, require_extracted_core, simulate,
+                         trim_pins)
 from model import measure, spice
 
 NODES = {"in": ("n1p", "n1n"), "mid": ("n2p", "n2n"), "out": ("outp", "outn")}
 CODES = (0, 16, 31)
 
 corner = Corner()
+require_extracted_core(corner)
 figures = {}
 for node, nets in NODES.items():
     margins = []

@@ -83,7 +83,7 @@ def trim_pins(code):
 def deck_text(corner, title, body, filter_cells=True):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     if filter_cells:
-        lines += [f".include {ROOT / 'cells' / 'gyrator.spice'}", f".include {ROOT / 'cells' / 'patgyr.spice'}"]
+        lines += [f".include {ROOT / 'cells' / 'ladder_caps.spice'}", f".include {ROOT / 'cells' / 'patgyr.spice'}"]
     lines += [".options reltol=1e-4", body.strip(), ".end", ""]
     return "\n".join(lines)
 
@@ -126,6 +126,25 @@ wrdata {name}.dat gain
     return data["frequency"], data["gain"]
 
 
+def tone_response(corner, code, name, tone_hz, peak_v, stop_s, step_s, ramp_s=10e-6):
+    """Transient of the whole filter with a differential tone, from the supply ramp: time, output, input."""
+    # supply ramp and tone start together, so start-up is part of the run
+    half = peak_v / 2
+    body = filter_top(code, plus=f"sin(0 {half:g} {tone_hz:g})", minus=f"sin(0 {-half:g} {tone_hz:g})",
+                      supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
+    body += f"""
+.control
+tran {step_s:g} {stop_s:g} 0 {2 * step_s:g} uic
+let vout = v(outp) - v(outn)
+let vin = v(sp) - v(sn)
+wrdata {name}.dat vout vin
+.endc
+"""
+    simulate(corner, name, f"patgyr tone at {tone_hz / 1e3:g} kHz, {peak_v * 1e3:g} mV, code {code}", body)
+    data = spice.read_wrdata(corner.folder / f"{name}.dat", ["vout", "vin"])
+    return data["time"], data["vout"], data["vin"]
+
+
 def response_figures(f, gain_db):
     return {
         "ripple_db": measure.ripple_db(f, gain_db),
@@ -140,24 +159,25 @@ def response_figures(f, gain_db):
 
 def mim_sizes():
     """Distinct MIM sizes of the filter, read from its netlists."""
-    sizes = set()
-    for cell in ("gyrator", "patgyr"):
-        text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        for match in re.finditer(r"cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", text):
-            sizes.add((match.group(1), match.group(2)))
+    sizes = sorted({(width, length) for _, _, _, width, length in mim_instances()})
     if not sizes:
-        raise RuntimeError("no cap_cmim found in cells/gyrator.spice and cells/patgyr.spice")
-    return sorted(sizes)
+        raise RuntimeError("no cap_cmim found in the filter netlists")
+    return sizes
 
 
-def mim_instances():
-    """Every MIM of the filter as (cell, plus, minus, w, l)."""
-    found = []
-    for cell in ("gyrator", "patgyr"):
-        text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        for match in re.finditer(r"^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u",
-                                 text, re.MULTILINE):
-            found.append((cell, *match.groups()))
+def mim_instances(core=None):
+    """Every MIM of the filter as (cell, plus, minus, w, l), w and l in um as written.
+
+    core gives the gyrator core's units as the benches simulate it (see
+    core_capacitors); without it they are read from cells/gyrator.spice.
+    The ladder_caps ports carry the names of the patgyr nets they join.
+    """
+    if core is None:
+        core = schematic_core()
+    found = [("gyrator", *unit) for unit in core["mims"]]
+    text = (ROOT / "cells" / "ladder_caps.spice").read_text()
+    for match in re.finditer(r"^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", text, re.MULTILINE):
+        found.append(("ladder_caps", *match.groups()))
     return found
 
 
@@ -222,19 +242,118 @@ def characterise(corner, codes, name="block"):
     return results, mims
 
 
-def wire_instances():
-    """Every estimated wire load of the filter netlists as (cell, plus, minus, farads)."""
-    scale = {"f": 1e-15, "p": 1e-12}
-    found = []
-    for cell in ("gyrator", "patgyr"):
-        text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        for match in re.finditer(r"^c\S+\s+(\S+)\s+(\S+)\s+(\S+)", text, re.MULTILINE):
-            plus, minus, value = match.groups()
-            number = re.fullmatch(r"([0-9.]+)([fp])", value)
-            if not number:
-                raise RuntimeError(f"wire load value {value} in cells/{cell}.spice is not in f or p")
-            found.append((cell, plus, minus, float(number.group(1)) * scale[number.group(2)]))
+def wire_instances(core=None):
+    """Every wiring capacitor of the filter as (cell, plus, minus, farads).
+
+    patgyr's are estimates. The core's come from core (see core_capacitors),
+    extracted once the core is drawn.
+    """
+    if core is None:
+        core = schematic_core()
+    found = [("gyrator", *wire) for wire in core["wires"]]
+    for plus, minus, value in plain_capacitors((ROOT / "cells" / "patgyr.spice").read_text(), "cells/patgyr.spice"):
+        found.append(("patgyr", plus, minus, value))
     return found
+
+
+# core views
+
+LEAF_MODELS = ("gm", "cmfb", "gyrator_gm", "gyrator_cmfb")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale suffix (1.5f, 2.9e-05, 29.22u)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def plain_capacitors(text, where):
+    """(plus, minus, farads) of every plain capacitor line."""
+    found = []
+    for line in statements(text):
+        fields = line.split()
+        if fields[0][0].lower() == "c" and not fields[0].lower().startswith(".c"):
+            if len(fields) < 4:
+                raise RuntimeError(f"capacitor line in {where} has no value: {line}")
+            found.append((fields[1], fields[2], spice_number(fields[3])))
+    return found
+
+
+def statements(text):
+    """Netlist lines without comments, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise RuntimeError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt(text, name, where):
+    """Ports and body lines of one subcircuit in a netlist text."""
+    lines = statements(text)
+    heads = [index for index, line in enumerate(lines)
+             if line.lower().startswith(".subckt") and line.split()[1].lower() == name]
+    if len(heads) != 1:
+        raise RuntimeError(f"{where} holds {len(heads)} subcircuits named {name}, expected one")
+    head = heads[0]
+    for end in range(head + 1, len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            break
+    else:
+        raise RuntimeError(f"{where}: subcircuit {name} has no .ends")
+    ports = [field for field in lines[head].split()[2:] if "=" not in field]
+    return ports, lines[head + 1:end]
+
+
+def core_view(ports, body, where):
+    """MIM units and wiring capacitors of a gyrator netlist, and whether it is a flat extraction."""
+    mims, leaves = [], 0
+    for line in body:
+        fields = line.split()
+        kept = [field for field in fields if "=" not in field]
+        model = kept[-1].lower()
+        if model in LEAF_MODELS:
+            leaves += 1
+        if model == "cap_cmim":
+            params = {key.lower(): value for key, _, value in (field.partition("=") for field in fields if "=" in field)}
+            if "w" not in params or "l" not in params:
+                raise RuntimeError(f"{where}: MIM without w and l: {line}")
+            width, length = (spice_number(params[key]) for key in ("w", "l"))
+            # a size written without a unit is in um, one written in metres is scaled
+            width, length = (value * 1e6 if value < 1e-3 else value for value in (width, length))
+            mims.append((kept[1], kept[2], f"{width:.6g}", f"{length:.6g}"))
+    wires = plain_capacitors("\n".join(body), where)
+    return {"ports": ports, "mims": mims, "wires": wires, "extracted": leaves == 0 and bool(wires)}
+
+
+def schematic_core():
+    text = (ROOT / "cells" / "gyrator.spice").read_text()
+    return core_view(*subckt(text, "gyrator", "cells/gyrator.spice"), "cells/gyrator.spice")
+
+
+def core_capacitors(corner):
+    """The gyrator core as the benches of this corner simulate it, from $SIGNOFF_NETLIST."""
+    text = corner.netlist.read_text(errors="replace")
+    return core_view(*subckt(text, "gyrator", str(corner.netlist)), str(corner.netlist))
+
+
+def require_extracted_core(corner):
+    """Stop a bench whose figure must come from the extracted core when the schematic one is loaded."""
+    core = core_capacitors(corner)
+    if not core["extracted"]:
+        raise RuntimeError(f"the gyrator in {corner.netlist} is the schematic, not the extracted core: "
+                           "give the gyrator cell its layout in the sign-off configuration")
+    return core
 
 
 def gm_lengths():
@@ -251,25 +370,27 @@ def gm_lengths():
     return found
 
 
-def node_capacitances(entry, mims):
-    """Differential capacitance at each ladder node from MIMs and device admittances."""
+def node_capacitances(entry, mims, core=None):
+    """Differential capacitance at each ladder node from MIMs, wiring and device admittances."""
     nodes = {"in": ("n1p", "n1n"), "mid": ("n2p", "n2n"), "out": ("outp", "outn")}
     pair_of = {}
     for node, (plus, minus) in nodes.items():
         pair_of[plus] = (node, 1)
         pair_of[minus] = (node, -1)
-    core_ports = {"a": {"in_p": "n1p", "in_n": "n1n", "mid_p": "n2p", "mid_n": "n2n"},
-                  "b": {"in_p": "outn", "in_n": "outp", "mid_p": "n2p", "mid_n": "n2n"}}
+    core_ports = {"a": {"in_p": "n1p", "in_n": "n1n", "mid_p": "n2p", "mid_n": "n2n",
+                        "smid_p": "n2p", "smid_n": "n2n", "sin_p": "n1p", "sin_n": "n1n"},
+                  "b": {"in_p": "outn", "in_n": "outp", "mid_p": "n2p", "mid_n": "n2n",
+                        "smid_p": "n2p", "smid_n": "n2n", "sin_p": "outn", "sin_n": "outp"}}
 
     def placed(cell, plus, minus):
         """Top-level nets of a capacitor's ends, once for each gyrator core where it sits in one."""
-        if cell == "patgyr":
+        if cell in ("patgyr", "ladder_caps"):
             return [(plus, minus)]
         return [(ports.get(plus, plus), ports.get(minus, minus)) for ports in core_ports.values()]
 
     caps = {"in": 0.0, "mid": 0.0, "out": 0.0, "C2": 0.0}
-    for cell, plus, minus, width, length in mim_instances():
-        value = mims[(width, length)]
+    for cell, plus, minus, width, length in mim_instances(core):
+        value = measured_mim(mims, width, length)
         for a, b in placed(cell, plus, minus):
             if a in pair_of and b in pair_of and pair_of[a][0] == pair_of[b][0]:
                 caps[pair_of[a][0]] += value
@@ -280,9 +401,16 @@ def node_capacitances(entry, mims):
                 caps["C2"] += value / 4
             else:
                 raise RuntimeError(f"MIM from {a} to {b} in {cell} is not a ladder capacitor")
-    for cell, plus, minus, value in wire_instances():
+    for cell, plus, minus, value in wire_instances(core):
         for a, b in placed(cell, plus, minus):
-            if a in pair_of and b == "vss":
+            if a in pair_of and b in pair_of and pair_of[a][0] == pair_of[b][0]:
+                caps[pair_of[a][0]] += value
+            elif cell == "gyrator":
+                # extracted wiring to any other net counts as grounded, at each ladder end it touches
+                for end in (a, b):
+                    if end in pair_of:
+                        caps[pair_of[end][0]] += value / 4
+            elif a in pair_of and b == "vss":
                 caps[pair_of[a][0]] += value / 4
             elif a in pair_of or b in pair_of:
                 raise RuntimeError(f"wire load from {a} to {b} in {cell} is not to vss")
@@ -295,12 +423,21 @@ def node_capacitances(entry, mims):
     return {"C_in": caps["in"], "C_mid": caps["mid"], "C_out": caps["out"], "C2": caps["C2"]}
 
 
-def model_elements(entry, mims):
+def measured_mim(mims, width, length):
+    """Measured capacitance of a unit, matched to a measured size within 1%."""
+    for (measured_width, measured_length), value in mims.items():
+        if (abs(float(width) / float(measured_width) - 1) < 0.01
+                and abs(float(length) / float(measured_length) - 1) < 0.01):
+            return value * float(width) * float(length) / (float(measured_width) * float(measured_length))
+    raise RuntimeError(f"no measured MIM near {width} by {length} um")
+
+
+def model_elements(entry, mims, core=None):
     values = {element: entry[instance]["gm"] for instance, _, _, element in INSTANCES}
     for node in ("in", "mid", "out"):
         values[f"go_{node}"] = sum(entry[instance]["g_out"] for instance, *_ in INSTANCES
                                    if OUTPUT_NODE[instance] == node)
-    values.update(node_capacitances(entry, mims))
+    values.update(node_capacitances(entry, mims, core))
     return values
 
 
@@ -325,9 +462,10 @@ def trim_law(table):
 def trim_search(corner):
     """Production-style trim: the model proposes a code, the filter on transistors picks among it and its neighbours."""
     table, mims = characterise(corner, range(CODES))
+    core = core_capacitors(corner)
     trimmed = {element: [table[code][instance]["gm"] for code in range(CODES)]
                for instance, _, _, element in INSTANCES if element != "G_in"}
-    fixed = model_elements(table[MID_CODE], mims)
+    fixed = model_elements(table[MID_CODE], mims, core)
     for element in trimmed:
         fixed.pop(element)
     proposal = trim.search(trimmed, fixed)
@@ -341,7 +479,7 @@ def trim_search(corner):
         raise RuntimeError(f"trim out of range: transistors chose code {code}")
 
     shutil.copyfile(corner.folder / f"trim_{code}.dat", corner.folder / "trimmed_response.dat")
-    model_edge = trim.model_edge_khz(ladder.measured_elements(model_elements(table[code], mims)))
+    model_edge = trim.model_edge_khz(ladder.measured_elements(model_elements(table[code], mims, core)))
     figures = dict(candidates[code][2])
     figures["model_edge_khz"] = model_edge
     figures["model_error_pct"] = abs(model_edge / figures["edge_khz"] - 1) * 100
@@ -359,65 +497,52 @@ def report(figures):
 # flat netlist for loop breaking
 
 def subckt_body(cell):
-    """Instance lines of one of our subcircuits, continuation lines joined."""
-    text = (ROOT / "cells" / f"{cell}.spice").read_text()
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise RuntimeError(f"cells/{cell}.spice starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
-    if len(heads) != 1 or not lines[-1].lower().startswith(".ends"):
-        raise RuntimeError(f"cells/{cell}.spice must hold exactly one subcircuit")
-    ports = lines[heads[0]].split()[2:]
-    return ports, lines[heads[0] + 1:-1]
+    """Ports and instance lines of one of our subcircuits, continuation lines joined."""
+    where = f"cells/{cell}.spice"
+    return subckt((ROOT / where).read_text(), cell, where)
 
 
-def flat_filter():
-    """patgyr with its gyrator cores expanded, leaf cells kept as instances."""
-    top_ports, top_lines = subckt_body("patgyr")
-    core_ports, core_lines = subckt_body("gyrator")
-    flat = []
-    for line in top_lines:
-        fields = line.split()
-        if fields[-1] != "gyrator":
-            flat.append(line)
-            continue
-        name = fields[0]
-        nets = dict(zip(core_ports, fields[1:1 + len(core_ports)]))
-        for inner in core_lines:
-            parts = inner.split()
-            kept = [part for part in parts[1:] if "=" not in part]
-            params = [part for part in parts[1:] if "=" in part]
-            model = kept[-1]
-            renamed = [nets.get(net, f"{name}_{net}") for net in kept[:-1]]
-            flat.append(" ".join([f"{parts[0]}_{name}", *renamed, model, *params]))
-    return top_ports, flat
+def break_lines(net):
+    """A loop break at one sense input, as described in broken_filter."""
+    # a 1 GH choke in place of the resistor made the operating point fail at slow_cold, code 31;
+    # gmin across 1 Gohm moves the sense input by under 1 mV
+    return [f"rbreak_{net} {net} {net}_sense 1g", f"cbreak_{net} {net}_sense inj 1"]
+
+
+# 1 fS from every node to ground, so the operating point of a broken loop never meets a singular matrix
+BREAK_OPTIONS = ".options rshunt=1e15"
+
+
+# sense inputs of each common-mode loop: leaf cmfb by position, gyrator core by pin name
+CORE_SENSE_PINS = (("smid_p", "smid_n"), ("sin_p", "sin_n"))
 
 
 def broken_filter(node_nets):
-    """Flat filter whose cmfb sense inputs on node_nets reach the node only through a 1 GH choke.
+    """patgyr's body with every common-mode sense input on node_nets moved behind a break.
 
-    A 1 F capacitor from each sense input to inj then carries the injected
-    common-mode signal, so every loop at that node is broken at once.
+    Each moved input reaches the node through 1 Gohm and inj through 1 F, so
+    in the sweep it follows only the injected common-mode signal, while at DC
+    it sits on the node. Every loop at that node is broken at once: the leaf
+    cmfb instances and the gyrator cores, whose sense inputs are pins of the
+    core.
     """
-    ports, lines = flat_filter()
+    ports, lines = subckt_body("patgyr")
+    core_ports, _ = subckt_body("gyrator")
+    core_slots = [tuple(core_ports.index(pin) + 1 for pin in pair) for pair in CORE_SENSE_PINS]
     out = []
     broken = 0
     for line in lines:
         fields = line.split()
-        if fields[-1] == "cmfb" and set(fields[1:3]) == set(node_nets):
-            fields[1:3] = [f"{net}_sense" for net in fields[1:3]]
-            broken += 1
+        model = [field for field in fields if "=" not in field][-1]
+        slots = [(1, 2)] if model == "cmfb" else core_slots if model == "gyrator" else []
+        for plus, minus in slots:
+            if {fields[plus], fields[minus]} == set(node_nets):
+                fields[plus], fields[minus] = f"{fields[plus]}_sense", f"{fields[minus]}_sense"
+                broken += 1
         out.append(" ".join(fields))
     if broken == 0:
-        raise RuntimeError(f"no cmfb senses {node_nets}")
+        raise RuntimeError(f"no common-mode loop senses {node_nets}")
     for net in node_nets:
-        out += [f"lbreak_{net} {net} {net}_sense 1e9", f"cbreak_{net} {net}_sense inj 1"]
+        out += break_lines(net)
+    out.append(BREAK_OPTIONS)
     return ports, out, broken

@@ -1,5 +1,5 @@
 patgyr response at the mid trim code
-.include cells/gyrator.spice
+.include cells/ladder_caps.spice
 .include cells/patgyr.spice
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 patgyr bias start-up from a supply ramp
-.include cells/gyrator.spice
+.include cells/ladder_caps.spice
 .include cells/patgyr.spice
 .param tramp=1u
 

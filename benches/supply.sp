@@ -1,5 +1,5 @@
 patgyr supply current after start-up
-.include cells/gyrator.spice
+.include cells/ladder_caps.spice
 .include cells/patgyr.spice
 
 * the supply ramps from zero, so the idle state is reached by start-up and not by a dc solution

@@ -1,7 +1,6 @@
 trim block code sweep
 
 .param code=16
-.param iref_nominal=130n ; i_b of the bias cell at tt
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -15,7 +14,11 @@ vt1 trim1 0 {vdd*b1}
 vt2 trim2 0 {vdd*b2}
 vt3 trim3 0 {vdd*b3}
 vt4 trim4 0 {vdd*b4}
-isink iref 0 {iref_nominal}
+
+* reference from the bias cell, so the corner moves it as in the filter
+xref vdd vcm iref g_in c_in vdd 0 bias
+xlg_in g_in g_in vddl vddl sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlc_in c_in c_in vddl vddl sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 xdut trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 vdd 0 trim
 

@@ -10,7 +10,27 @@ xtailn srcn ibias vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=
 * bulks tie to their own sources so that gmb does not scale R_D
 xpairp outp inn srcp srcp sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion, long for output resistance
 xpairn outn inp srcn srcn sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion, long for output resistance
-xrd srcp srcn vss rppd w=0.5u l={lrd} ; degeneration R_D, sets Gm
+* R_D as 20 equal rppd segments, drawn one device each, because every rppd carries its own end resistance
+xrd1 srcp rd1 vss rppd w=0.5u l={lrd/20} ; degeneration R_D, sets Gm
+xrd2 rd1 rd2 vss rppd w=0.5u l={lrd/20}
+xrd3 rd2 rd3 vss rppd w=0.5u l={lrd/20}
+xrd4 rd3 rd4 vss rppd w=0.5u l={lrd/20}
+xrd5 rd4 rd5 vss rppd w=0.5u l={lrd/20}
+xrd6 rd5 rd6 vss rppd w=0.5u l={lrd/20}
+xrd7 rd6 rd7 vss rppd w=0.5u l={lrd/20}
+xrd8 rd7 rd8 vss rppd w=0.5u l={lrd/20}
+xrd9 rd8 rd9 vss rppd w=0.5u l={lrd/20}
+xrd10 rd9 rd10 vss rppd w=0.5u l={lrd/20}
+xrd11 rd10 rd11 vss rppd w=0.5u l={lrd/20}
+xrd12 rd11 rd12 vss rppd w=0.5u l={lrd/20}
+xrd13 rd12 rd13 vss rppd w=0.5u l={lrd/20}
+xrd14 rd13 rd14 vss rppd w=0.5u l={lrd/20}
+xrd15 rd14 rd15 vss rppd w=0.5u l={lrd/20}
+xrd16 rd15 rd16 vss rppd w=0.5u l={lrd/20}
+xrd17 rd16 rd17 vss rppd w=0.5u l={lrd/20}
+xrd18 rd17 rd18 vss rppd w=0.5u l={lrd/20}
+xrd19 rd18 rd19 vss rppd w=0.5u l={lrd/20}
+xrd20 rd19 srcn vss rppd w=0.5u l={lrd/20}
 
 * cascoded loads
 xcascp outp vcas dropp vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode for output resistance
@@ -19,10 +39,10 @@ xcascn outn vcas dropn vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd
 xloadn dropn cmc vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; load, low gm for noise, mirrors cmc
 
 * cascode gate
-* a narrower replica under the cascode copy puts the load drains near 0.2 v, where the long loads saturate
+* the replica sets the load drains so that load and cascode both keep vds above vdss at a 30 mV swing, fast_hot included
 xtailc vcas ibias vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; feeds the cascode bias leg
 xcascref vcas vcas dropref vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; copy of the cascodes
-xloadref dropref vcas vss vss sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sets the load drain voltage
+xloadref dropref vcas vss vss sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sets the load drain voltage
 * estimated wire loads, about 0.1 fF per um of route
 * plain capacitors, because they stand for routing and not for a device
 cw_srcp srcp vss 5f ; ends of the folded r_d

@@ -15,24 +15,16 @@ xgm_src n1n n1p n1p n1n cmc_src g_src vdd vss gm lrd=875u
 xcm_src n1p n1n vcm cmc_src c_src vdd vss cmfb
 
 * simulated inductor: in to mid, then mid to out with one port crossed
-xgyr_a n1p n1n n2p n2n cmc_a2 cmc_a1 vcm g_a2 g_a1 c_a2 c_a1 vdd vss gyrator
-xgyr_b outn outp n2p n2n cmc_b2 cmc_b1 vcm g_b2 g_b1 c_b2 c_b1 vdd vss gyrator
+xgyr_a n1p n1n n2p n2n n2p n2n n1p n1n vcm g_a2 g_a1 c_a2 c_a1 vdd vss gyrator
+xgyr_b outn outp n2p n2n n2p n2n outn outp vcm g_b2 g_b1 c_b2 c_b1 vdd vss gyrator
 
 * load termination
 xgm_load outn outp outp outn cmc_load g_load vdd vss gm lrd=875u
 xcm_load outp outn vcm cmc_load c_load vdd vss cmfb
 
-* ladder capacitors
-xc_in n1p n1n cap_cmim w=142.6u l=142.6u
-xc_out outp outn cap_cmim w=140.3u l=140.3u
-xc2_p n1p outp cap_cmim w=119.2u l=119.2u
-xc2_n n1n outn cap_cmim w=119.2u l=119.2u
+* ladder capacitors and the common-mode pole of in and out, in mim units
+xcaps n1p n1n outp outn vss ladder_caps
 
-* common-mode pole, 3 pf per side
-xcg_in_p n1p vss cap_cmim w=44.7u l=44.7u
-xcg_in_n n1n vss cap_cmim w=44.7u l=44.7u
-xcg_out_p outp vss cap_cmim w=44.7u l=44.7u
-xcg_out_n outn vss cap_cmim w=44.7u l=44.7u
 * estimated wire loads, about 0.1 fF per um of route between the blocks
 cw_n1p n1p vss 40f ; ladder nodes run around the mim field
 cw_n1n n1n vss 40f

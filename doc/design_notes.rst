@@ -117,3 +117,101 @@ A command bench that named one cell got a ``$SIGNOFF_NETLIST`` holding only
 that cell, so the test top of the cmfb bench, which uses every leaf cell,
 could not be built from it. Every command bench now lists all
 four leaf cells (gm, cmfb, bias, trim).
+
+Cascode bias lopsided at fast_hot
+---------------------------------
+
+The replica that sets the cascode gate of every transconductor (a
+0.5 um by 40 um NMOS under a copy of the cascode) put the load drains at
+0.33 V at fast_hot, because its long, narrow device runs in moderate
+inversion and its gate-source voltage grows with temperature. With the
+output 30 mV below vcm (node mid at a 100 mV input) the cascodes kept 1.2 U_T
+of drain-source voltage, below their saturation voltage, and the gyrator gm
+fell to G / g_out = 170. At slow_cold the same bias left the loads 3.9 U_T
+above saturation. The replica is now 0.5 um by 16 um, which lowers the load
+drains to 0.19 V (tt), 0.16 V (slow_cold) and 0.23 V (fast_hot).
+
+The gm_block bench prints the stack at that swing (``cascode_vds_ut``, the
+smaller cascode drain-source voltage over U_T, and ``stack_margin_ut``, the
+least drain-source voltage above the model's saturation voltage vdss over
+tail, pair, cascode and load, in U_T). Both were taken with the bias and trim
+cells at code 16, before the change from a copy of the netlists with the old
+replica, after it from the netlists of this revision
+(``signoff sim signoff/patgyr.toml gm_block --corner C``).
+
+==============================  ======  =========  ========
+figure                          tt      slow_cold  fast_hot
+==============================  ======  =========  ========
+cascode vds / U_T, before       3.32    8.20       1.22
+cascode vds / U_T, after        7.44    12.02      5.26
+least vds - vdss (U_T), before  -0.94   3.94       -3.10
+least vds - vdss (U_T), after   1.37    1.62       1.02
+G / g_out, before               354     467        170
+G / g_out, after                343     465        192
+==============================  ======  =========  ========
+
+Every cascode now keeps more than 4 U_T across it and every device of the
+stack stays above its saturation voltage at every corner. A margin of 4 U_T
+above vdss on both cascode and load cannot be reached at fast_hot with vcm at
+vdd / 3: the two saturation voltages alone take 0.35 V of the 0.41 V below
+the lowest output. THD at fast_hot did not move with the fix (-46.43 dBc
+before, -46.24 dBc after, thd bench on the schematic core), which shows that
+the pair, not the output stack, sets the distortion there.
+
+Printed figures split by ngspice notes
+--------------------------------------
+
+The gm_block bench once stopped on a figure it could not read at slow_cold.
+ngspice wrote a gmin-stepping note on stderr into the middle of a line that
+it was printing on buffered stdout. Every deck that the model and the
+command benches run now starts ngspice under ``stdbuf -oL``, so each printed
+line reaches the log whole.
+
+Drawn core
+----------
+
+These failures were met while the gyrator core was brought to zero DRC
+errors and an LVS match (``signoff run signoff/gyrator.toml``).
+
+- Flattening with ``-nolabels`` also removed the top cell's port labels, so
+  LVS found no ports. The script flattens with ``-nolabels -dotoplabels``.
+- Vias placed at the centres of label boxes fell off the 5 nm grid and came
+  out 0.195 um wide, which Magic reported as 44 problems when it wrote the
+  GDS. The script now places them from the lower-left corner and stops when
+  Magic reports any problem on writing.
+- One gate contact per device (``botc 0``) left pSD.i and pSD.j errors at the
+  open gate end. Every device keeps the generator's two gate contacts.
+- Unused via pads of the generators (rppd ends, the source strip of the
+  cascode replica) broke M2.d, the minimum Metal2 area. Those vias are turned
+  off in the generator and the script's own stacked via carries a Metal2 pad
+  of 0.3 um by 0.5 um.
+- A via2 placed on a generator's via1 strip split the strip, and the cut
+  arrays of the pieces broke V1.b, M1.b and M2.b after flattening. Stacks are
+  now generated without source and drain vias and the script draws its own.
+- A 1 um Metal1 rail over the guard ring covered the lower gate contacts of
+  the cascode replica and the cmc diode, which shorted vcas and cmc to vss.
+  The rail now runs 0.45 um outside the ring and joins it through 0.28 um
+  taps, which also keeps the ring from becoming a wide line under M1.e.
+- The well of the cmfb degeneration devices was left floating, because its
+  bridges stopped 0.46 um short of the ring. They now reach the ring's centre
+  line.
+- The cmc line from a transconductor passed 0.05 um from the cmfb's vcm
+  track. The cmfb now lays its cmc track on the incoming line.
+- A placement procedure read the box after a selection and so moved nothing.
+  It now computes the offset first and checks the result.
+- An uncaught Tcl error in batch Magic still exits 0. The whole build runs in
+  a ``catch`` that exits 1, and a generator that clamps a parameter (the
+  cap_cmim generator above 30 um) stops it.
+
+Loop break without an operating point
+-------------------------------------
+
+With the extracted core, the cmfb bench found no operating point at
+slow_cold for node in at code 31. Gmin and source stepping both failed on a
+singular matrix at the inner nodes of the segmented R_D, and ngspice fell back
+to a transient, which the bench refuses. The break then was a 1 GH choke from
+the node to each sense input, and the same circuit without the break solved at
+once. The choke is now a 1 Gohm resistor (with 1 F to the injected signal as
+before), which solves in under 3 s and moves the sense input by under 1 mV
+through gmin. A 1 ohm resistor also solved, but it tied the high-impedance
+node to the injected signal and read a loop gain of exactly 1.

@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was read against the specification by people outside the design, who
-worked concrete cases through it by hand with the ideal ladder equations. No
-transistor circuit was simulated in that review. Every finding below was fixed
-in the plan before the circuits were drawn, and each has the test or run that
-covers it now. Where that test is not built yet, the row says so and the item
-stands in ``signoff/pending``.
+The plan was reviewed by reading it against the specification, with hand
+calculation on the ideal ladder equations. Nothing was simulated in that
+review. Every finding below was fixed in the plan before the circuits were
+drawn, and each row names the test or run that covers it now. Where that test
+is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 Findings
 --------
@@ -38,8 +37,9 @@ Findings
        (``gm_code0_ratio``, ``gm_code31_ratio``, ``gm_step_max_pct``, tested
        in ``tests/test_trim_law.py``). The
        trim search fails when the model or the transistors pick code 0 or
-       31 (``tests/test_trim.py``). The run at the passives crossings is not
-       built yet.
+       31 (``tests/test_trim.py``). The trimmed bench at both passives
+       crossings is part of ``make crossings``, whose record is in the
+       crossings section of this documentation.
    * - R2
      - The error chain of the trimmed edge does not close. Half a 2.5% step,
        a model error within 2%, and the unrelated 0.8% sigma that block
@@ -63,8 +63,8 @@ Findings
        reduced loop gain, and about 3 pF per side from every ladder node to
        vss as the dominant common-mode pole.
      - Rows cm_stability_in, cm_stability_mid and cm_stability_out at the
-       three corners, at codes 0, 16 and 31. The rerun of node mid with the
-       extracted core is not built yet.
+       three corners, at codes 0, 16 and 31, with the extracted core in both
+       gyrator instances, and the cmfb bench at the crossings.
    * - R4
      - At g = G node mid peaks at 0.9 times the input near the edge. A 100 mV
        tone at 7.0 kHz then comes out 1.33 dB (typical) and 2.0 dB
@@ -72,9 +72,10 @@ Findings
      - medium
      - g = 1.5 G, so node mid peaks at 0.6 times the input. C_mid grows to
        37.6 pF.
-     - Not built yet: the model record of large-signal gain and HD3 against
-       frequency at fast_hot, and one transistor transient at 7 kHz and
-       100 mV at fast_hot.
+     - One transistor transient at 7 kHz and 100 mV at fast_hot at the
+       trimmed code (``make edge-tone``), recorded in the datasheet. The model
+       record of large-signal gain and HD3 against frequency is not built yet
+       and stands in ``signoff/pending``.
    * - R5
      - Breaking one cmc of a node that carries k loops reads
        L / (1 + (k - 1) L), not the node's loop. For loops of DC gain 200
@@ -98,17 +99,145 @@ Findings
        and on a command bench, and both must fail.
    * - R7
      - Overload of a gyrator-capacitor resonator can latch into a large
-       oscillation (the gyrator thesis, section 1.14). The reviewers did not
-       show it failing.
+       oscillation (doctoral thesis on electronic gyrators and their
+       monolithic design, section 1.14). The review did not show it failing.
      - low
-     - None needed yet.
-     - Not built yet: a tone at three times full scale, removed, after which
-       the output must be linear again within 1 ms.
+     - None needed. The overload run shows no latch-up.
+     - Row overload_recovery (overload bench): a 1 kHz tone at 300 mV peak
+       for 2 ms, then at 100 mV. THD from 1 ms after the step must lie
+       within 1 dB of the THD without the overload, at every corner.
    * - R8
      - The thd row stays on the schematic gyrator once the core is drawn.
        A schematic filter at -38 dBc could hide an extracted one at -34 dBc.
      - medium
-     - Once drawn, the thd bench must load the extracted netlist for both
-       gyrator instances at every corner and fail when it is missing.
-     - Not built yet, because the core is not drawn. The rule stands in
-       ``signoff/pending``.
+     - The models configuration gives the gyrator cell its layout, so every
+       bench simulates the extracted core in both instances at every corner.
+       The thd and cmfb benches stop when the gyrator in their netlist is
+       not a flat extraction with wiring capacitors.
+     - ``tests/test_core_view.py`` feeds the check a schematic and an
+       extracted core. ``signoff sim signoff/patgyr.toml cmfb --schematic``
+       stops with that message.
+
+Drawn core
+----------
+
+The drawn-core plan (floorplan, matching, LVS netlist and checks) was reviewed
+by reading it against the first-cut netlists, the kit's generators,
+extraction rules and LVS setup. Nothing was simulated, checked for DRC or run
+through LVS in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - Each C_mid half was one 77.3 um MIM. The cap_cmim generator clamps a
+       side to 30 um and reports it only on its console, and one MIM device
+       above 5,625 um2 breaks MIM.g. Drawn as units it still fails LVS,
+       because netgen adds area and perimeter of the units.
+     - high
+     - Every MIM of the filter is written as unit squares of at most 30 um,
+       one instance each: 16 units of 29.22 um in the core, 89 units in
+       ``cells/ladder_caps.spice``. The layout script stops when a generator
+       draws a size other than the one asked for.
+     - LVS of the drawn core (``signoff run signoff/gyrator.toml``).
+       ``tests/test_netlists.py`` holds every unit to 30 um and each bank to
+       the area of the capacitor it replaces. The model reads the units.
+   * - D2
+     - At node out, core b's backward cmfb closes a second loop beside
+       gload's, so breaking gload's loop alone reads a gain that peaks near
+       -3.5 dB and never crosses 0 dB.
+     - medium
+     - The cmfb bench breaks every loop of a node at once: mid at both
+       cores' forward sense pins, in at core a's backward sense pins and
+       the cmfb of gin and gsrc, out at core b's backward sense pins and the
+       cmfb of gload. A loop gain below 1 at the first point is an error.
+     - Rows cm_stability_in, _mid and _out on the extracted core, and row
+       cm_stability_core of the core alone (``benches/core_loops.py``).
+       ``tests/test_measure.py`` has a half-broken node, which must fail.
+   * - D3
+     - Dropping the wire loads from gm and cmfb for LVS would also drop them
+       from gin, gsrc, gload and their cmfb, which are not drawn.
+     - medium
+     - ``layout/gyrator_lvs.py`` types out the core's LVS netlist from
+       cells/gyrator.spice, gm.spice and cmfb.spice without plain
+       capacitors, with the leaves renamed gyrator_gm and gyrator_cmfb.
+     - LVS of the drawn core. ``tests/test_netlists.py`` checks that the
+       committed netlist is the generator's output and holds no capacitor.
+   * - D4
+     - The matching plan paired forward against backward inside one core,
+       which only scales L2 and is trimmed away. The floating inductor needs
+       g_a1 = g_b1 and g_a2 = g_b2 across the two instances.
+     - medium
+     - Matching is planned across the two instances, placed mirrored and
+       adjacent in the top level, with trim's a1/b1 and a2/b2 outputs as
+       matched pairs.
+     - Not built yet: the a-to-b Gm sigma of the block mismatch run stands in
+       ``signoff/pending`` with the model's mismatch terms. The top level is
+       not drawn.
+   * - D5
+     - R_D drawn as 20 rppd segments carries about 70 ohm of end resistance
+       per segment, which one schematic device does not.
+     - low
+     - R_D is 20 equal segments in cells/gm.spice, in every transconductor,
+       so the block benches that feed the model see the drawn resistor.
+     - Row model_agreement with the extracted core at every corner.
+
+First-cut repairs
+-----------------
+
+Found by reading the netlists and benches of the first cut and by runs of
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - ``make response`` on a fresh clone with an empty HOME stopped on a
+       missing scipy, because only the CI script made the Python venv.
+     - medium
+     - Every make target that runs Python depends on the venv, which make
+       builds on first use and refuses with a clear message where
+       python3-venv is missing.
+     - ``make response`` and ``.ci/run`` on a fresh clone with an empty HOME.
+   * - F2
+     - This page described the review of the plan as work of named groups of
+       people and claimed more than was done.
+     - low
+     - The text says what was done: reading with hand calculation on the
+       ideal ladder, and no simulation.
+     - Reading of this page against the review record.
+   * - F3
+     - The datasheet's mismatch table held two runs of the same samples with
+       different codes, and its text contradicted the second.
+     - low
+     - One run, named, with the codes that the transistor check changed.
+     - The mismatch table of the datasheet.
+   * - F4
+     - At fast_hot the cascodes of every transconductor kept 0.11 V, below
+       their saturation voltage, while the loads had 0.33 V. G / g_out fell
+       to 191 and THD was worst there.
+     - medium
+     - The cascode replica is 0.5 um by 16 um in place of 40 um, so cascode
+       and load both stay above saturation at the swing of a 100 mV input.
+     - gm_block prints ``cascode_vds_ut`` and ``stack_margin_ut`` at every
+       corner. Before and after are in the design notes.
+   * - F5
+     - The gm block bench typed again the R_D lengths and bias currents of
+       the netlists, so a change to the cells did not reach it.
+     - low
+     - ``benches/gm_block.py`` reads the lengths from the netlists and biases
+       every cell from the filter's bias and trim cells at codes 0, 16 and
+       31. The trim block bench takes its reference from the bias cell.
+     - ``make blocks``.

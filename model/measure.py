@@ -94,42 +94,11 @@ def worst(values):
 
 
 def thd_dbc(t, v, f0, periods, samples_per_period=256):
-    """THD (harmonics 2 to 9) over the last whole periods of f0.
-
-    The record is resampled on a uniform grid with a cubic spline, because
-    transient time points are not uniform, and the DFT then spans whole periods
-    so no window is needed.
-    """
-    t, v = _sweep(t, v, "thd_dbc", positive=False)
-    try:
-        f0 = float(f0)
-    except (TypeError, ValueError):
-        raise ValueError(f"thd_dbc: fundamental is not a number: {f0!r}") from None
-    if not (math.isfinite(f0) and f0 > 0.0):
-        raise ValueError(f"thd_dbc: fundamental must be positive, got {f0}")
-    if not isinstance(periods, (int, np.integer)) or periods < 1:
-        raise ValueError(f"thd_dbc: periods must be a positive whole number, got {periods}")
-    if samples_per_period <= 2 * max(HARMONICS):
-        raise ValueError(f"thd_dbc: {samples_per_period} samples per period cannot resolve harmonic {max(HARMONICS)}")
-
-    periods = int(periods)
-    span = periods / f0
-    start = t[-1] - span
-    if start < t[0] - 1e-9 * span:
-        held = math.floor((t[-1] - t[0]) * f0 + 1e-9)
-        raise ValueError(f"thd_dbc: record holds {held} whole periods, {periods} asked")
-
-    first = max(int(np.searchsorted(t, start)) - 3, 0)
-    count = periods * samples_per_period
-    uniform = start + np.arange(count) * (span / count)
-    samples = CubicSpline(t[first:], v[first:])(uniform)
-
-    spectrum = np.abs(np.fft.rfft(samples))
-    fundamental = spectrum[periods]
-    if fundamental <= 0.0:
+    """THD (harmonics 2 to 9) over the last whole periods of f0."""
+    amplitudes = harmonic_amplitudes(t, v, f0, periods, [1, *HARMONICS], samples_per_period, "thd_dbc")
+    if amplitudes[0] <= 0.0:
         raise ValueError("thd_dbc: no fundamental in the record")
-    harmonic_power = sum(spectrum[k * periods] ** 2 for k in HARMONICS)
-    return 10.0 * math.log10(harmonic_power / fundamental**2)
+    return 10.0 * math.log10(sum(a**2 for a in amplitudes[1:]) / amplitudes[0] ** 2)
 
 
 def _power_law_integral(f1, f2, s1, s2):
@@ -188,3 +157,52 @@ def phase_margin_deg(f, loop):
     phase = np.unwrap(np.angle(loop))
     phase_at = phase[i - 1] + fraction * (phase[i] - phase[i - 1])
     return 180.0 + math.degrees(phase_at)
+
+
+def gain_at_db(f, gain_db, f_at):
+    """Gain of a sweep at one frequency, interpolated in log f."""
+    f, gain_db = _sweep(f, gain_db, "gain_at_db")
+    try:
+        f_at = float(f_at)
+    except (TypeError, ValueError):
+        raise ValueError(f"gain_at_db: frequency is not a number: {f_at!r}") from None
+    if not f[0] <= f_at <= f[-1]:
+        raise ValueError(f"gain_at_db: {f_at:g} Hz is outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    return _at(f, gain_db, f_at)
+
+
+def harmonic_amplitudes(t, v, f0, periods, orders, samples_per_period=256, name="harmonic_amplitudes"):
+    """Peak amplitudes of the given harmonics of f0 over the last whole periods of a transient.
+
+    The record is resampled on a uniform grid with a cubic spline, because
+    transient time points are not uniform, and the DFT then spans whole periods
+    so no window is needed.
+    """
+    t, v = _sweep(t, v, name, positive=False)
+    try:
+        f0 = float(f0)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: fundamental is not a number: {f0!r}") from None
+    if not (math.isfinite(f0) and f0 > 0.0):
+        raise ValueError(f"{name}: fundamental must be positive, got {f0}")
+    if not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError(f"{name}: periods must be a positive whole number, got {periods}")
+    orders = list(orders)
+    if not orders or not all(isinstance(order, (int, np.integer)) and order >= 1 for order in orders):
+        raise ValueError(f"{name}: orders must be whole numbers from 1, got {orders}")
+    if samples_per_period <= 2 * max(orders):
+        raise ValueError(f"{name}: {samples_per_period} samples per period cannot resolve harmonic {max(orders)}")
+
+    periods = int(periods)
+    span = periods / f0
+    start = t[-1] - span
+    if start < t[0] - 1e-9 * span:
+        held = math.floor((t[-1] - t[0]) * f0 + 1e-9)
+        raise ValueError(f"{name}: record holds {held} whole periods, {periods} asked")
+
+    first = max(int(np.searchsorted(t, start)) - 3, 0)
+    count = periods * samples_per_period
+    uniform = start + np.arange(count) * (span / count)
+    samples = CubicSpline(t[first:], v[first:])(uniform)
+    spectrum = np.abs(np.fft.rfft(samples)) * 2.0 / count
+    return [float(spectrum[order * periods]) for order in orders]

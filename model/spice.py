@@ -100,7 +100,7 @@ def printed_value(text, name):
     return value
 
 
-def run_ngspice(deck_path, cwd, command=("ngspice", "-b"), timeout=TIMEOUT_S):
+def run_ngspice(deck_path, cwd, command=("stdbuf", "-oL", "ngspice", "-b"), timeout=TIMEOUT_S):
     """Run a deck in batch mode, keep the log beside it as DECK.log and check it.
 
     Returns the log text.

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import filterbench  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-LEAF_CELLS = ("gm", "cmfb", "bias", "trim")
+LEAF_CELLS = ("gm", "cmfb", "bias", "trim", "gyrator")
 
 # newton alone with three iterations cannot solve the filter, so ngspice falls back to a transient
 FORCED = ".options noopiter gminsteps=0 srcsteps=0 itl1=3"

@@ -202,6 +202,16 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin_deg(f[:300], fixture_loop(f[:300], 1))
 
 
+
+def test_half_broken_node_reads_no_margin():
+    # one of two loops at a node broken: T / (1 + T_other) stays below 1 and must not pass as a margin
+    f = np.logspace(0.0, 7.0, 701)
+    loop = fixture_loop(f, 1)
+    other = 1.5 * loop
+    with pytest.raises(ValueError, match="first point"):
+        measure.phase_margin_deg(f, loop / (1.0 + other))
+
+
 # missing and garbled sweeps
 
 @pytest.mark.parametrize("function", [measure.passband_max_db, measure.ripple_db, measure.atten_db,
@@ -231,3 +241,74 @@ def test_worst_rejects_bad_input():
         measure.worst([0.2, float("nan")])
     with pytest.raises(ValueError):
         measure.worst(["low", "high"])
+
+
+# harmonics and gain at one frequency
+
+def edge_record(seed=11):
+    f0 = 7e3
+    rng = np.random.default_rng(seed)
+    t = np.concatenate([[0.0], np.sort(rng.uniform(0.0, 3e-3, 40000)), [3e-3]])
+    w = 2.0 * math.pi * f0 * t
+    v = 0.5 + 0.03 * np.sin(w + 0.2) + 0.0006 * np.sin(3 * w - 1.1) + 0.0002 * np.sin(5 * w)
+    v = v + 0.01 * np.sin(w) * (t < 0.5e-3)
+    return t, v, f0
+
+
+def test_harmonic_amplitudes_of_known_tone():
+    t, v, f0 = edge_record()
+    fundamental, second, third = measure.harmonic_amplitudes(t, v, f0, 14, (1, 2, 3))
+    assert fundamental == pytest.approx(0.03, rel=1e-4)
+    assert second == pytest.approx(0.0, abs=1e-7)
+    assert third == pytest.approx(0.0006, rel=1e-3)
+    assert measure.harmonic_amplitudes(t, v, f0, 14, (3, 1)) == pytest.approx([third, fundamental], rel=1e-12)
+
+
+def test_harmonic_amplitudes_need_whole_periods_and_orders():
+    t, v, f0 = edge_record()
+    with pytest.raises(ValueError, match="21 whole periods"):
+        measure.harmonic_amplitudes(t, v, f0, 22, (1,))
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(t, v, f0, 0, (1,))
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(t, v, f0, 3.5, (1,))
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(t, v, f0, 4, ())
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(t, v, f0, 4, (0, 1))
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(t, v, f0, 4, (200,))
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(t, v, "7 kHz", 4, (1,))
+
+
+def test_harmonic_amplitudes_reject_garbled_records():
+    t, v, f0 = edge_record()
+    with pytest.raises(ValueError, match="strictly increasing"):
+        measure.harmonic_amplitudes(t[::-1], v, f0, 4, (1,))
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.harmonic_amplitudes(t, np.where(t > 2e-3, np.inf, v), f0, 4, (1,))
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(t, v[:-1], f0, 4, (1,))
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(None, None, f0, 4, (1,))
+
+
+def test_gain_at_one_frequency():
+    g = first_order_db(SWEEP, 10e3)
+    assert measure.gain_at_db(SWEEP, g, 10e3) == pytest.approx(-10.0 * math.log10(2.0), abs=2e-3)
+    f, g = curve([(1.0, 0.0), (5e3, -1.0), (10e3, -7.0), (1e5, -40.0)])
+    expected = -1.0 - 6.0 * math.log(7e3 / 5e3) / math.log(2.0)
+    assert measure.gain_at_db(f, g, 7e3) == pytest.approx(expected, rel=1e-9)
+
+
+def test_gain_at_rejects_bad_input():
+    g = first_order_db(SWEEP, 10e3)
+    with pytest.raises(ValueError, match="outside"):
+        measure.gain_at_db(SWEEP[:80], g[:80], 7e3)
+    with pytest.raises(ValueError):
+        measure.gain_at_db(SWEEP, g, "7k")
+    with pytest.raises(ValueError):
+        measure.gain_at_db(SWEEP[::-1], g, 7e3)
+    with pytest.raises(ValueError):
+        measure.gain_at_db(SWEEP, np.where(SWEEP > 2e3, np.nan, g), 7e3)

@@ -1,0 +1,53 @@
+from filterbench import BREAK_OPTIONS, MID_CODE, ROOT, Corner, break_lines, report, simulate, trim_pins
+from model import measure, spice
+
+# loops of the core by the pins that sense them and the port pair they drive
+LOOPS = {"fwd": (("smid_p", "smid_n"), ("mid_p", "mid_n")), "back": (("sin_p", "sin_n"), ("in_p", "in_n"))}
+
+# the ladder's capacitance at the core's ports, differential and per side to vss
+PORT_LOADS = """
+cin_d in_p in_n 32p
+cin_p in_p 0 3p
+cin_n in_n 0 3p
+cmid_d mid_p mid_n 9p
+cmid_p mid_p 0 1.3p
+cmid_n mid_n 0 1.3p
+"""
+
+corner = Corner()
+margins = {}
+for loop, (sense, driven) in LOOPS.items():
+    pins = {"smid_p": "mid_p", "smid_n": "mid_n", "sin_p": "in_p", "sin_n": "in_n"}
+    breaks = ""
+    for pin, node in zip(sense, driven):
+        pins[pin] = f"{node}_sense"
+        breaks += "\n".join(break_lines(node)) + "\n"
+    body = f"""
+.include {ROOT / 'cells' / 'bias.spice'}
+.include {ROOT / 'cells' / 'trim.spice'}
+vdd vdd 0 {{vdd}}
+vinj inj 0 dc 0 ac 1
+xbias vdd vcm iref g_in c_in vdd 0 bias
+xtrim {trim_pins(MID_CODE).replace('vss', '0')} iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 vdd 0 trim
+xdut in_p in_n mid_p mid_n {pins['smid_p']} {pins['smid_n']} {pins['sin_p']} {pins['sin_n']} vcm g_a2 g_a1 c_a2 c_a1 vdd 0 gyrator
+
+* idle bias legs into diodes, as a transconductor's bias mirror would take them
+.subckt spare port vdd
+xd port port vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends spare
+{chr(10).join(f'xspare_{net} {net} vdd spare' for net in ('g_in', 'c_in', 'g_src', 'g_load', 'g_b1', 'g_b2', 'c_src', 'c_load', 'c_b1', 'c_b2'))}
+{PORT_LOADS}
+{breaks}
+{BREAK_OPTIONS}
+.control
+ac dec 40 1 100meg
+let loop = -(v({driven[0]}) + v({driven[1]})) / 2
+wrdata core_{loop}.dat loop
+.endc
+"""
+    simulate(corner, f"core_{loop}", f"gyrator core common-mode loop {loop}, broken at its sense pins", body,
+             filter_cells=False)
+    data = spice.read_wrdata(corner.folder / f"core_{loop}.dat", ["loop"])
+    margins[loop] = measure.phase_margin_deg(data["frequency"], data["loop"])
+
+report({"pm_fwd_deg": margins["fwd"], "pm_back_deg": margins["back"], "pm_deg": measure.worst(list(margins.values()))})

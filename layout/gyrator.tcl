@@ -1,0 +1,739 @@
+# gyrator core, drawn from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gyrator.tcl
+
+set output build/layout/gyrator_magic.gds
+
+# device sizes in um, as in cells/gm.spice and cells/cmfb.spice
+set tail_w 2.0
+set tail_l 20.0
+set pair_w 20.0
+set pair_l 4.0
+set pair_ng 2
+set casc_w 8.0
+set casc_l 4.0
+set load_w 1.0
+set load_l 20.0
+set loadref_w 0.5
+set loadref_l 16.0
+set rd_w 0.5
+set rd_l 27.5
+set rd_segments 20
+set mirror_w 1.0
+set mirror_l 20.0
+set sense_w 4.0
+set sense_l 2.0
+set deg_w 0.5
+set deg_l 30.0
+set diode_w 1.0
+set diode_l 20.0
+set mim_side 29.22
+
+# floorplan
+set half_height 70.0
+set gm_x 0.0
+set cmfb_x 69.3
+set field_x 122.0
+set field_y 12.0
+set field_pitch 31.62
+# ring centre line of the devices on the vss rail, above each half's foot
+set foot 1.2
+
+# half-width gate vias, so that source and drain wires pass the gate strips
+set mos {guard 1 viagate 50}
+# stacked devices get their drain vias from this script: a via2 on a generator's via1 strip
+# splits the strip, and the cut arrays of the pieces break V1.b after flattening
+set stack {guard 1 viagate 50 viasrc 0 viadrn 0}
+
+# drawing helpers, all in um
+
+proc um {value} {
+    format %.3fum [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc via {cut x y} {
+    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $cut]
+    foreach metal $metals {
+        rect $metal [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal1 up to Metal3 on a contact; the Metal2 pad alone must meet M2.d (0.144 um2)
+proc via12 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal1 rail up to a Metal4 strap
+proc rail_via {x y} {
+    foreach metal {m2 m3} {
+        rect $metal [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    }
+    foreach cut {via1 via2 via3} {
+        rect $cut [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# TopMetal1 down to Metal5, two cuts
+proc topvia {x y} {
+    rect m6 [expr {$x - 1.1}] [expr {$y - 1.1}] [expr {$x + 1.1}] [expr {$y + 1.1}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    foreach dx {-0.42 0.42} {
+        rect via5 [expr {$x + $dx - 0.31}] [expr {$y - 0.31}] [expr {$x + $dx + 0.31}] [expr {$y + 0.31}]
+    }
+}
+
+# device placement
+
+# A generator clamps a parameter that it cannot draw and only says so on stderr,
+# so every requested value is compared with what the cell was drawn with.
+proc place {name device x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$device $name {*}$args
+    set drawn [cellname list property [instance list celldef $name] parameters]
+    dict for {key value} $args {
+        if {![dict exists $drawn $key]} {
+            error "$name: the $device generator has no parameter $key"
+        }
+        set got [dict get $drawn $key]
+        if {[string is double -strict $value]} {
+            if {abs([magic::spice2float $got] - $value) > 1e-6} {
+                error "$name: the $device generator drew $key = $got instead of $value"
+            }
+        } elseif {$got ne $value} {
+            error "$name: the $device generator drew $key = $got instead of $value"
+        }
+    }
+}
+
+# move an instance so that the east or top side of its guard ring lies on a line
+proc align {name side value} {
+    if {$side eq "east"} {
+        set direction e
+        set distance [expr {$value - [ring_right $name]}]
+    } else {
+        set direction n
+        set distance [expr {$value - [ring_top $name]}]
+    }
+    select cell $name
+    move $direction [um $distance]
+    select clear
+    if {abs([ring_[dict get {e right n top} $direction] $name] - $value) > 0.003} {
+        error "$name: could not move its ring's $side side to $value"
+    }
+}
+
+# mirror a stack so that its drains face the trunks in the east
+proc face_east {name x} {
+    select cell $name
+    sideways
+    select clear
+    align $name east $x
+}
+
+proc bbox {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return $values
+}
+
+# a terminal's label is a 5 nm box; its centre is off the grid, where a via loses its cut
+proc pin {name} {
+    if {[catch {findlabel $name}]} {
+        error "no terminal $name"
+    }
+    lrange [box values] 0 1
+}
+
+proc px {name} {lindex [pin $name] 0}
+proc py {name} {lindex [pin $name] 1}
+
+# Metal2 from a terminal to a Metal3 track
+proc drop {name ytrack} {
+    lassign [pin $name] x y
+    vwire m2 $x $y $ytrack 0.2
+    via via2 $x $ytrack
+}
+
+# Metal3 from a stacked device's contact to x
+proc stub {name xend} {
+    lassign [pin $name] x y
+    via12 $x $y
+    hwire m3 $y $x $xend
+}
+
+# source or drain contact joined to its guard ring
+proc tie_ring {name xring {height 0.3}} {
+    lassign [pin $name] x y
+    hwire m1 $y $x $xring $height
+}
+
+# dummy of a stack: source, drain and gate contact joined to the ring on Metal1
+proc tie_stacked_dummy {inst finger xsource xdrain} {
+    lassign [pin $inst/S$finger] xs ys
+    set yg [py $inst/G$finger]
+    rect m1 $xsource [expr {$ys - 0.15}] [expr {$xs + ($xs > $xsource ? 0.13 : -0.13)}] [expr {$yg + 0.105}]
+    rect m1 $xsource [expr {$yg - 0.105}] [px $inst/G$finger] [expr {$yg + 0.105}]
+    tie_ring $inst/D$finger $xdrain
+}
+
+# dummy of a row: gate, drain and source on one Metal2 strip at its gate contact
+proc tie_dummy {inst finger} {
+    lassign [pin $inst/D$finger] xd yd
+    lassign [pin $inst/S$finger] xs ys
+    set yg [py $inst/G$finger]
+    vwire m2 $xd $yd [expr {$yg + 0.145}] 0.2
+    vwire m2 $xs $ys [expr {$yg + 0.145}] 0.2
+    hwire m2 $yg [expr {min($xd, $xs) - 0.1}] [expr {max($xd, $xs) + 0.1}] 0.29
+}
+
+# guard ring centre lines: the generators put the ring 0.46 um inside the cell box
+proc ring_top {name} {expr {[lindex [bbox $name] 3] - 0.46}}
+proc ring_bottom {name} {expr {[lindex [bbox $name] 1] + 0.46}}
+proc ring_left {name} {expr {[lindex [bbox $name] 0] + 0.46}}
+proc ring_right {name} {expr {[lindex [bbox $name] 2] - 0.46}}
+
+# bus straps on Metal4, one for each port, labelled at the foot; vss runs between
+# the in and mid pairs to keep the two ladder nodes apart
+set straps {
+    vdd 59.1 in_p 60.2 in_n 60.8 vss 61.8 mid_p 62.8 mid_n 63.4 ib_fwd 64.0 ib_back 64.6
+    cb_fwd 65.2 cb_back 65.8 vcm 66.4 smid_p 67.0 smid_n 67.6 sin_p 68.2 sin_n 68.8
+}
+set strap_top [dict create]
+
+proc strap {net} {
+    global straps
+    dict get $straps $net
+}
+
+# Metal3 on to a strap
+proc to_strap {net y} {
+    global strap_top
+    set x [strap $net]
+    via via3 $x $y
+    if {![dict exists $strap_top $net] || [dict get $strap_top $net] < $y} {
+        dict set strap_top $net $y
+    }
+}
+
+proc trunk {x y1 y2} {
+    vwire m4 $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# transconductor: rppd R_D on the west, then rows of loads, cascodes, pair and tails
+proc gm {tag y0 inp inn outp outn ibias} {
+    global mos stack tail_w tail_l pair_w pair_l pair_ng casc_w casc_l load_w load_l
+    global loadref_w loadref_l rd_w rd_l rd_segments gm_x foot
+
+    # rows end here, east of R_D and the pair row
+    set east [expr {$gm_x + 53.88}]
+    set trunk_srcp [expr {$east + 0.7}]
+    set trunk_srcn [expr {$east + 1.3}]
+    set trunk_vcas [expr {$east + 1.9}]
+    set trunk_dropp [expr {$east + 2.5}]
+    set trunk_dropn [expr {$east + 3.1}]
+    set trunk_dropref [expr {$east + 3.7}]
+
+    # loadref, its ring on the vss rail
+    place ${tag}_loadref sg13_lv_nmos $east [expr {$y0 + $foot}] \
+        w $loadref_w l $loadref_l {*}$mos viasrc 0
+    face_east ${tag}_loadref $east
+    tie_ring ${tag}_loadref/S [ring_left ${tag}_loadref]
+    rail_taps ${tag}_loadref bottom
+    set loadref_top [ring_top ${tag}_loadref]
+    set dropref_y [expr {$loadref_top + 0.6}]
+    set vcas_low [expr {$loadref_top + 1.2}]
+    set cmc_y [expr {$loadref_top + 1.8}]
+
+    # loads: dummy, loadp, loadn, dummy
+    place ${tag}_load sg13_lv_nmos $east [expr {$loadref_top + 2.7}] \
+        w $load_w l $load_l m 4 {*}$stack
+    face_east ${tag}_load $east
+    set left [ring_left ${tag}_load]
+    set right [ring_right ${tag}_load]
+    foreach i {1 2} {tie_ring ${tag}_load/S$i $left}
+    foreach i {0 3} {tie_stacked_dummy ${tag}_load $i $left $right}
+    vwire m2 [px ${tag}_load/G1] [py ${tag}_load/G1] [py ${tag}_load/G2]
+    set loads_top [ring_top ${tag}_load]
+
+    # cascodes: dummy, cascp, cascref, cascn, dummy
+    # the pair's fingers sit 8.12 um apart (NW.b1 between wells of two nets), and the
+    # cascodes 2.65 um east of the first, where no drain drop of one row meets one of the other
+    set c3 [expr {$loads_top + 0.45}]
+    set pair_x [expr {$east - 5.4 - 3 * 8.12}]
+    place ${tag}_casc sg13_lv_nmos [expr {$pair_x + 2.65}] [expr {$loads_top + 2.25}] \
+        w $casc_w l $casc_l nf 5 doverlap 0 {*}$mos
+    tie_dummy ${tag}_casc 0
+    tie_dummy ${tag}_casc 4
+    tie_ring ${tag}_casc/D0 [ring_left ${tag}_casc]
+    tie_ring ${tag}_casc/S4 [ring_right ${tag}_casc]
+    set casc_top [ring_top ${tag}_casc]
+
+    # input pair, A B B A, each finger in its own well tied to its source
+    set c2 [expr {$casc_top + 0.45}]
+    set finger_w [expr {$pair_w / $pair_ng}]
+    foreach i {0 1 2 3} {
+        set name ${tag}_pair$i
+        place $name sg13_lv_pmos [expr {$pair_x + 8.12 * $i}] [expr {$casc_top + 2.25}] \
+            w $finger_w l $pair_l {*}$mos
+        tie_ring $name/S [ring_right $name]
+    }
+    set pair_top [ring_top ${tag}_pair0]
+
+    # R_D, both ends at the top beside the pair's sources
+    set c1 [expr {$pair_top + 0.45}]
+    place ${tag}_rd rppd [expr {$gm_x + 0.96}] $y0 \
+        w $rd_w l $rd_l nx $rd_segments bar 0 guard 1 vias 0
+    align ${tag}_rd top $pair_top
+    for {set i 0} {$i < $rd_segments - 1} {incr i} {
+        set end [expr {$i % 2 ? "R1" : "R2"}]
+        lassign [pin ${tag}_rd/${end}_$i] x y
+        hwire m1 $y $x [px ${tag}_rd/${end}_[expr {$i + 1}]]
+    }
+
+    # tails: dummy, tailp, bias, tailc, tailn, dummy
+    place ${tag}_tail sg13_lv_pmos $east [expr {$pair_top + 3.0}] \
+        w $tail_w l $tail_l m 6 {*}$stack
+    face_east ${tag}_tail $east
+    set left [ring_left ${tag}_tail]
+    set right [ring_right ${tag}_tail]
+    foreach i {1 2 3 4} {tie_ring ${tag}_tail/S$i $left}
+    foreach i {0 5} {tie_stacked_dummy ${tag}_tail $i $left $right}
+    vwire m2 [px ${tag}_tail/G1] [py ${tag}_tail/G1] [py ${tag}_tail/G4]
+    set vdd_y [ring_top ${tag}_tail]
+    rail_taps ${tag}_tail top
+
+    # C1: srcp, srcn, inn, inp
+    set srcp $c1
+    set srcn [expr {$c1 + 0.6}]
+    set in_n [expr {$c1 + 1.2}]
+    set in_p [expr {$c1 + 1.8}]
+    set last [expr {$rd_segments - 1}]
+    foreach {end y} [list 0 $srcp $last $srcn] {
+        lassign [pin ${tag}_rd/R1_$end] x ye
+        via via1 $x $ye
+        vwire m2 $x $ye $y 0.2
+        via via2 $x $y
+    }
+    foreach i {0 3} {
+        drop ${tag}_pair$i/S $srcp
+        drop ${tag}_pair$i/G $in_n
+    }
+    foreach i {1 2} {
+        drop ${tag}_pair$i/S $srcn
+        drop ${tag}_pair$i/G $in_p
+    }
+    hwire m3 $srcp [px ${tag}_rd/R1_0] $trunk_srcp
+    hwire m3 $srcn [px ${tag}_rd/R1_$last] $trunk_srcn
+    hwire m3 $in_n [px ${tag}_pair0/G] [strap $inn]
+    hwire m3 $in_p [px ${tag}_pair1/G] [strap $inp]
+    to_strap $inn $in_n
+    to_strap $inp $in_p
+
+    # C2: vcas, outn, outp
+    set vcas $c2
+    set out_n [expr {$c2 + 0.6}]
+    set out_p [expr {$c2 + 1.2}]
+    foreach i {0 3} {drop ${tag}_pair$i/D $out_p}
+    foreach i {1 2} {drop ${tag}_pair$i/D $out_n}
+    drop ${tag}_casc/D1 $out_p
+    drop ${tag}_casc/D3 $out_n
+    foreach terminal {D2 G1 G2 G3} {drop ${tag}_casc/$terminal $vcas}
+    hwire m3 $vcas [px ${tag}_casc/G1] $trunk_vcas
+    hwire m3 $out_n [px ${tag}_pair1/D] [strap $outn]
+    hwire m3 $out_p [px ${tag}_pair0/D] [strap $outp]
+    to_strap $outn $out_n
+    to_strap $outp $out_p
+
+    # C3: dropp, dropref, dropn
+    set dropp $c3
+    set dropref [expr {$c3 + 0.6}]
+    set dropn [expr {$c3 + 1.2}]
+    drop ${tag}_casc/S1 $dropp
+    drop ${tag}_casc/S2 $dropref
+    drop ${tag}_casc/S3 $dropn
+    hwire m3 $dropp [px ${tag}_casc/S1] $trunk_dropp
+    hwire m3 $dropref [px ${tag}_casc/S2] $trunk_dropref
+    hwire m3 $dropn [px ${tag}_casc/S3] $trunk_dropn
+
+    # tails' drains out to the trunks, the bias drain on to its gate line and the strap
+    stub ${tag}_tail/D1 $trunk_srcp
+    stub ${tag}_tail/D3 $trunk_vcas
+    stub ${tag}_tail/D4 $trunk_srcn
+    set ib_y [py ${tag}_tail/D2]
+    via12 [px ${tag}_tail/D2] $ib_y
+    via via2 [px ${tag}_tail/G2] $ib_y
+    hwire m3 $ib_y [px ${tag}_tail/G2] [strap $ibias]
+    to_strap $ibias $ib_y
+
+    # loads' drains to the trunks, loadref below them
+    stub ${tag}_load/D1 $trunk_dropp
+    stub ${tag}_load/D2 $trunk_dropn
+    foreach {terminal y x} [list D $dropref_y $trunk_dropref G $vcas_low $trunk_vcas] {
+        lassign [pin ${tag}_loadref/$terminal] xt yt
+        vwire m2 $xt $yt $y 0.2
+        via via2 $xt $y
+        hwire m3 $y $xt $x
+    }
+
+    foreach {x y1 y2} [list $trunk_srcp $srcp [py ${tag}_tail/D1] \
+                           $trunk_srcn $srcn [py ${tag}_tail/D4] \
+                           $trunk_dropp $dropp [py ${tag}_load/D1] \
+                           $trunk_dropn $dropn [py ${tag}_load/D2] \
+                           $trunk_dropref $dropref $dropref_y] {
+        via via3 $x $y1
+        via via3 $x $y2
+        trunk $x $y1 $y2
+    }
+    set top [py ${tag}_tail/D3]
+    foreach y [list $top $vcas $vcas_low] {via via3 $trunk_vcas $y}
+    trunk $trunk_vcas $vcas_low $top
+
+    # cmc: from the loads' gate line west, down past the loadref and east under the loads
+    set x [expr {[ring_left ${tag}_load] - 1.0}]
+    set y [py ${tag}_load/D2]
+    via via2 [px ${tag}_load/G2] $y
+    hwire m3 $y $x [px ${tag}_load/G2]
+    via via3 $x $y
+    via via3 $x $cmc_y
+    trunk $x $cmc_y $y
+    set cmc_west $x
+
+    # vss: the rings joined on Metal1 to the loadref ring on the rail
+    set x [expr {$east - 1.0}]
+    vwire m1 $x $loadref_top [ring_bottom ${tag}_load] 0.6
+    vwire m1 [expr {[ring_right ${tag}_casc] - 0.6}] $loads_top [ring_bottom ${tag}_casc] 0.6
+    set y [expr {[ring_bottom ${tag}_casc] + 1.0}]
+    hwire m1 $y [ring_right ${tag}_rd] [ring_left ${tag}_casc] 0.6
+
+    return [list $vdd_y $cmc_y $cmc_west]
+}
+
+# common-mode feedback: bias stack on top, degeneration, sense row, cmc diode on the vss rail
+proc cmfb {tag y0 vdd_y cmc_y outp outn ibias} {
+    global mos stack mirror_w mirror_l sense_w sense_l deg_w deg_l diode_w diode_l cmfb_x foot
+
+    set trunk_cmc [expr {$cmfb_x + 0.3}]
+    set trunk_sensep [expr {$cmfb_x + 0.9}]
+    set trunk_refp [expr {$cmfb_x + 1.5}]
+    set trunk_refn [expr {$cmfb_x + 2.1}]
+    set trunk_sensen [expr {$cmfb_x + 2.7}]
+    set x_dev [expr {$cmfb_x + 4.0}]
+
+    # diode on the rail, gate and drain joined at the gate contact
+    place ${tag}_diode sg13_lv_nmos $x_dev [expr {$y0 + $foot}] w $diode_w l $diode_l {*}$mos
+    tie_ring ${tag}_diode/S [ring_right ${tag}_diode]
+    rail_taps ${tag}_diode bottom
+    lassign [pin ${tag}_diode/D] xd yd
+    set yg [py ${tag}_diode/G]
+    vwire m2 $xd $yd [expr {$yg + 0.145}] 0.2
+    hwire m2 $yg [expr {$xd - 0.1}] [px ${tag}_diode/G] 0.29
+
+    # Cb: vss, cmc, vcm, outp, outn; cmc on the line that comes in from the transconductor
+    set cb [expr {$cmc_y - 0.6}]
+    if {$cb < [ring_top ${tag}_diode] + 0.3} {
+        error "$tag: the cmc line at $cmc_y leaves no room for the vss track above the diode"
+    }
+    set vss $cb
+    set cmc [expr {$cb + 0.6}]
+    set vcm [expr {$cb + 1.2}]
+    set out_p [expr {$cb + 1.8}]
+    set out_n [expr {$cb + 2.4}]
+
+    # sense row: sensep, refp, refn, sensen, each in its own well tied to its source
+    set x_deg $x_dev
+    set x_sense [expr {$x_deg + 15.7 - 11.34 + 0.46}]
+    foreach i {0 1 2 3} {
+        set name ${tag}_sense$i
+        place $name sg13_lv_pmos [expr {$x_sense + 6.12 * $i}] [expr {$cb + 3.0}] \
+            w $sense_w l $sense_l {*}$mos
+        tie_ring $name/S [ring_right $name]
+    }
+    set sense_top [ring_top ${tag}_sense0]
+
+    # Ca: sensep, refp, refn, sensen
+    set ca [expr {$sense_top + 0.45}]
+    set node_y [dict create sensep $ca refp [expr {$ca + 0.6}] refn [expr {$ca + 1.2}] sensen [expr {$ca + 1.8}]]
+
+    # degeneration: degp, degn, gates on vss
+    place ${tag}_deg sg13_lv_pmos $x_deg [expr {$ca + 2.4}] w $deg_w l $deg_l m 2 {*}$stack
+    set deg_top [ring_top ${tag}_deg]
+    set refn_top [expr {$deg_top + 0.45}]
+
+    # bias stack: dummy, fixed1, tailsp, tailrp, bias1..4, tailrn, tailsn, fixed2, dummy
+    place ${tag}_mirror sg13_lv_pmos $x_dev $y0 w $mirror_w l $mirror_l m 12 {*}$stack
+    align ${tag}_mirror top $vdd_y
+    set left [ring_left ${tag}_mirror]
+    set right [ring_right ${tag}_mirror]
+    for {set i 1} {$i < 11} {incr i} {
+        tie_ring ${tag}_mirror/S$i $right
+    }
+    foreach i {0 11} {tie_stacked_dummy ${tag}_mirror $i $right $left}
+    vwire m2 [px ${tag}_mirror/G1] [py ${tag}_mirror/G1] [py ${tag}_mirror/G10]
+    rail_taps ${tag}_mirror top
+
+    # deg ring to the stack ring, both on vdd
+    set x [expr {[ring_left ${tag}_deg] + 0.6}]
+    vwire m1 $x $deg_top [ring_bottom ${tag}_mirror] 0.6
+
+    # sense row drops
+    foreach i {0 1 2 3} node {sensep refp refn sensen} drain {vss cmc cmc vss} {
+        drop ${tag}_sense$i/S [dict get $node_y $node]
+        drop ${tag}_sense$i/D [set $drain]
+    }
+    drop ${tag}_sense0/G $out_p
+    drop ${tag}_sense1/G $vcm
+    drop ${tag}_sense2/G $vcm
+    drop ${tag}_sense3/G $out_n
+    foreach {i y} [list 0 [dict get $node_y refp] 1 $refn_top] {
+        lassign [pin ${tag}_deg/S$i] x ys
+        via via1 $x $ys
+        vwire m2 $x $ys $y 0.2
+        via via2 $x $y
+    }
+    hwire m3 $refn_top [px ${tag}_deg/S1] $trunk_refn
+
+    # deg gates down to the vss track, between the two middle sense wells
+    set xg [px ${tag}_deg/G0]
+    vwire m2 $xg $vss [py ${tag}_deg/G1]
+    via via2 $xg $vss
+
+    # diode drain up to cmc
+    vwire m2 $xd $yg $cmc 0.2
+    via via2 $xd $cmc
+
+    # tracks
+    set x_vss [expr {$cmfb_x + 3.3}]
+    hwire m3 $vss $x_vss [px ${tag}_sense3/D]
+    set y_rail [expr {$y0 + $foot - 0.45}]
+    vwire m2 $x_vss $y_rail $vss 0.2
+    via via2 $x_vss $vss
+    via via1 $x_vss $y_rail
+    hwire m3 $cmc $trunk_cmc [px ${tag}_sense2/D]
+    hwire m3 $vcm [strap vcm] [px ${tag}_sense2/G]
+    hwire m3 $out_p [strap $outp] [px ${tag}_sense0/G]
+    hwire m3 $out_n [strap $outn] [px ${tag}_sense3/G]
+    to_strap vcm $vcm
+    to_strap $outp $out_p
+    to_strap $outn $out_n
+    dict for {node y} $node_y {
+        set x [set trunk_$node]
+        set far [px ${tag}_sense[lsearch {sensep refp refn sensen} $node]/S]
+        if {$node eq "refp"} {set far [px ${tag}_deg/S0]}
+        hwire m3 $y $x $far
+        via via3 $x $y
+    }
+
+    # stack drains and deg drains west to the trunks
+    foreach {finger net} {1 cmc 2 sensep 3 refp 8 refn 9 sensen 10 cmc} {
+        stub ${tag}_mirror/D$finger [set trunk_$net]
+        via via3 [set trunk_$net] [py ${tag}_mirror/D$finger]
+    }
+    foreach {finger net} {0 sensep 1 sensen} {
+        stub ${tag}_deg/D$finger [set trunk_$net]
+        via via3 [set trunk_$net] [py ${tag}_deg/D$finger]
+    }
+    via via3 $trunk_refn $refn_top
+
+    # bias drains onto the gate line, one of them on to the strap
+    set xg [px ${tag}_mirror/G4]
+    foreach finger {4 5 6 7} {
+        set y [py ${tag}_mirror/D$finger]
+        via12 [px ${tag}_mirror/D$finger] $y
+        via via2 $xg $y
+        hwire m3 $y [px ${tag}_mirror/D$finger] $xg
+    }
+    set y [py ${tag}_mirror/D4]
+    hwire m3 $y [strap $ibias] [px ${tag}_mirror/D4]
+    to_strap $ibias $y
+
+    # trunks
+    trunk $trunk_cmc [expr {min($cmc, $cmc_y)}] [py ${tag}_mirror/D10]
+    via via3 $trunk_cmc $cmc
+    via via3 $trunk_cmc $cmc_y
+    trunk $trunk_sensep [dict get $node_y sensep] [py ${tag}_mirror/D2]
+    trunk $trunk_refp [dict get $node_y refp] [py ${tag}_mirror/D3]
+    trunk $trunk_refn [dict get $node_y refn] [py ${tag}_mirror/D8]
+    trunk $trunk_sensen [dict get $node_y sensen] [py ${tag}_mirror/D9]
+    return $trunk_cmc
+}
+
+# C_mid and mid's grounded units: 4 by 4 with columns a, a, b, b
+# (gp and gn take the bottom row of the middle columns)
+proc field {} {
+    global field_x field_y field_pitch mim_side
+    set kinds {
+        {a a a a}
+        {gp a a a}
+        {gn b b b}
+        {b b b b}
+    }
+    set count [dict create a 0 b 0]
+    for {set column 0} {$column < 4} {incr column} {
+        for {set row 0} {$row < 4} {incr row} {
+            set kind [lindex $kinds $column $row]
+            if {$kind in {a b}} {
+                dict incr count $kind
+                set name xcmid_${kind}[dict get $count $kind]
+            } else {
+                set name xcgnd_[string index $kind 1]
+            }
+            place $name cap_cmim [expr {$field_x + $column * $field_pitch}] \
+                [expr {$field_y + $row * $field_pitch}] w $mim_side l $mim_side
+        }
+    }
+}
+
+proc field_wiring {} {
+    global field_x field_y field_pitch
+    set plate 30.42
+    set gap [expr {$field_pitch - $plate}]
+    set top [expr {$field_y + 3 * $field_pitch + $plate}]
+
+    # bottom plates: columns 0 and 1 on mid_n, 2 and 3 on mid_p, gp and gn on vss
+    foreach column {0 3} {
+        set x [expr {$field_x + $column * $field_pitch + $plate / 2.0}]
+        for {set row 0} {$row < 3} {incr row} {
+            set y [expr {$field_y + $row * $field_pitch + $plate}]
+            rect m5 [expr {$x - 5}] $y [expr {$x + 5}] [expr {$y + $gap}]
+        }
+    }
+    foreach column {0 2} {
+        set x [expr {$field_x + $column * $field_pitch + $plate}]
+        for {set row 1} {$row < 4} {incr row} {
+            set y [expr {$field_y + $row * $field_pitch + $plate / 2.0}]
+            rect m5 $x [expr {$y - 5}] [expr {$x + $gap}] [expr {$y + 5}]
+        }
+    }
+    set x [expr {$field_x + $field_pitch + $plate}]
+    set y [expr {$field_y + $plate / 2.0}]
+    rect m5 $x [expr {$y - 5}] [expr {$x + $gap}] [expr {$y + 5}]
+
+    # Metal5 lines under the field, from the straps
+    set line [dict create mid_n 9.25 vss 6.75 mid_p 4.25]
+
+    # top plates: a column strap each, south for mid_p, north for mid_n
+    set y [dict get $line mid_p]
+    foreach column {0 1} {
+        set x [expr {$field_x + $column * $field_pitch + $plate / 2.0}]
+        rect m6 [expr {$x - 2}] [expr {$y - 1}] [expr {$x + 2}] [expr {$top - 15}]
+        topvia $x $y
+    }
+    foreach column {2 3} {
+        set x [expr {$field_x + $column * $field_pitch + $plate / 2.0}]
+        rect m6 [expr {$x - 2}] [expr {$field_y + 15}] [expr {$x + 2}] [expr {$top + 4.2}]
+    }
+    set north [expr {$top + 3.2}]
+    set x0 [expr {$field_x + 5}]
+    rect m6 [expr {$x0 - 1}] [expr {$north - 1}] [expr {$field_x + 3 * $field_pitch + $plate / 2.0 + 2}] [expr {$north + 1}]
+    rect m5 [expr {$x0 - 1.5}] [expr {$top - 1}] [expr {$x0 + 1.5}] [expr {$north + 1}]
+    topvia $x0 $north
+
+    # bottom plates down to their lines: mid_n from column 0, vss between gp and gn, mid_p from column 3
+    set tab [dict create mid_n $x0 vss [expr {$field_x + $field_pitch + $plate + $gap / 2.0}] \
+        mid_p [expr {$field_x + 3 * $field_pitch + $plate - 5}]]
+    dict for {net y} $line {
+        set x [dict get $tab $net]
+        rect m5 [expr {$x - 1.5}] [expr {$y - 0.75}] [expr {$x + 1.5}] [expr {$field_y + 1}]
+        set x_strap [strap $net]
+        hwire m5 $y [expr {$x_strap - 0.5}] [expr {$x + 1.5}] 1.5
+        via via4 $x_strap $y
+        rect via4 [expr {$x_strap - 0.1}] [expr {$y - 0.6}] [expr {$x_strap + 0.1}] [expr {$y + 0.6}]
+    }
+}
+
+# Metal1 rails 0.45 um outside the rings at the foot and head of each half, joined to
+# them by narrow taps: a rail merged along a ring would make it a wide line, and M1.e
+# then wants 0.22 um to the gate contacts, which lie 0.21 um inside the ring
+proc rails {y0 vdd_y} {
+    global gm_x cmfb_x foot
+    set east [expr {$cmfb_x + 48.0}]
+    foreach {net y} [list vss [expr {$y0 + $foot - 0.45}] vdd [expr {$vdd_y + 0.45}]] {
+        hwire m1 $y $gm_x $east
+        set x [strap $net]
+        rect m1 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rail_via $x $y
+        to_strap $net $y
+    }
+}
+
+proc rail_taps {name side} {
+    lassign [bbox $name] x1 y1 x2 y2
+    if {$side eq "bottom"} {
+        set y [expr {$y1 + 0.46}]
+        set y_rail [expr {$y - 0.45}]
+    } else {
+        set y [expr {$y2 - 0.46}]
+        set y_rail [expr {$y + 0.45}]
+    }
+    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.9} {set x [expr {$x + 2.0}]} {
+        vwire m1 $x $y $y_rail 0.28
+    }
+}
+
+proc build {} {
+    global half_height straps strap_top
+    drc off
+    cellname create gyrator_build
+    load gyrator_build
+
+    # forward half: in to mid
+    lassign [gm fwd 0.0 in_p in_n mid_p mid_n ib_fwd] vdd_y cmc_y cmc_west
+    set cmc_east [cmfb cm_fwd 0.0 $vdd_y $cmc_y smid_p smid_n cb_fwd]
+    hwire m3 $cmc_y $cmc_west $cmc_east
+    rails 0.0 $vdd_y
+
+    # backward half: mid to in, polarity crossed
+    set y0 $half_height
+    lassign [gm back $y0 mid_n mid_p in_p in_n ib_back] vdd_y cmc_y cmc_west
+    set cmc_east [cmfb cm_back $y0 $vdd_y $cmc_y sin_p sin_n cb_back]
+    hwire m3 $cmc_y $cmc_west $cmc_east
+    rails $y0 $vdd_y
+
+    field
+    field_wiring
+
+    # straps from the foot, where the port is labelled, to the last connection
+    dict for {net x} $straps {
+        set width [expr {$net in {vdd vss} ? 1.0 : 0.3}]
+        set top [expr {[dict get $strap_top $net] + 0.6}]
+        vwire m4 $x 0.0 $top $width
+        box [um [expr {$x - 0.1}]] [um 0.2] [um [expr {$x + 0.1}]] [um 0.4]
+        label $net c m4
+        port make
+    }
+
+    select top cell
+    flatten -nolabels -dotoplabels gyrator
+    load gyrator
+    gds write $::output
+    if {[feedback count] > 0} {
+        error "Magic reported [feedback count] problems while writing $::output"
+    }
+}
+
+if {[catch build message]} {
+    puts stderr "gyrator.tcl: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,104 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import filterbench  # noqa: E402
+
+PORTS = "in_p in_n mid_p mid_n smid_p smid_n sin_p sin_n vcm ib_fwd ib_back cb_fwd cb_back vdd vss"
+
+# a flat core as an extraction writes it: devices, units and wiring capacitors with trailing remarks
+EXTRACTED = f"""* SPICE3 file created from gyrator.ext
+.subckt gyrator {PORTS}
+X0 mid_p in_n xgm_fwd_srcp xgm_fwd_srcp sg13_lv_pmos ad=3.8p pd=20.76u as=6.8p ps=41.36u w=20u l=4u
+X1 mid_p mid_n cap_cmim w=29.22u l=29.22u
+X2 mid_n mid_p cap_cmim w=2.922e-05 l=2.922e-05
+C0 mid_p mid_n 2f
+C1 mid_p vss 8f **FLOATING
+C2 in_p xgm_fwd_srcp 0.4f
+C3 xgm_fwd_srcp vss 5f
+.ends
+"""
+
+SCHEMATIC = f"""* gyrator
+.subckt gyrator {PORTS}
+xgm_fwd in_p in_n mid_p mid_n cmc_fwd ib_fwd vdd vss gm lrd=550u
+xcmid_a1 mid_p mid_n cap_cmim w=29.22u l=29.22u
+cw_mid_p mid_p vss 10f
+.ends gyrator
+"""
+
+
+def view(text):
+    return filterbench.core_view(*filterbench.subckt(text, "gyrator", "test"), "test")
+
+
+def test_extracted_core_units_and_wiring():
+    core = view(EXTRACTED)
+    assert core["extracted"]
+    assert core["mims"] == [("mid_p", "mid_n", "29.22", "29.22"), ("mid_n", "mid_p", "29.22", "29.22")]
+    values = {(a, b): value for a, b, value in core["wires"]}
+    assert values[("mid_p", "mid_n")] == pytest.approx(2e-15)
+    assert values[("mid_p", "vss")] == pytest.approx(8e-15)
+    assert values[("in_p", "xgm_fwd_srcp")] == pytest.approx(0.4e-15)
+
+
+def test_schematic_core_is_not_taken_for_an_extraction():
+    assert not view(SCHEMATIC)["extracted"]
+    assert not filterbench.schematic_core()["extracted"]
+
+
+class FakeCorner:
+    def __init__(self, path):
+        self.netlist = path
+
+
+def test_extracted_core_is_required(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC)
+    with pytest.raises(RuntimeError, match="schematic"):
+        filterbench.require_extracted_core(FakeCorner(path))
+    path.write_text(EXTRACTED)
+    assert filterbench.require_extracted_core(FakeCorner(path))["extracted"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing here\n", "0 subcircuits"),
+    (EXTRACTED + EXTRACTED, "2 subcircuits"),
+    (EXTRACTED.replace(".ends\n", ""), "no .ends"),
+    (EXTRACTED.replace("8f **FLOATING", "eight"), "SPICE number"),
+    (EXTRACTED.replace(" l=29.22u", ""), "without w and l"),
+])
+def test_garbled_core_netlists_fail(text, message):
+    with pytest.raises((RuntimeError, ValueError), match=message):
+        view(text)
+
+
+def test_spice_numbers():
+    assert filterbench.spice_number("1.5f") == pytest.approx(1.5e-15)
+    assert filterbench.spice_number("2.922e-05") == pytest.approx(2.922e-5)
+    assert filterbench.spice_number("3meg") == pytest.approx(3e6)
+    assert filterbench.spice_number("3m") == pytest.approx(3e-3)
+    assert filterbench.spice_number("10fF") == pytest.approx(1e-14)
+
+
+def entry_without_devices():
+    return {instance: {"gm": 1e-6, "g_out": 0.0, "c_out": 0.0, "c_in": 0.0}
+            for instance, *_ in filterbench.INSTANCES}
+
+
+def test_extracted_wiring_reaches_the_ladder_nodes():
+    mims = {size: 1e-12 for size in filterbench.mim_sizes()}
+    plain = filterbench.node_capacitances(entry_without_devices(), mims, filterbench.schematic_core())
+    core = filterbench.schematic_core()
+    core["wires"] = [("mid_p", "mid_n", 4e-15), ("mid_p", "vss", 8e-15), ("in_p", "xgm_fwd_srcp", 2e-15)]
+    wired = filterbench.node_capacitances(entry_without_devices(), mims, core)
+
+    # both cores: a differential 4 fF, a grounded 8 fF at a quarter, and 2 fF to an inner net at a quarter
+    assert wired["C_mid"] - plain["C_mid"] == pytest.approx(2 * (4e-15 + 8e-15 / 4), rel=1e-9)
+    assert wired["C_in"] - plain["C_in"] == pytest.approx(2e-15 / 4, rel=1e-9)
+    assert wired["C_out"] - plain["C_out"] == pytest.approx(2e-15 / 4, rel=1e-9)
+    assert wired["C2"] == pytest.approx(plain["C2"], rel=1e-12)

@@ -14,37 +14,46 @@ patgyr is a third-order elliptic anti-alias low-pass filter for the vibration an
   trim: trim0..trim4 set the current of gsrc, gload and both gyrator cores
 ```
 
-Each ladder node is fully differential and carries about 3 pF per side to vss, which sets the dominant pole of its common-mode loops. Every transconductor has its own common-mode feedback.
+Each ladder node is fully differential and carries about 3 pF per side to vss, which sets the dominant pole of its common-mode loops. Every transconductor has its own common-mode feedback. One gyrator core is drawn in Magic from the kit's device generators and both instances simulate from its extraction.
 
 ## Results
 
-Figures from the whole filter on transistors, simulated from the schematics of the leaf cells with junction areas and estimated wire loads. Each comes from the full sign-off run of the models configuration (`signoff run signoff/patgyr.toml`) on this revision, whose report is `build/signoff/patgyr/report.json`. The layout is not drawn yet, so no figure comes from an extracted netlist.
+Figures from the full sign-off runs of this revision: `signoff run signoff/patgyr.toml` (report `build/signoff/patgyr/report.json`) and `signoff run signoff/gyrator.toml` (report `build/signoff/gyrator/report.json`), both SIGNOFF PASS. In the whole-filter rows both gyrator instances are the extracted core (devices, MIM units and wiring capacitance from Magic), while gin, gsrc, gload, their cmfb, bias and trim are schematics with junction areas and estimated wire loads.
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| ripple after trim (dB) | at most 1.0 | 0.685 | 0.696 | 0.664 |
-| attenuation from 11 kHz after trim (dB) | at least 20 | 22.94 | 22.94 | 22.89 |
-| -1 dB edge after trim (kHz) | 7.081 to 7.519 | 7.342 | 7.254 | 7.296 |
-| -1 dB edge at code 16, before trim (kHz) | reported | 7.189 | 5.988 | 8.741 |
-| trim code | | 17 | 26 | 6 |
-| input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 80.9 | 89.2 | 74.3 |
-| THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -51.9 | -58.8 | -46.4 |
-| supply current (uA) | at most 50 at tt | 8.70 | | |
-| model edge against transistors (%) | at most 2 | 0.16 | 0.22 | 0.23 |
+| row | limit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|
+| ripple after trim (dB) | at most 1.0 | 0.684 | 0.693 | 0.676 | extracted core |
+| attenuation from 11 kHz after trim (dB) | at least 20 | 22.94 | 22.95 | 22.93 | extracted core |
+| -1 dB edge after trim (kHz) | 7.081 to 7.519 | 7.283 | 7.345 | 7.251 | extracted core |
+| -1 dB edge at code 16, before trim (kHz) | reported | 7.144 | 5.955 | 8.702 | extracted core |
+| trim code | | 17 | 27 | 6 | extracted core |
+| input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 81.1 | 90.6 | 74.2 | extracted core, .noise |
+| THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -51.8 | -59.8 | -46.2 | extracted core |
+| supply current (uA) | at most 50 at tt | 8.70 | | | extracted core |
+| common-mode phase margin, worst node (deg) | at least 45 | 81.6 | 78.9 | 81.3 | extracted core |
+| common-mode phase margin, core alone (deg) | at least 45 | 85.8 | 84.6 | 85.9 | extracted core |
+| THD excess 1 ms after overload (dB) | within 1 | 0.000 | -0.001 | 0.000 | extracted core |
+| model edge against transistors (%) | at most 2 | 0.16 | 0.13 | 0.13 | model against extracted core |
 
-The common-mode loops, the start-up rows, the mismatch samples and the block figures are in the datasheet in doc/. Rows that are not met or not built yet stand in `signoff/pending`, which `make test` prints.
+| gyrator core | value |
+|---|---|
+| area | 35,010 um2 (247.3 um by 141.6 um) |
+| extracted wiring capacitance | 1,256 fF |
+| DRC errors, LVS | 0, match |
+
+The mismatch samples, the block figures, the crossings and the layout are in the datasheet in doc/. Rows that are not met or not built yet stand in `signoff/pending`, which `make test` prints.
 
 ## Use
 
-The filter at typical and its mid trim code, printing ripple, attenuation, edge and mask margin:
+The filter at typical and its mid trim code, printing ripple, attenuation, edge and mask margin (the first run makes the Python venv and draws the core):
 
     make response
 
-The tests: pytest on the model and the measurements, then `signoff run` whole on each configuration in `signoff/`, then the list in `signoff/pending`:
+The tests: pytest on the model, the measurements and the layout rule script, the drawn core and its rule check, then `signoff run` whole on each configuration in `signoff/`, then the list in `signoff/pending`:
 
     make test
 
-Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_hot`), the block characterisation (`make blocks`) and the datasheet plots (`make datasheet`).
+Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_hot`), the block characterisation (`make blocks`), the runs at the crossings of the specified ranges (`make crossings`), the 7 kHz tone at fast_hot (`make edge-tone`), the core layout alone (`make layout`, GDS in build/layout) and the datasheet plots (`make datasheet`).
 
 ## Ports
 
@@ -61,14 +70,15 @@ Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_h
 
 | folder | contents |
 |---|---|
-| cells | one SPICE subcircuit a block: gm, cmfb, bias, trim (leaf cells), gyrator, patgyr |
+| cells | one SPICE subcircuit a block: gm, cmfb, bias, trim (leaf cells), gyrator, patgyr; ladder_caps typed out by its script |
+| layout | Magic script of the gyrator core, its LVS netlist and generator, the EXTBlock step, the LU.b and wide-line spacing check |
 | benches | ngspice decks and the command benches of the sign-off configuration |
 | model | the ladder's state-space model, the trim search and the measurements |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest tests; tests/cases holds inputs written for them |
+| tests | pytest tests; tests/cases holds inputs written for them, tests/faults the planted faults |
 | doc | datasheet, design review table, design notes |
-| scripts | datasheet plots |
+| scripts | datasheet plots, layout picture, crossings record |
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, rsync and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` makes the venv). It also needs `signoff`, the sign-off command of this machine, which runs the benches at the locked corners and judges every row of the specification. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice (45), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make, rsync and Python 3 with venv. The Makefile makes a venv in .venv with numpy, scipy, matplotlib, pytest and klayout from PyPI on first use. It also needs `signoff`, the sign-off command of this machine, which runs the benches at the locked corners, checks DRC and LVS of the drawn core and judges every row of the specification. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
