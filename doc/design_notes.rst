@@ -215,3 +215,11 @@ once. The choke is now a 1 Gohm resistor (with 1 F to the injected signal as
 before), which solves in under 3 s and moves the sense input by under 1 mV
 through gmin. A 1 ohm resistor also solved, but it tied the high-impedance
 node to the injected signal and read a loop gain of exactly 1.
+
+Overload transient stopped at tt
+--------------------------------
+
+Once the extracted core was in, the overload bench stopped at tt with
+"timestep too small" at the enable inverter of the bias cell, during the
+supply ramp. The deck now integrates with ``method=gear``, as the start-up
+deck already did, and runs at every corner.
