@@ -85,26 +85,18 @@ voni outni vcm 0
 
 * common-mode loops, broken at the cmfb sense inputs by a series source in each
 * k equal loops on one node with 3 pF per side act as one loop with 3 pF / k per side
-xgl1 vcm vcm outpl1 outnl1 cmcl1 gs2 vdd 0 gm lrd={lrd['unit']}
-xcl1 senpl1 sennl1 vcm cmcl1 cs2 vdd 0 cmfb
-vipl1 senpl1 outpl1 dc 0 ac 1
-vinl1 sennl1 outnl1 dc 0 ac 1
-cpl1 outpl1 0 3p
-cnl1 outnl1 0 3p
+"""
 
-xgl3 vcm vcm outpl3 outnl3 cmcl3 gl2 vdd 0 gm lrd={lrd['unit']}
-xcl3 senpl3 sennl3 vcm cmcl3 cl2 vdd 0 cmfb
-vipl3 senpl3 outpl3 dc 0 ac 1
-vinl3 sennl3 outnl3 dc 0 ac 1
-cpl3 outpl3 0 1p
-cnl3 outnl3 0 1p
-
-xgy3 vcm vcm outpy3 outny3 cmcy3 ga3 vdd 0 gm lrd={lrd['gyrator']}
-xcy3 senpy3 senny3 vcm cmcy3 ca3 vdd 0 cmfb
-vipy3 senpy3 outpy3 dc 0 ac 1
-viny3 senny3 outny3 dc 0 ac 1
-cpy3 outpy3 0 1p
-cny3 outny3 0 1p
+# loop fixture: suffix, gm and cmfb bias legs, gm sizing, capacitance per side
+for suffix, gm_leg, cm_leg, sizing, load in (("l1", "gs2", "cs2", "unit", "3p"), ("l3", "gl2", "cl2", "unit", "1p"),
+                                             ("y3", "ga3", "ca3", "gyrator", "1p")):
+    netlist += f"""
+xg{suffix} vcm vcm outp{suffix} outn{suffix} cmc{suffix} {gm_leg} vdd 0 gm lrd={lrd[sizing]}
+xc{suffix} senp{suffix} senn{suffix} vcm cmc{suffix} {cm_leg} vdd 0 cmfb
+vip{suffix} senp{suffix} outp{suffix} dc 0 ac 1
+vin{suffix} senn{suffix} outn{suffix} dc 0 ac 1
+cp{suffix} outp{suffix} 0 {load}
+cn{suffix} outn{suffix} 0 {load}
 """
 
 control = [".control"]
