@@ -9,9 +9,9 @@ corner = Corner()
 require_extracted_core(corner)
 figures = {}
 for node, nets in NODES.items():
+    ports, lines, loops = broken_filter(nets)
     margins = []
     for code in CODES:
-        ports, lines, loops = broken_filter(nets)
         pins = dict(zip(ports, ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vdd", *trim_pins(code).split()]))
         netlist = "\n".join(" ".join(pins.get(net, net) for net in line.split()) for line in lines)
         name = f"cm_{node}_{code}"
