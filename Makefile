@@ -9,7 +9,8 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test venv pytest layout rules signoff pending response sim blocks crossings edge-tone datasheet lock clean
+.PHONY: test venv pytest layout rules signoff pending response sim blocks crossings edge-tone montecarlo large-signal \
+	datasheet lock clean
 
 # what CI runs
 test: pytest rules signoff pending
@@ -47,7 +48,7 @@ rules: layout
 
 pending:
 	@echo "signoff/pending:"
-	@grep -v '^\s*$$' signoff/pending
+	@grep -v '^\s*$$' signoff/pending || echo "(no open rows)"
 
 # whole filter at typical, mid trim code
 response: venv layout
@@ -91,12 +92,37 @@ crossings: venv layout
 edge-tone: venv layout
 	signoff sim signoff/patgyr.toml edge_tone --corner fast_hot --out build/edge_tone
 
-# datasheet plots from the trimmed bench at the three corners
-datasheet: venv layout
+# model records, too long for CI; each writes its record and plot even when a figure misses, then fails
+RECORDS := build/records
+SIGNOFF_VALUES := build/signoff/patgyr/spec/values.csv
+
+montecarlo: venv layout
+	@test -f $(SIGNOFF_VALUES) || { echo "make: $(SIGNOFF_VALUES) missing; the comparison needs the mismatch samples of a full sign-off run (make signoff)" >&2; exit 1; }
 	@for corner in tt slow_cold fast_hot; do \
-		signoff sim signoff/patgyr.toml trimmed --corner $$corner --samples 0 --out build/datasheet/$$corner || exit 1; \
+		signoff sim signoff/patgyr.toml trimmed --corner $$corner --samples 0 --out $(RECORDS)/trimmed_$$corner || exit 1; \
 	done
-	python3 scripts/plot_response.py build/datasheet doc/response.png doc/trim_law.png
+	signoff sim signoff/patgyr.toml gm_mismatch --corner tt --samples 2 --out $(RECORDS)/mismatch
+	python3 scripts/montecarlo_record.py --samples 1000 \
+		$(foreach corner,tt slow_cold fast_hot,--table $(corner)=$(RECORDS)/trimmed_$(corner)/spec/trimmed/$(corner)/model_table.json) \
+		--sigmas $(RECORDS)/mismatch/spec/gm_mismatch/tt_sample_1/command.log \
+		--transistor-values $(SIGNOFF_VALUES) --csv doc/records/montecarlo.csv --plot doc/montecarlo.png
+
+# large-signal gain and HD3 against frequency, and THD against amplitude, at fast_hot
+LARGE_SIGNAL := $(RECORDS)/large_signal/spec
+
+large-signal: venv layout
+	signoff sim signoff/patgyr.toml thd edge_tone noise --corner fast_hot --samples 0 --out $(RECORDS)/large_signal
+	python3 scripts/large_signal_record.py frequency --curves $(LARGE_SIGNAL)/thd/fast_hot/curves.json \
+		--log-1k $(LARGE_SIGNAL)/thd/fast_hot/command.log --log-7k $(LARGE_SIGNAL)/edge_tone/fast_hot/command.log \
+		--csv doc/records/large_signal_frequency.csv --plot doc/large_signal_frequency.png
+	python3 scripts/large_signal_record.py amplitude --curves $(LARGE_SIGNAL)/thd/fast_hot/curves.json \
+		--log-thd $(LARGE_SIGNAL)/thd/fast_hot/command.log --log-noise $(LARGE_SIGNAL)/noise/fast_hot/command.log \
+		--csv doc/records/thd_amplitude.csv --plot doc/thd_amplitude.png
+
+# datasheet plots: response, trim law and noise at the three corners, THD spectrum at fast_hot
+datasheet: venv layout
+	signoff sim signoff/patgyr.toml trimmed noise thd --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet
+	python3 scripts/plot_datasheet.py build/datasheet doc
 
 # refresh the locked limits from the shared tree
 lock:

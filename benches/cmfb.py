@@ -1,5 +1,7 @@
-from filterbench import (Corner, LOAD_FARADS, SOURCE_OHMS, broken_filter, report, require_extracted_core, simulate,
-                         trim_pins)
+from corner import Corner, report, simulate
+from netlists import require_extracted_core
+from wholefilter import LOAD_FARADS, SOURCE_OHMS, trim_pins
+from loops import broken_filter
 from model import measure, spice
 
 NODES = {"in": ("n1p", "n1n"), "mid": ("n2p", "n2n"), "out": ("outp", "outn")}

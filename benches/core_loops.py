@@ -1,4 +1,6 @@
-from filterbench import BREAK_OPTIONS, MID_CODE, ROOT, Corner, break_lines, report, simulate, trim_pins
+from corner import ROOT, Corner, report, simulate
+from wholefilter import MID_CODE, trim_pins
+from loops import BREAK_OPTIONS, break_lines
 from model import measure, spice
 
 # loops of the core by the pins that sense them and the port pair they drive

@@ -1,6 +1,9 @@
 import math
 
-from filterbench import Corner, report, require_extracted_core, tone_response, trim_search
+from corner import Corner, report
+from netlists import require_extracted_core
+from wholefilter import tone_response
+from trimming import trim_search
 from model import measure, spice
 
 TONE_HZ = 7e3

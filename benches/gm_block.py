@@ -1,7 +1,8 @@
 import math
 import re
 
-from filterbench import Corner, gm_lengths, simulate
+from corner import Corner, simulate
+from netlists import gm_lengths
 from model import measure, spice
 
 BOLTZMANN_OVER_Q = 8.617333e-5

@@ -1,10 +1,19 @@
-from filterbench import Corner, filter_top, report, simulate, trim_search
-from model import measure, spice
+import math
+
+import numpy as np
+
+from corner import Corner, report, simulate
+from netlists import core_capacitors
+from wholefilter import SOURCE_OHMS, filter_top
+from blocks import INSTANCES, model_elements, noise_currents, sizing
+from trimming import trim_search
+from model import ladder, measure, spice
 
 corner = Corner()
-figures, _, _ = trim_search(corner)
+figures, table, mims = trim_search(corner)
 code = figures["code"]
 
+# transistors
 body = filter_top(code) + """
 .control
 noise v(outp, outn) vsp dec 40 10 20k
@@ -14,6 +23,31 @@ wrdata noise.dat onoise_spectrum
 """
 simulate(corner, "noise", f"patgyr output noise at code {code}", body)
 data = spice.read_wrdata(corner.folder / "noise.dat", ["onoise_spectrum"])
+f = data["frequency"]
 gain = 10 ** (figures["passband_db"] / 20)
-report({"input_uvrms": measure.input_noise_uvrms(data["frequency"], data["onoise_spectrum"], gain),
-        "code": code})
+transistors = measure.input_noise_uvrms(f, data["onoise_spectrum"], gain)
+
+# model, from each gm's own noise current at this code
+currents = noise_currents(corner, code)
+noise = {element: currents[instance] for instance, _, _, element in INSTANCES}
+elements = ladder.measured_elements(model_elements(table[code], mims, core_capacitors(corner)))
+kelvin = corner.temp + 273.15
+onoise = np.sqrt(ladder.output_noise(elements, f, ladder.measured_noise_currents(noise, f)) ** 2
+                 + ladder.source_noise(elements, f, SOURCE_OHMS, kelvin) ** 2)
+model_gain_db = 20 * np.log10(np.abs(ladder.response(elements, f)))
+model_gain = 10 ** (measure.passband_max_db(f, model_gain_db) / 20)
+model = measure.input_noise_uvrms(f, onoise, model_gain)
+
+# input-referred densities, kept for the datasheet plot
+np.savetxt(corner.folder / "noise_density.csv",
+           np.column_stack([f, data["onoise_spectrum"] / gain, onoise / model_gain]),
+           delimiter=",", header="frequency_hz,transistors_v_per_rthz,model_v_per_rthz", comments="")
+
+figures = {"input_uvrms": transistors, "model_input_uvrms": model, "model_noise_ratio": model / transistors,
+           "code": code}
+for instance, *_ in INSTANCES:
+    if instance in ("gm_in", "gm_src", "gyr_a_fwd"):
+        kind = sizing(instance)
+        figures[f"noise_white_{kind}_fa"] = math.sqrt(currents[instance]["white"]) * 1e15
+        figures[f"noise_corner_{kind}_hz"] = currents[instance]["flicker"] / currents[instance]["white"]
+report(figures)

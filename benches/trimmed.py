@@ -1,4 +1,6 @@
-from filterbench import Corner, MID_CODE, filter_response, report, response_figures, trim_search
+from corner import Corner, report
+from wholefilter import MID_CODE, filter_response, response_figures
+from trimming import trim_search
 
 corner = Corner()
 figures, _, _ = trim_search(corner)

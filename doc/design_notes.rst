@@ -223,3 +223,37 @@ Once the extracted core was in, the overload bench stopped at tt with
 "timestep too small" at the enable inverter of the bias cell, during the
 supply ramp. The deck now integrates with ``method=gear``, as the start-up
 deck already did, and runs at every corner.
+
+Block noise runs lost their plot
+--------------------------------
+
+The first block noise run stopped after its first transconductor with "no such
+plot named noise1". ngspice numbers the plots of every ``noise`` command
+anew, so a fixed name finds only the first. Each run now selects its
+spectrum with ``setplot previous`` and destroys its plots before the next.
+
+Mismatch bench operating point
+------------------------------
+
+The mismatch bench holds 140 transconductors with their cmfb, bias and trim
+cells. Its operating point needs gmin stepping and took about 3 minutes of
+one core at tt. The output-admittance run at first changed its sources with
+``alterparam`` and ``reset``, which solved the operating point again and
+took another 2 minutes. It now changes the AC magnitudes in place with
+``alter``. The bench still takes about 5 minutes a sample, so it runs two
+samples at tt only, in parallel.
+
+Start-up slips that the start-up bench does not see
+---------------------------------------------------
+
+Three slips of the start-up circuit were tried as planted faults, each on a
+copy at the three corners with the startup bench. With the kick's release
+devices on pgate in place of ngate, and with the pull-down gated by en_n so
+that it never conducts, the bias still started after both ramps at every
+corner (bias_ratio 1.000), so the core starts from the supply ramp alone in
+simulation. With the pull-down's drain on ngate, the bias stayed off at tt
+and slow_cold (bias_ratio 0.009 and 0.0004), but at fast_hot the operating
+point itself was the unpowered state, which the bench refuses as an error.
+The planted circuit fault of the bias is therefore a slipped decimal point in
+R_B, caught by the supply row. The startup row passing without the start-up
+circuit is open: the bench does not yet show that the kick is needed.

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed by reading it against the specification, with hand
 calculation on the ideal ladder equations. Nothing was simulated in that
 review. Every finding below was fixed in the plan before the circuits were
-drawn, and each row names the test or run that covers it now. Where that test
-is not built yet, the row says so and the item stands in ``signoff/pending``.
+drawn, and each row names the test or run that covers it now.
 
 Findings
 --------
@@ -73,9 +72,10 @@ Findings
      - g = 1.5 G, so node mid peaks at 0.6 times the input. C_mid grows to
        37.6 pF.
      - One transistor transient at 7 kHz and 100 mV at fast_hot at the
-       trimmed code (``make edge-tone``), recorded in the datasheet. The model
-       record of large-signal gain and HD3 against frequency is not built yet
-       and stands in ``signoff/pending``.
+       trimmed code (``make edge-tone``), and the model's record of
+       large-signal gain and HD3 from 100 Hz to 7 kHz at fast_hot
+       (``make large-signal``), which is compared with the transistor
+       transients at 1 kHz and 7 kHz. Both are in the datasheet.
    * - R5
      - Breaking one cmc of a node that carries k loops reads
        L / (1 + (k - 1) L), not the node's loop. For loops of DC gain 200
@@ -177,9 +177,10 @@ through LVS in that review.
      - Matching is planned across the two instances, placed mirrored and
        adjacent in the top level, with trim's a1/b1 and a2/b2 outputs as
        matched pairs.
-     - Not built yet: the a-to-b Gm sigma of the block mismatch run stands in
-       ``signoff/pending`` with the model's mismatch terms. The top level is
-       not drawn.
+     - Row gm_match_ab: the a-to-b Gm sigma over 20 bias and trim sets in
+       one mismatch sample, at most the plan's 1% in each of two samples. The
+       model's Monte Carlo draws the gyrator Gm errors from it. The top level
+       is not drawn, so the mirrored placement is not checked.
    * - D5
      - R_D drawn as 20 rppd segments carries about 70 ohm of end resistance
        per segment, which one schematic device does not.

@@ -18,6 +18,10 @@ CAPACITANCES = ("C_in", "C_mid", "C_out", "C2")
 ELEMENTS = TRANSCONDUCTANCES + OUTPUT_CONDUCTANCES + CAPACITANCES
 NODES = ("in", "mid", "out")
 
+# ladder node that each transconductor's output current enters
+OUTPUT_NODES = {"G_in": "in", "G_src": "in", "g_a1": "in", "g_a2": "mid", "g_b2": "mid", "g_b1": "out",
+                "G_load": "out"}
+
 
 def stopband_attenuation_db(order=ORDER, ripple_db=RIPPLE_DB, stop_ratio=STOP_RATIO):
     """Minimum stopband attenuation that the elliptic degree equation allows."""
@@ -177,3 +181,27 @@ def output_noise(elements, f, node_currents):
         current = np.asarray(node_currents.get(node, 0.0), dtype=float)
         power += transfer[:, index] * current**2
     return np.sqrt(power)
+
+
+def measured_noise_currents(noise, f):
+    """Node current densities (A/sqrt(Hz)) over f from each transconductor's white (A2/Hz) and flicker (A2) parts."""
+    missing = [name for name in TRANSCONDUCTANCES if name not in noise]
+    unknown = [name for name in noise if name not in TRANSCONDUCTANCES]
+    if missing or unknown:
+        raise ValueError(f"noise currents: missing {missing}, unknown {unknown}")
+    f = np.asarray(f, dtype=float)
+    if np.any(f <= 0.0):
+        raise ValueError("noise currents: frequencies must be positive")
+
+    power = {node: np.zeros_like(f) for node in NODES}
+    for name in TRANSCONDUCTANCES:
+        white, flicker = float(noise[name]["white"]), float(noise[name]["flicker"])
+        if not (math.isfinite(white) and math.isfinite(flicker)) or white < 0.0 or flicker < 0.0:
+            raise ValueError(f"noise of {name} must be finite and not negative: {white}, {flicker}")
+        power[OUTPUT_NODES[name]] += white + flicker / f
+    return {node: np.sqrt(value) for node, value in power.items()}
+
+
+def source_noise(elements, f, ohms, temperature):
+    """Output noise density (V/sqrt(Hz)) of the source resistance's thermal noise."""
+    return np.abs(response(elements, f)) * math.sqrt(4.0 * BOLTZMANN * temperature * ohms)

@@ -6,7 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import filterbench  # noqa: E402
+import blocks  # noqa: E402
+import netlists  # noqa: E402
 
 PORTS = "in_p in_n mid_p mid_n smid_p smid_n sin_p sin_n vcm ib_fwd ib_back cb_fwd cb_back vdd vss"
 
@@ -33,7 +34,7 @@ cw_mid_p mid_p vss 10f
 
 
 def view(text):
-    return filterbench.core_view(*filterbench.subckt(text, "gyrator", "test"), "test")
+    return netlists.core_view(*netlists.subckt(text, "gyrator", "test"), "test")
 
 
 def test_extracted_core_units_and_wiring():
@@ -48,7 +49,7 @@ def test_extracted_core_units_and_wiring():
 
 def test_schematic_core_is_not_taken_for_an_extraction():
     assert not view(SCHEMATIC)["extracted"]
-    assert not filterbench.schematic_core()["extracted"]
+    assert not netlists.schematic_core()["extracted"]
 
 
 class FakeCorner:
@@ -60,9 +61,9 @@ def test_extracted_core_is_required(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(SCHEMATIC)
     with pytest.raises(RuntimeError, match="schematic"):
-        filterbench.require_extracted_core(FakeCorner(path))
+        netlists.require_extracted_core(FakeCorner(path))
     path.write_text(EXTRACTED)
-    assert filterbench.require_extracted_core(FakeCorner(path))["extracted"]
+    assert netlists.require_extracted_core(FakeCorner(path))["extracted"]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -78,24 +79,24 @@ def test_garbled_core_netlists_fail(text, message):
 
 
 def test_spice_numbers():
-    assert filterbench.spice_number("1.5f") == pytest.approx(1.5e-15)
-    assert filterbench.spice_number("2.922e-05") == pytest.approx(2.922e-5)
-    assert filterbench.spice_number("3meg") == pytest.approx(3e6)
-    assert filterbench.spice_number("3m") == pytest.approx(3e-3)
-    assert filterbench.spice_number("10fF") == pytest.approx(1e-14)
+    assert netlists.spice_number("1.5f") == pytest.approx(1.5e-15)
+    assert netlists.spice_number("2.922e-05") == pytest.approx(2.922e-5)
+    assert netlists.spice_number("3meg") == pytest.approx(3e6)
+    assert netlists.spice_number("3m") == pytest.approx(3e-3)
+    assert netlists.spice_number("10fF") == pytest.approx(1e-14)
 
 
 def entry_without_devices():
     return {instance: {"gm": 1e-6, "g_out": 0.0, "c_out": 0.0, "c_in": 0.0}
-            for instance, *_ in filterbench.INSTANCES}
+            for instance, *_ in blocks.INSTANCES}
 
 
 def test_extracted_wiring_reaches_the_ladder_nodes():
-    mims = {size: 1e-12 for size in filterbench.mim_sizes()}
-    plain = filterbench.node_capacitances(entry_without_devices(), mims, filterbench.schematic_core())
-    core = filterbench.schematic_core()
+    mims = {size: 1e-12 for size in netlists.mim_sizes()}
+    plain = blocks.node_capacitances(entry_without_devices(), mims, netlists.schematic_core())
+    core = netlists.schematic_core()
     core["wires"] = [("mid_p", "mid_n", 4e-15), ("mid_p", "vss", 8e-15), ("in_p", "xgm_fwd_srcp", 2e-15)]
-    wired = filterbench.node_capacitances(entry_without_devices(), mims, core)
+    wired = blocks.node_capacitances(entry_without_devices(), mims, core)
 
     # both cores: a differential 4 fF, a grounded 8 fF at a quarter, and 2 fF to an inner net at a quarter
     assert wired["C_mid"] - plain["C_mid"] == pytest.approx(2 * (4e-15 + 8e-15 / 4), rel=1e-9)

@@ -8,7 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import filterbench  # noqa: E402
+import corner  # noqa: E402
+import wholefilter  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 LEAF_CELLS = ("gm", "cmfb", "bias", "trim", "gyrator")
@@ -33,16 +34,16 @@ def leaf_netlist(folder):
     return path
 
 
-def corner(folder, forced):
+def run_corner(folder, forced):
     environ = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(typical_header(folder, forced)),
                "SIGNOFF_NETLIST": str(leaf_netlist(folder)), "SIGNOFF_DIR": str(folder),
                "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
-    return filterbench.Corner(environ), environ
+    return corner.Corner(environ), environ
 
 
 def run_response_deck(folder, forced):
     """The response deck as a plain run, then its post script on the log."""
-    bench, environ = corner(folder, forced)
+    bench, environ = run_corner(folder, forced)
     deck = (ROOT / "benches" / "response.sp").read_text().splitlines()
     includes = [f".include {bench.header}", f".include {bench.netlist}"]
     deck = [deck[0], *includes, *(line.replace("cells/", f"{ROOT}/cells/") for line in deck[1:])]
@@ -67,11 +68,11 @@ def test_response_deck_fails_on_op_fallback(tmp_path):
 
 
 def test_command_bench_fails_on_op_fallback(tmp_path):
-    bench, _ = corner(tmp_path, forced=True)
+    bench, _ = run_corner(tmp_path, forced=True)
     with pytest.raises(RuntimeError, match="transient"):
-        filterbench.filter_response(bench, filterbench.MID_CODE, "forced")
+        wholefilter.filter_response(bench, wholefilter.MID_CODE, "forced")
 
 
 def test_corner_needs_signoff_environment(tmp_path):
     with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
-        filterbench.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path)})
+        corner.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path)})

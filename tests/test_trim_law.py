@@ -7,15 +7,16 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import filterbench  # noqa: E402
+import blocks  # noqa: E402
+import wholefilter  # noqa: E402
 
-TRIMMED = [instance for instance, _, _, element in filterbench.INSTANCES if element != "G_in"]
+TRIMMED = [instance for instance, _, _, element in blocks.INSTANCES if element != "G_in"]
 
 
 def geometric_table(ratios):
     """Every trimmed gm grows by its own ratio per code; gm_in stays put."""
     table = {}
-    for code in range(filterbench.CODES):
+    for code in range(wholefilter.CODES):
         entry = {"gm_in": {"gm": 0.7e-6}}
         for instance in TRIMMED:
             entry[instance] = {"gm": 1e-6 * ratios.get(instance, 1.02) ** code}
@@ -24,7 +25,7 @@ def geometric_table(ratios):
 
 
 def test_geometric_law():
-    law = filterbench.trim_law(geometric_table({}))
+    law = blocks.trim_law(geometric_table({}))
     assert law["gm_code0_ratio"] == pytest.approx(1.02 ** -16)
     assert law["gm_code31_ratio"] == pytest.approx(1.02 ** 15)
     assert law["gm_step_max_pct"] == pytest.approx(2.0)
@@ -32,7 +33,7 @@ def test_geometric_law():
 
 @pytest.mark.parametrize("first, second", [("gm_src", "gyr_b_fwd"), ("gyr_b_fwd", "gm_src")])
 def test_worst_instance_counts_in_either_order(first, second):
-    law = filterbench.trim_law(geometric_table({first: 1.01, second: 1.03}))
+    law = blocks.trim_law(geometric_table({first: 1.01, second: 1.03}))
     assert law["gm_code0_ratio"] == pytest.approx(1.01 ** -16)
     assert law["gm_code31_ratio"] == pytest.approx(1.01 ** 15)
     assert law["gm_step_max_pct"] == pytest.approx(3.0)
@@ -40,15 +41,15 @@ def test_worst_instance_counts_in_either_order(first, second):
 
 def test_falling_step_counts_as_a_step():
     table = geometric_table({})
-    for code in range(20, filterbench.CODES):
+    for code in range(20, wholefilter.CODES):
         table[code]["gm_load"]["gm"] *= 0.95 / 1.02
-    assert filterbench.trim_law(table)["gm_step_max_pct"] == pytest.approx(5.0)
+    assert blocks.trim_law(table)["gm_step_max_pct"] == pytest.approx(5.0)
 
 
 def test_input_gm_is_not_part_of_the_law():
     table = geometric_table({})
     table[31]["gm_in"]["gm"] = 5e-6
-    assert filterbench.trim_law(table)["gm_step_max_pct"] == pytest.approx(2.0)
+    assert blocks.trim_law(table)["gm_step_max_pct"] == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("change", ["drop_code", "drop_instance", "nan", "zero"])
@@ -63,4 +64,4 @@ def test_incomplete_or_garbled_table_fails(change):
     else:
         table[7]["gyr_a_fwd"]["gm"] = 0.0
     with pytest.raises(RuntimeError):
-        filterbench.trim_law(table)
+        blocks.trim_law(table)

@@ -1,0 +1,63 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import spice  # noqa: E402
+
+
+class Corner:
+    """The corner and run folder that signoff hands a command bench."""
+
+    def __init__(self, environ=os.environ):
+        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_TEMP")
+        missing = [name for name in names if not environ.get(name)]
+        if missing:
+            raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+        self.name = environ["SIGNOFF_CORNER"]
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise FileNotFoundError(f"signoff file missing: {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+
+
+def write_spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = kit / "libs.tech" / "ngspice" / "osdi"
+    models = [osdi / f"{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    missing = [str(path) for path in models if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"PDK models missing: {', '.join(missing)}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"osdi {path}" for path in models]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck_text(corner, title, body, filter_cells=True):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    if filter_cells:
+        lines += [f".include {ROOT / 'cells' / 'ladder_caps.spice'}", f".include {ROOT / 'cells' / 'patgyr.spice'}"]
+    lines += [".options reltol=1e-4", body.strip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(corner, name, title, body, filter_cells=True):
+    """Write and run one deck in the run folder, failing on any ngspice trouble."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(deck_text(corner, title, body, filter_cells))
+    return spice.run_ngspice(deck, corner.folder)
+
+
+def report(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")

@@ -1,0 +1,47 @@
+from netlists import subckt_body
+
+
+def break_lines(net):
+    """A loop break at one sense input, as described in broken_filter."""
+    # a 1 GH choke in place of the resistor made the operating point fail at slow_cold, code 31;
+    # gmin across 1 Gohm moves the sense input by under 1 mV
+    return [f"rbreak_{net} {net} {net}_sense 1g", f"cbreak_{net} {net}_sense inj 1"]
+
+
+# 1 fS from every node to ground, so the operating point of a broken loop never meets a singular matrix
+BREAK_OPTIONS = ".options rshunt=1e15"
+
+
+# sense inputs of each common-mode loop: leaf cmfb by position, gyrator core by pin name
+CORE_SENSE_PINS = (("smid_p", "smid_n"), ("sin_p", "sin_n"))
+
+
+def broken_filter(node_nets):
+    """patgyr's body with every common-mode sense input on node_nets moved behind a break.
+
+    Each moved input reaches the node through 1 Gohm and inj through 1 F, so
+    in the sweep it follows only the injected common-mode signal, while at DC
+    it sits on the node. Every loop at that node is broken at once: the leaf
+    cmfb instances and the gyrator cores, whose sense inputs are pins of the
+    core.
+    """
+    ports, lines = subckt_body("patgyr")
+    core_ports, _ = subckt_body("gyrator")
+    core_slots = [tuple(core_ports.index(pin) + 1 for pin in pair) for pair in CORE_SENSE_PINS]
+    out = []
+    broken = 0
+    for line in lines:
+        fields = line.split()
+        model = [field for field in fields if "=" not in field][-1]
+        slots = [(1, 2)] if model == "cmfb" else core_slots if model == "gyrator" else []
+        for plus, minus in slots:
+            if {fields[plus], fields[minus]} == set(node_nets):
+                fields[plus], fields[minus] = f"{fields[plus]}_sense", f"{fields[minus]}_sense"
+                broken += 1
+        out.append(" ".join(fields))
+    if broken == 0:
+        raise RuntimeError(f"no common-mode loop senses {node_nets}")
+    for net in node_nets:
+        out += break_lines(net)
+    out.append(BREAK_OPTIONS)
+    return ports, out, broken

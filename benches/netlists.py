@@ -1,0 +1,163 @@
+import re
+
+from corner import ROOT
+
+
+LEAF_MODELS = ("gm", "cmfb", "gyrator_gm", "gyrator_cmfb")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale suffix (1.5f, 2.9e-05, 29.22u)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def plain_capacitors(text, where):
+    """(plus, minus, farads) of every plain capacitor line."""
+    found = []
+    for line in statements(text):
+        fields = line.split()
+        if fields[0][0].lower() == "c" and not fields[0].lower().startswith(".c"):
+            if len(fields) < 4:
+                raise RuntimeError(f"capacitor line in {where} has no value: {line}")
+            found.append((fields[1], fields[2], spice_number(fields[3])))
+    return found
+
+
+def statements(text):
+    """Netlist lines without comments, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise RuntimeError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt(text, name, where):
+    """Ports and body lines of one subcircuit in a netlist text."""
+    lines = statements(text)
+    heads = [index for index, line in enumerate(lines)
+             if line.lower().startswith(".subckt") and line.split()[1].lower() == name]
+    if len(heads) != 1:
+        raise RuntimeError(f"{where} holds {len(heads)} subcircuits named {name}, expected one")
+    head = heads[0]
+    for end in range(head + 1, len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            break
+    else:
+        raise RuntimeError(f"{where}: subcircuit {name} has no .ends")
+    ports = [field for field in lines[head].split()[2:] if "=" not in field]
+    return ports, lines[head + 1:end]
+
+
+def subckt_body(cell):
+    """Ports and instance lines of one of our subcircuits, continuation lines joined."""
+    where = f"cells/{cell}.spice"
+    return subckt((ROOT / where).read_text(), cell, where)
+
+
+# core views
+
+def core_view(ports, body, where):
+    """MIM units and wiring capacitors of a gyrator netlist, and whether it is a flat extraction."""
+    mims, leaves = [], 0
+    for line in body:
+        fields = line.split()
+        kept = [field for field in fields if "=" not in field]
+        model = kept[-1].lower()
+        if model in LEAF_MODELS:
+            leaves += 1
+        if model == "cap_cmim":
+            params = {key.lower(): value for key, _, value in (field.partition("=") for field in fields if "=" in field)}
+            if "w" not in params or "l" not in params:
+                raise RuntimeError(f"{where}: MIM without w and l: {line}")
+            width, length = (spice_number(params[key]) for key in ("w", "l"))
+            # a size written without a unit is in um, one written in metres is scaled
+            width, length = (value * 1e6 if value < 1e-3 else value for value in (width, length))
+            mims.append((kept[1], kept[2], f"{width:.6g}", f"{length:.6g}"))
+    wires = plain_capacitors("\n".join(body), where)
+    return {"ports": ports, "mims": mims, "wires": wires, "extracted": leaves == 0 and bool(wires)}
+
+
+def schematic_core():
+    text = (ROOT / "cells" / "gyrator.spice").read_text()
+    return core_view(*subckt(text, "gyrator", "cells/gyrator.spice"), "cells/gyrator.spice")
+
+
+def core_capacitors(corner):
+    """The gyrator core as the benches of this corner simulate it, from $SIGNOFF_NETLIST."""
+    text = corner.netlist.read_text(errors="replace")
+    return core_view(*subckt(text, "gyrator", str(corner.netlist)), str(corner.netlist))
+
+
+def require_extracted_core(corner):
+    """Stop a bench whose figure must come from the extracted core when the schematic one is loaded."""
+    core = core_capacitors(corner)
+    if not core["extracted"]:
+        raise RuntimeError(f"the gyrator in {corner.netlist} is the schematic, not the extracted core: "
+                           "give the gyrator cell its layout in the sign-off configuration")
+    return core
+
+
+# filter netlists
+
+def gm_lengths():
+    """R_D lengths of the three gm sizings, read from the filter netlists."""
+    top = (ROOT / "cells" / "patgyr.spice").read_text()
+    core = (ROOT / "cells" / "gyrator.spice").read_text()
+    found = {}
+    for key, text, pattern in (("in", top, r"^xgm_in .* gm lrd=(\S+)"), ("unit", top, r"^xgm_src .* gm lrd=(\S+)"),
+                               ("gyrator", core, r"^xgm_fwd .* gm lrd=(\S+)")):
+        match = re.search(pattern, text, re.MULTILINE)
+        if not match:
+            raise RuntimeError(f"no lrd for the {key} gm in the filter netlists")
+        found[key] = match.group(1)
+    return found
+
+
+def mim_sizes():
+    """Distinct MIM sizes of the filter, read from its netlists."""
+    sizes = sorted({(width, length) for _, _, _, width, length in mim_instances()})
+    if not sizes:
+        raise RuntimeError("no cap_cmim found in the filter netlists")
+    return sizes
+
+
+def mim_instances(core=None):
+    """Every MIM of the filter as (cell, plus, minus, w, l), w and l in um as written.
+
+    core gives the gyrator core's units as the benches simulate it (see
+    core_capacitors); without it they are read from cells/gyrator.spice.
+    The ladder_caps ports carry the names of the patgyr nets they join.
+    """
+    if core is None:
+        core = schematic_core()
+    found = [("gyrator", *unit) for unit in core["mims"]]
+    text = (ROOT / "cells" / "ladder_caps.spice").read_text()
+    for match in re.finditer(r"^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", text, re.MULTILINE):
+        found.append(("ladder_caps", *match.groups()))
+    return found
+
+
+def wire_instances(core=None):
+    """Every wiring capacitor of the filter as (cell, plus, minus, farads).
+
+    patgyr's are estimates. The core's come from core (see core_capacitors),
+    extracted once the core is drawn.
+    """
+    if core is None:
+        core = schematic_core()
+    found = [("gyrator", *wire) for wire in core["wires"]]
+    for plus, minus, value in plain_capacitors((ROOT / "cells" / "patgyr.spice").read_text(), "cells/patgyr.spice"):
+        found.append(("patgyr", plus, minus, value))
+    return found

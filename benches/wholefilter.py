@@ -1,0 +1,75 @@
+from corner import simulate
+from model import measure, spice, trim
+
+CODES = trim.CODES
+MID_CODE = 16
+SOURCE_OHMS = 10e3
+LOAD_FARADS = 2e-12
+SWEEP = "ac dec 40 1 10meg"
+
+
+def trim_pins(code):
+    """Trim pins tied to vdd or vss, trim0 first."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0..{CODES - 1}")
+    return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(5))
+
+
+def filter_top(code, plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180", supply="dc {vdd}"):
+    """Whole filter from a 10 kohm differential source at vcm, 2 pF per output."""
+    half = SOURCE_OHMS / 2
+    return f"""
+vdd vdd 0 {supply}
+vss vss 0 0
+xdut vdd vss inp inn outp outn vcm vdd {trim_pins(code)} patgyr
+ecm cm 0 vcm 0 1
+vsp sp cm {plus}
+vsn sn cm {minus}
+rsp sp inp {half:g}
+rsn sn inn {half:g}
+clp outp 0 {LOAD_FARADS:g}
+cln outn 0 {LOAD_FARADS:g}
+"""
+
+
+def filter_response(corner, code, name):
+    """AC response of the whole filter at one code: frequency and gain in dB."""
+    body = filter_top(code) + f"""
+.control
+{SWEEP}
+let gain = db(v(outp) - v(outn))
+wrdata {name}.dat gain
+.endc
+"""
+    simulate(corner, name, f"patgyr response at code {code}", body)
+    data = spice.read_wrdata(corner.folder / f"{name}.dat", ["gain"])
+    return data["frequency"], data["gain"]
+
+
+def tone_response(corner, code, name, tone_hz, peak_v, stop_s, step_s, ramp_s=10e-6):
+    """Transient of the whole filter with a differential tone, from the supply ramp: time, output, input."""
+    # supply ramp and tone start together, so start-up is part of the run
+    half = peak_v / 2
+    body = filter_top(code, plus=f"sin(0 {half:g} {tone_hz:g})", minus=f"sin(0 {-half:g} {tone_hz:g})",
+                      supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
+    body += f"""
+.control
+tran {step_s:g} {stop_s:g} 0 {2 * step_s:g} uic
+let vout = v(outp) - v(outn)
+let vin = v(sp) - v(sn)
+wrdata {name}.dat vout vin
+.endc
+"""
+    simulate(corner, name, f"patgyr tone at {tone_hz / 1e3:g} kHz, {peak_v * 1e3:g} mV, code {code}", body)
+    data = spice.read_wrdata(corner.folder / f"{name}.dat", ["vout", "vin"])
+    return data["time"], data["vout"], data["vin"]
+
+
+def response_figures(f, gain_db):
+    return {
+        "ripple_db": measure.ripple_db(f, gain_db),
+        "atten_db": measure.atten_db(f, gain_db),
+        "edge_khz": measure.edge_hz(f, gain_db) / 1e3,
+        "mask_margin_db": measure.mask_margin_db(f, gain_db),
+        "passband_db": measure.passband_max_db(f, gain_db),
+    }
