@@ -64,7 +64,7 @@ def block_netlist(copies=1):
         def leg(name):
             return f"{name}{tag}"
 
-        # the first set's vcm feeds every cmfb, the others load their own
+        # the first set's vcm feeds every cmfb, the other sets' vcm outputs stay unloaded
         lines += [f"xbias{tag} vdd {vcm} {leg('iref')} {leg('g_in')} {leg('c_in')} vdd vss bias",
                   f"xtrim{tag} tr0 tr1 tr2 tr3 tr4 {leg('iref')} "
                   + " ".join(leg(name) for name in ("g_src", "g_load", "g_a1", "g_a2", "g_b1", "g_b2",

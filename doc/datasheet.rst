@@ -402,10 +402,43 @@ en                      input       static enable, high on
 trim0 to trim4          input       static trim code, trim4 the MSB
 ======================  ==========  ===============================================
 
+Model records
+-------------
+
+The model is the ladder's state-space equations with one element per
+transconductor, each measured by a block bench at the corner. The noise and
+thd benches print the model beside the transistors at every corner (runs of
+``signoff sim signoff/patgyr.toml noise thd`` at tt and fast_hot on this
+revision):
+
+=========  ==================  ===========  ===================  ===========
+corner     noise model, uVrms  transistors  THD model, dBc       transistors
+=========  ==================  ===========  ===================  ===========
+tt         81.07               81.12        -51.88               -51.80
+fast_hot   74.15               74.21        -46.13               -46.22
+=========  ==================  ===========  ===================  ===========
+
+The mismatch bench holds 20 bias and trim sets in one mismatch sample. Its
+a-to-b Gm sigma of the gyrator cores was 0.456% and 0.453% in two samples
+(row gm_match_ab, at most 1%).
+
+``make montecarlo`` trims 1000 model samples at each corner with the measured
+sigmas. Every sample met the limits, and at tt the edge sigma is 44 Hz against
+41 Hz over the ten transistor samples (``doc/records/montecarlo.csv``).
+
+.. image:: montecarlo.png
+
+``make large-signal`` solves the ladder in time with each transconductor's DC
+transfer curve at fast_hot. 1% THD at 1 kHz is reached at 138 mV peak, a
+dynamic range of 62.4 dB against the noise figure
+(``doc/records/thd_amplitude.csv``, ``doc/records/large_signal_frequency.csv``).
+
+.. image:: large_signal_frequency.png
+
+.. image:: thd_amplitude.png
+
 Not yet shown
 -------------
 
-The items in ``signoff/pending`` are open in this revision: the planted
-circuit faults, the model's mismatch and noise terms with its Monte Carlo
-record, and the model's record of large-signal gain and HD3 against
-frequency.
+This page is not yet rewritten as the reference manual, and the release runs
+are not recorded here. Both stand in ``signoff/pending``.

@@ -240,7 +240,8 @@ cells. Its operating point needs gmin stepping and took about 3 minutes of
 one core at tt. The output-admittance run at first changed its sources with
 ``alterparam`` and ``reset``, which solved the operating point again and
 took another 2 minutes. It now changes the AC magnitudes in place with
-``alter``. The bench still takes about 5 minutes a sample, so it runs two
+``alter``, but the second analysis still solves the operating point and took
+about 2 minutes again, so a sample takes about 5 minutes. The bench runs two
 samples at tt only, in parallel.
 
 Start-up slips that the start-up bench does not see

@@ -159,12 +159,9 @@ def response(elements, f):
 
 def node_noise_currents(elements, noise_factor=1.5, temperature=300.15):
     """White noise current density at each node (A/sqrt(Hz)), 4 k T F Gm summed per node."""
-    e = elements
-    at_node = {
-        "in": e["G_in"] + e["G_src"] + e["g_a1"],
-        "mid": e["g_a2"] + e["g_b2"],
-        "out": e["g_b1"] + e["G_load"],
-    }
+    at_node = {node: 0.0 for node in NODES}
+    for name, node in OUTPUT_NODES.items():
+        at_node[node] += elements[name]
     return {node: math.sqrt(4.0 * BOLTZMANN * temperature * noise_factor * gm)
             for node, gm in at_node.items()}
 

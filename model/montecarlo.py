@@ -16,11 +16,8 @@ KINDS = {
     "g_b1": "gyrator",
     "g_b2": "gyrator",
 }
-OUTPUT_LOADS = {
-    "go_in": ("G_in", "G_src", "g_a1"),
-    "go_mid": ("g_a2", "g_b2"),
-    "go_out": ("g_b1", "G_load"),
-}
+OUTPUT_LOADS = {f"go_{node}": tuple(name for name, at in ladder.OUTPUT_NODES.items() if at == node)
+                for node in ladder.NODES}
 SIGMA_NAMES = (
     "gm_sigma_unit_pct", "gm_sigma_gyrator_pct", "gm_sigma_input_pct",
     "gout_sigma_unit_pct", "gout_sigma_gyrator_pct", "gout_sigma_input_pct",

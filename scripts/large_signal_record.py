@@ -76,6 +76,16 @@ def amplitude_at_limit(amplitudes, thd):
     return None
 
 
+def finish_plot(figure, panels, label, title, path):
+    for axes in panels:
+        axes.set_xscale("log")
+        axes.set_xlabel(label)
+        axes.grid(True, which="both", alpha=0.3)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 def frequency_record(arguments):
     corner, code, elements, curves = read_curves(arguments.curves)
     transistor = {frequency: {name: log_figure(path, name) for name in ("gain_large_db", "hd3_dbc")}
@@ -133,13 +143,8 @@ def frequency_record(arguments):
                   "o", label="transistor")
     hd3_axes.set_ylabel("HD3 (dBc)")
     hd3_axes.legend(fontsize=7)
-    for axes in (gain_axes, hd3_axes):
-        axes.set_xscale("log")
-        axes.set_xlabel("frequency (Hz)")
-        axes.grid(True, which="both", alpha=0.3)
-    figure.suptitle(f"{corner}, code {code}, {PEAK * 1e3:g} mV peak", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(arguments.plot, dpi=100)
+    finish_plot(figure, (gain_axes, hd3_axes), "frequency (Hz)", f"{corner}, code {code}, {PEAK * 1e3:g} mV peak",
+                arguments.plot)
 
     print(f"large_signal_record frequency: {len(rows)} points, {len(failures)} failed, "
           f"written to {arguments.csv} and {arguments.plot}")
@@ -210,13 +215,7 @@ def amplitude_record(arguments):
     thd_axes.legend(fontsize=7)
     gain_axes.plot(peaks_mv, [figures["gain_db"] for _, figures in solved])
     gain_axes.set_ylabel("gain (dB)")
-    for axes in (thd_axes, gain_axes):
-        axes.set_xscale("log")
-        axes.set_xlabel("peak input (mV)")
-        axes.grid(True, which="both", alpha=0.3)
-    figure.suptitle(f"{corner}, code {code}, {TONE:g} Hz", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(arguments.plot, dpi=100)
+    finish_plot(figure, (thd_axes, gain_axes), "peak input (mV)", f"{corner}, code {code}, {TONE:g} Hz", arguments.plot)
 
     print(f"large_signal_record amplitude: {len(rows)} points, written to {arguments.csv} and {arguments.plot}")
     if at_limit is not None:
