@@ -3,13 +3,14 @@ import math
 import numpy as np
 
 from corner import Corner, report, simulate
-from netlists import core_capacitors
+from netlists import core_capacitors, require_extracted_core
 from wholefilter import SOURCE_OHMS, filter_top
 from blocks import INSTANCES, model_elements, noise_currents, sizing
 from trimming import trim_search
 from model import ladder, measure, spice
 
 corner = Corner()
+require_extracted_core(corner)
 figures, table, mims = trim_search(corner)
 code = figures["code"]
 
