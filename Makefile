@@ -47,6 +47,7 @@ rules: layout
 	python3 layout/rules.py build/layout/gyrator.gds
 
 pending:
+	@test -f signoff/pending || { echo "make: signoff/pending is missing" >&2; exit 1; }
 	@echo "signoff/pending:"
 	@grep -v '^\s*$$' signoff/pending || echo "(no open rows)"
 
@@ -61,7 +62,7 @@ sim: venv layout
 # block characterisation at one corner
 blocks: venv
 	@for bench in gm_block bias_block trim_block; do \
-		signoff sim signoff/patgyr.toml $$bench --corner $(CORNER) --out build/blocks/$$bench || exit 1; \
+		signoff sim signoff/patgyr.toml $$bench --corner $(CORNER) --out build/blocks/$(CORNER)/$$bench || exit 1; \
 	done
 
 # shortest bench of each block at the crossings of the specified ranges, outside CI

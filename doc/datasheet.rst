@@ -1,18 +1,49 @@
-patgyr datasheet
-================
+patgyr
+======
 
 patgyr is a fully differential third-order elliptic low-pass filter for the
-vibration and acoustic channel of a sensor chip, on IHP SG13G2. It simulates a
-doubly terminated LC ladder with source-degenerated transconductors and MIM
-capacitors. The ladder's floating inductor is two grounded gyrators and a
-capacitor, so the passband keeps the ladder's low sensitivity to element
-values. A 5-bit trim code from static pins sets the current of the trimmed
-transconductors and centres the -1 dB edge at 7.3 kHz.
+vibration and acoustic channel of a sensor chip, on IHP SG13G2. It holds its
+passband within 1 dB from 0 to 7 kHz and rejects by at least 20 dB from
+11 kHz up, from 1.08 V to 1.32 V and -20 C to 85 C, after trim. It draws
+8.7 uA at 1.2 V.
 
-Figures are simulated with both gyrator instances taken from the extraction
-of the drawn core (devices, MIM units and wiring capacitance), while the other
-cells are schematics with junction areas and estimated wire loads. Block
-figures are simulated on schematics, and the model's figures say so.
+The filter simulates a doubly terminated LC ladder with source-degenerated
+transconductors and MIM capacitors, so its passband keeps the ladder's low
+sensitivity to element values. The ladder's one floating inductor is two
+grounded gyrators and a capacitor (Holt-Taylor). A 5-bit code on static pins
+sets the current of the trimmed transconductors and centres the -1 dB edge at
+7.3 kHz at every corner.
+
+Circuit
+-------
+
+The ladder has two capacitive nodes, in and out, joined by C2 and by the
+simulated inductor, which is node mid between two gyrator cores. The input
+transconductor gin drives node in, and gsrc and gload are the source and load
+terminations. Every ladder node is differential and carries about 3 pF per
+side to vss, which sets the dominant pole of its common-mode loops.
+
+=============  ==============================================================
+cell           function
+=============  ==============================================================
+gm             source-degenerated differential transconductor, R_D as 20
+               rppd segments, NMOS loads with cascodes
+cmfb           continuous-time common-mode feedback, one for every
+               transconductor, with degenerated sense pairs
+gyrator        one gyrator core: two transconductors, their two cmfb and
+               half of C_mid, drawn in Magic
+bias           constant-gm reference that makes Gm track an rppd resistor
+               (R_B), with start-up, enable and the vcm divider
+trim           5-bit current array that biases gsrc, gload and the four
+               transconductors of the two gyrator cores
+ladder_caps    the ladder's MIM capacitors as unit squares, typed out by
+               ``cells/ladder_caps.py``
+patgyr         the filter
+=============  ==============================================================
+
+gin is not trimmed, so the passband gain follows the R C product of the
+corner (-9.15 dB at tt, -10.75 dB at slow_cold, -7.48 dB at fast_hot). Every
+capacitor is the kit's cap_cmim and every resistor the kit's rppd.
 
 Operating conditions
 --------------------
@@ -23,168 +54,54 @@ temperature             -20 C to 85 C
 source                  10 kOhm differential, at vcm
 load                    2 pF per output to vss
 input common mode       vcm, vdd / 3, from the filter's vcm pin
+input amplitude         100 mV peak differential full scale
 ======================  =========================================
 
-Corners used throughout: tt (typical, 1.2 V, 27 C), slow_cold (ss, rppd and
-MIM at wcs, 1.08 V, -20 C) and fast_hot (ff, rppd and MIM at bcs, 1.32 V,
-85 C).
+Three corners are used throughout.
 
-Filter characteristics
-----------------------
+=========  =======  =============  =======  ======
+corner     MOS      rppd and MIM   supply   temp
+=========  =======  =============  =======  ======
+tt         typical  typical        1.2 V    27 C
+slow_cold  ss       wcs            1.08 V   -20 C
+fast_hot   ff       bcs            1.32 V   85 C
+=========  =======  =============  =======  ======
 
-From the full sign-off run of the models configuration
-(``signoff run signoff/patgyr.toml``, report ``build/signoff/patgyr``) on this
-revision, which ends SIGNOFF PASS. Ripple is taken from 1 Hz to 7 kHz and
-attenuation from 11 kHz to 10 MHz, both against the passband maximum.
+Ports
+-----
 
-.. list-table::
-   :header-rows: 1
+======================  ==========  ===============================================
+port                    direction   description
+======================  ==========  ===============================================
+vdd, vss                supply      1.08 V to 1.32 V
+inp, inn                input       differential input at vcm
+outp, outn              output      differential output at vcm, 2 pF per side
+vcm                     output      common-mode reference, vdd / 3, high impedance
+en                      input       static enable, high on
+trim0 to trim4          input       static trim code, trim4 the MSB
+======================  ==========  ===============================================
 
-   * - parameter
-     - limit
-     - tt
-     - slow_cold
-     - fast_hot
-     - unit
-   * - trim code
-     -
-     - 17
-     - 27
-     - 6
-     -
-   * - passband ripple, 0 to 7 kHz
-     - at most 1.0
-     - 0.684
-     - 0.693
-     - 0.676
-     - dB
-   * - attenuation from 11 kHz
-     - at least 20
-     - 22.94
-     - 22.95
-     - 22.93
-     - dB
-   * - -1 dB edge after trim
-     - 7.081 to 7.519
-     - 7.283
-     - 7.345
-     - 7.251
-     - kHz
-   * - -1 dB edge at code 16, before trim
-     - reported
-     - 7.144
-     - 5.955
-     - 8.702
-     - kHz
-   * - margin to the mask after trim
-     - at least 0
-     - 0.316
-     - 0.307
-     - 0.324
-     - dB
-   * - input-referred noise, 100 Hz to 7 kHz
-     - at most 150
-     - 81.1
-     - 90.6
-     - 74.2
-     - uVrms
-   * - THD, 1 kHz, 100 mV peak differential
-     - at most -35
-     - -51.8
-     - -59.8
-     - -46.2
-     - dBc
-   * - common-mode phase margin, node in
-     - at least 45
-     - 105.8
-     - 101.8
-     - 105.9
-     - deg
-   * - common-mode phase margin, node mid
-     - at least 45
-     - 81.6
-     - 78.9
-     - 81.3
-     - deg
-   * - common-mode phase margin, node out
-     - at least 45
-     - 108.9
-     - 108.6
-     - 108.9
-     - deg
-   * - bias after a 1 us or 1 ms supply ramp, over operating state
-     - at least 0.95
-     - 1.000
-     - 1.000
-     - 1.000
-     -
-   * - THD 1 ms after a 300 mV overload, less THD without it
-     - within 1
-     - 0.000
-     - -0.001
-     - 0.000
-     - dB
-   * - model edge against transistors
-     - at most 2
-     - 0.16
-     - 0.13
-     - 0.13
-     - %
-   * - supply current
-     - at most 50 at tt
-     - 8.70
-     -
-     -
-     - uA
+Operation
+---------
 
-The noise figure is an estimate from ``.noise``: output noise over the
-passband gain. The common-mode phase margin is the worst of codes 0, 16 and
-31, with every loop of the node broken at once at the sense inputs of the
-cmfb cells and of the cores. The overload row is taken at code 16 (see
-Overload). Passband gain follows the R C product of the corner because the
-input transconductor is not trimmed (-9.15 dB at tt, -10.75 dB at slow_cold,
--7.48 dB at fast_hot, printed by the trimmed bench of the same run).
+With en high the bias starts from the supply ramp, and every transconductor
+settles with its own common-mode feedback to vcm. With en low the bias cell
+draws 0.8 nA at tt (21.6 nA at fast_hot). The driver of inp and inn must take
+its common mode from vcm. vcm is a divider of diode-connected PMOS, so the
+driver must not draw current from it.
 
-Mismatch
---------
+The trim code is chosen once for each part, by measuring the -1 dB edge and
+stepping the code toward 7.3 kHz. Raising the code raises the edge, and
+code 16 is the middle of the range. In simulation the model proposes a code
+from the block figures of the corner, and the code nearest 7.3 kHz among the
+proposal and its two neighbours on transistors is kept. The codes chosen at
+the three corners are 17 (tt), 27 (slow_cold) and 6 (fast_hot).
 
-Ten fixed-seed mismatch samples at tt, each trimmed by the full search, from
-the same sign-off run. The least mask margin is 0.306 dB and the trimmed edge
-lies between 7.234 kHz and 7.364 kHz. The transistor check kept the model's
-code in nine samples and moved it by one code in sample 7. The check runs in
-every sample, because the block benches draw their own mismatch and not the
-filter's.
-
-======  ==========  ====  =========  ===============
-sample  model code  code  edge, kHz  model error, %
-======  ==========  ====  =========  ===============
-1       17          17    7.262      0.35
-2       16          16    7.276      0.11
-3       17          17    7.319      0.03
-4       17          17    7.306      0.20
-5       17          17    7.258      0.28
-6       17          17    7.234      0.05
-7       15          16    7.335      0.28
-8       17          17    7.289      0.21
-9       17          17    7.330      0.28
-10      17          17    7.364      0.10
-======  ==========  ====  =========  ===============
-
-.. image:: response.png
-
-Response after trim at the three corners, from the trimmed bench of the same
-sign-off run. The grey lines mark 7 kHz and 11 kHz.
-
-Trim
-----
-
-The trim array scales the bias current of gsrc, gload and the four
-transconductors of the two gyrator cores together. trim4 and trim3 choose one
-of four segments, each with its own base current and LSB unit, and trim2 to
-trim0 add up to seven units. The unit grows from 3.6% of the base in the
-lowest segment to 5.4% in the highest, because Gm loses degeneration as its
-current rises. The code is chosen once per part by measuring the -1 dB edge.
-Raising the code raises the edge.
+trim4 and trim3 choose one of four segments, each with its own base current
+and LSB unit, and trim2 to trim0 add up to seven units. The unit grows from
+3.6% of the base in the lowest segment to 5.4% in the highest, because Gm
+loses degeneration as its current rises. The release run gives the trim law
+below.
 
 .. list-table::
    :header-rows: 1
@@ -206,23 +123,317 @@ Raising the code raises the edge.
      - 2.34
      - 2.31
 
-Figures of the trimmed bench, ``gm_code0_ratio``, ``gm_code31_ratio`` and
-``gm_step_max_pct``, taken over every trimmed transconductor, from the same
-sign-off run.
-
 .. image:: trim_law.png
 
 Gm against code for a unit (G) and a gyrator (g) transconductor, from the
-block characterisation of the same sign-off run's trimmed bench.
+block characterisation of the release run's trimmed bench. The grey lines
+mark 0.75 and 1.30.
+
+Characteristics
+---------------
+
+Every figure below is simulated with both gyrator instances taken from the
+extraction of the drawn core (devices, MIM units and wiring capacitance),
+while gin, gsrc, gload, their cmfb, the bias and the trim are schematics with
+junction areas and estimated wire loads. The model row compares the model
+with those transistors. Ripple is taken from 1 Hz to 7 kHz and attenuation
+from 11 kHz to 10 MHz, both against the passband maximum. All figures are
+from the release run (see Sign-off), at the trimmed code unless the row says
+otherwise. The sign-off command reports these rows as met on the schematic,
+because gin, gsrc, gload, their cmfb, the bias and the trim stay schematics.
+Its notes name the leaf cells gm, cmfb, bias and trim, and not the gyrator,
+as simulated without a layout. The trimmed, noise, thd and cmfb benches stop
+when the gyrator in their netlist is not the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 10 10 10 8 10
+
+   * - parameter
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - unit
+     - view
+   * - passband ripple, 0 to 7 kHz
+     - at most 1.0
+     - 0.684
+     - 0.693
+     - 0.676
+     - dB
+     - extracted core
+   * - attenuation from 11 kHz
+     - at least 20
+     - 22.94
+     - 22.95
+     - 22.93
+     - dB
+     - extracted core
+   * - -1 dB edge after trim
+     - 7.081 to 7.519
+     - 7.283
+     - 7.345
+     - 7.251
+     - kHz
+     - extracted core
+   * - -1 dB edge at code 16, before trim
+     - reported
+     - 7.144
+     - 5.955
+     - 8.702
+     - kHz
+     - extracted core
+   * - margin to the mask after trim
+     - at least 0
+     - 0.316
+     - 0.307
+     - 0.324
+     - dB
+     - extracted core
+   * - margin to the mask at code 16, tt
+     - at least 0
+     - 0.317
+     -
+     -
+     - dB
+     - extracted core
+   * - input-referred noise, 100 Hz to 7 kHz
+     - at most 150
+     - 81.1
+     - 90.6
+     - 74.2
+     - uVrms
+     - extracted core, .noise
+   * - THD, 1 kHz, 100 mV peak
+     - at most -35 (stretch -40)
+     - -51.8
+     - -59.8
+     - -46.2
+     - dBc
+     - extracted core
+   * - supply current
+     - at most 50 at tt
+     - 8.70
+     -
+     -
+     - uA
+     - extracted core
+   * - common-mode phase margin, node in
+     - at least 45
+     - 105.8
+     - 101.8
+     - 105.9
+     - deg
+     - extracted core
+   * - common-mode phase margin, node mid
+     - at least 45
+     - 81.6
+     - 78.9
+     - 81.3
+     - deg
+     - extracted core
+   * - common-mode phase margin, node out
+     - at least 45
+     - 108.9
+     - 108.6
+     - 108.9
+     - deg
+     - extracted core
+   * - bias after a 1 us or 1 ms supply ramp, over operating state
+     - at least 0.95
+     - 1.000
+     - 1.000
+     - 1.000
+     -
+     - extracted core
+   * - THD 1 ms after a 300 mV overload, less THD without it
+     - within 1
+     - 0.000
+     - -0.001
+     - 0.000
+     - dB
+     - extracted core
+   * - model edge against transistors
+     - at most 2
+     - 0.16
+     - 0.13
+     - 0.13
+     - %
+     - model
+   * - a-to-b Gm sigma of the gyrator cores
+     - at most 1
+     - 0.456
+     -
+     -
+     - %
+     - schematic
+
+The noise figure is an estimate from ``.noise``: output noise over the
+passband gain. The common-mode phase margin is the worst of codes 0, 16 and
+31, with every loop of the node broken at once at the sense inputs of the
+cmfb cells and of the cores. The start-up row takes the worse of the two
+ramps. The a-to-b Gm sigma is the larger of two mismatch samples at tt, on
+the block schematics (see Matching). The edge at code 16 has no limit of its
+own, and its spread is what the trim removes.
+
+Response
+--------
+
+.. image:: response.png
+
+Response after trim at the three corners. The grey lines mark 7 kHz and
+11 kHz.
+
+Noise
+-----
+
+.. image:: noise.png
+
+Input-referred noise density at the trimmed code, output noise over the
+passband gain. The model's curve, from each transconductor's fitted white
+and flicker noise current and the source resistor, lies on the transistors'
+curve at this scale. The curve is output noise over the passband gain at
+every frequency, so it falls above the band edge with the filter's response.
+
+The block benches give a white noise current of 178 to 237 fA/rtHz for each
+transconductor and flicker corners of 0.85 kHz to 1.87 kHz. The model's
+figures are printed by the release run's noise bench.
+
+=========  ==================  ===================  =======
+corner     model, uVrms        transistors, uVrms   ratio
+=========  ==================  ===================  =======
+tt         81.07               81.12                0.999
+slow_cold  90.55               90.59                1.000
+fast_hot   74.15               74.21                0.999
+=========  ==================  ===================  =======
+
+Linearity
+---------
+
+.. image:: thd_spectrum.png
+
+Harmonics of a 1 kHz, 100 mV peak tone at fast_hot, the worst corner for
+THD, at the trimmed code, from the release run's thd bench. HD3 dominates,
+and even harmonics stay below -110 dBc.
+
+The thd bench also solves the model in time with each transconductor's DC
+transfer curve (differential output current against differential input, with
+its cmfb closed) at the same tone and code.
+
+=========  ===============  ====================
+corner     THD model, dBc   THD transistors, dBc
+=========  ===============  ====================
+tt         -51.88           -51.80
+slow_cold  -59.83           -59.81
+fast_hot   -46.13           -46.22
+=========  ===============  ====================
+
+``make large-signal`` uses the same model at fast_hot and the trimmed code 6
+over frequency and amplitude, and compares it with the transistor transients
+at 1 kHz and 7 kHz.
+
+=========  ===========  =================  ==========  ================
+frequency  gain, model  gain, transistors  HD3, model  HD3, transistors
+=========  ===========  =================  ==========  ================
+1 kHz      -7.454 dB    -7.455 dB          -46.13 dBc  -46.23 dBc
+7 kHz      -8.429 dB    -8.379 dB          -41.79 dBc  -41.71 dBc
+=========  ===========  =================  ==========  ================
+
+.. image:: large_signal_frequency.png
+
+Gain and HD3 of a 100 mV peak tone from 100 Hz to 7 kHz at fast_hot. HD3 is
+worst near the band edge, where node mid peaks at 74 mV, and the gain drops
+0.49 dB below the model's AC response at 7 kHz. The transistor transient at
+7 kHz (``make edge-tone``) gives an AC gain of -7.93 dB, a large-signal gain
+of -8.38 dB, a compression of 0.45 dB and HD3 of -41.7 dBc.
+
+.. image:: thd_amplitude.png
+
+THD of a 1 kHz tone from 10 mV to 300 mV peak at fast_hot, from the model.
+THD reaches 1% at 138 mV peak, which is a dynamic range of 62.4 dB against
+the input-referred noise of the same corner.
+
+After a 1 kHz tone at 300 mV peak, three times full scale, for 2 ms, the
+tone steps to 100 mV at a zero crossing at code 16. THD over four periods from
+1 ms after the step is compared with the THD of the same window in a run
+without the overload.
+
+=========  ===============  ===================  ==========
+corner     THD plain, dBc   THD recovered, dBc   excess, dB
+=========  ===============  ===================  ==========
+tt         -50.56           -50.56               0.000
+slow_cold  -46.25           -46.25               -0.001
+fast_hot   -55.26           -55.26               0.000
+=========  ===============  ===================  ==========
+
+No oscillation or latch is left after the overload.
+
+Matching
+--------
+
+Ten fixed-seed mismatch samples at tt, each trimmed by the full search, from
+the release run. The least mask margin is 0.306 dB and the trimmed edge lies
+between 7.234 kHz and 7.364 kHz. The transistor check kept the model's code
+in nine samples and moved it by one code in sample 7. The check runs in every
+sample, because the block benches draw their own mismatch and not the
+filter's.
+
+======  ==========  ====  =========  ===============
+sample  model code  code  edge, kHz  model error, %
+======  ==========  ====  =========  ===============
+1       17          17    7.262      0.35
+2       16          16    7.276      0.11
+3       17          17    7.319      0.03
+4       17          17    7.306      0.20
+5       17          17    7.258      0.28
+6       17          17    7.234      0.05
+7       15          16    7.335      0.28
+8       17          17    7.289      0.21
+9       17          17    7.330      0.28
+10      17          17    7.364      0.10
+======  ==========  ====  =========  ===============
+
+The mismatch bench places 20 bias and trim sets, 140 transconductors each
+with its own cmfb, in one mismatch sample, so every copy draws its own
+mismatch. Two samples at tt give these sigmas.
+
+=============================================  ==============
+figure                                         sigma, %
+=============================================  ==============
+Gm, unit transconductor                        1.31 to 1.39
+Gm, gyrator transconductor                     1.21 to 1.35
+Gm, input transconductor                       0.27 to 0.44
+output conductance, unit transconductor        2.61 to 2.76
+output conductance, gyrator transconductor     2.50 to 2.61
+output conductance, input transconductor       1.47 to 2.90
+a-to-b Gm, gyrator cores                       0.453 to 0.456
+=============================================  ==============
+
+``make montecarlo`` trims 1000 model samples at each corner with these
+sigmas. Every sample met the specification's limits.
+
+=========  ==============  ===============  ================  ==========  =======
+corner     edge mean, kHz  edge sigma, Hz   least margin, dB  codes       yield
+=========  ==============  ===============  ================  ==========  =======
+tt         7.299           44               0.292             14 to 19    100%
+slow_cold  7.300           41               0.284             25 to 29    100%
+fast_hot   7.299           37               0.300             4 to 9      100%
+=========  ==============  ===============  ================  ==========  =======
+
+At tt the ten transistor samples give an edge sigma of 41 Hz and a least
+margin of 0.306 dB, against 44 Hz and 0.292 dB from the model.
+
+.. image:: montecarlo.png
 
 Blocks
 ------
 
-From ``make blocks`` at each corner on this revision, on the schematics of the
-leaf cells. The gm block bench takes every R_D length from the filter
-netlists and biases each cell from the filter's own bias and trim cells at
-code 16. The swing figures hold the gyrator transconductor's outputs 30 mV
-above and below vcm, the peak of node mid at a 100 mV input.
+From the block runs at each corner, on the schematics of the leaf cells. The
+gm block bench takes every R_D length from the filter netlists and biases
+each cell from the filter's own bias and trim cells at code 16. The swing
+figures hold the gyrator transconductor's outputs 30 mV above and below vcm,
+the peak of node mid at a 100 mV input.
 
 .. list-table::
    :header-rows: 1
@@ -251,22 +462,22 @@ above and below vcm, the peak of node mid at a 100 mV input.
      - 0.561
      - 0.564
      - 0.559
-     - 
+     -
    * - degeneration factor D, input
      - 0.206
      - 0.209
      - 0.205
-     - 
+     -
    * - G over output conductance, unit
      - 343
      - 465
      - 192
-     - 
+     -
    * - cascode vds at a 30 mV swing, over U_T
      - 7.4
      - 12.0
      - 5.3
-     - 
+     -
    * - least vds over vdss in the output stack, at that swing
      - 1.37
      - 1.62
@@ -308,29 +519,39 @@ above and below vcm, the peak of node mid at a 100 mV input.
      - 21.6
      - nA
 
-Drawn core
-----------
+Stability and start-up
+----------------------
+
+Each ladder node's common-mode loops are broken at once at every sense input
+that closes them, at codes 0, 16 and 31, and the characteristics give the
+worst margin. The gyrator core alone, biased at code 16 with its ports loaded
+by capacitors only, keeps 85.8 deg (tt), 84.6 deg (slow_cold) and 85.9 deg
+(fast_hot) in the worse of its two loops, from the core release run.
+
+The start-up bench ramps the supply from zero in 1 us and in 1 ms and
+compares the bias current with its operating-state value. In simulation the
+bias also starts without the start-up circuit's kick, from the supply ramp
+alone, so the bench does not show that the kick is needed. The design notes
+give the three start-up slips that were tried.
+
+Gyrator core layout
+-------------------
 
 One gyrator core is drawn by ``layout/gyrator.tcl`` in Magic from the kit's
 device generators, and both instances of the filter simulate from its
-extraction. ``signoff run signoff/gyrator.toml`` on this revision ends
-SIGNOFF PASS: zero DRC errors, an LVS match against the netlist that
-``layout/gyrator_lvs.py`` types out, and the planted layout fault caught by
-LVS.
+extraction. The core release run finds zero DRC errors, an LVS match against
+the netlist that ``layout/gyrator_lvs.py`` types out, and the planted layout
+fault caught by LVS.
 
 ==================================  ==========================================
 area                                35,010 um2, 247.3 um by 141.6 um
 extracted wiring capacitance        1,256 fF
 devices                             134, with 40 rppd segments and 16 MIM units
 worst LU.b distance (own check)     4.44 um, limit 20 um
-core common-mode phase margin       85.8 deg (tt), 84.6 (slow_cold), 85.9 (fast_hot)
 ==================================  ==========================================
 
-The core phase margin is the worst of its two loops, each broken at its own
-sense pins, with the core biased at code 16 by the filter's bias and trim
-cells and its ports loaded by capacitors only. The LU.b figure and the
-spacing beside wide lines are measured by ``layout/rules.py`` on the GDS, in
-``make test``.
+The LU.b figure and the spacing beside wide lines are measured by
+``layout/rules.py`` on the GDS, in ``make test``.
 
 The devices lie on the west side, forward transconductor and its cmfb in the
 lower half and backward in the upper, with a bus of Metal4 straps, one for
@@ -346,38 +567,17 @@ one grounded unit from each of mid_p and mid_n.
 
 Layout of the gyrator core from ``scripts/plot_layout.py``.
 
-Tone at the band edge
----------------------
+Model
+-----
 
-A 7 kHz tone of 100 mV peak at fast_hot and the trimmed code 6, from
-``make edge-tone`` on this revision with the extracted core. Node mid peaks
-near the band edge, so this is where the gyrator pairs see their largest
-swing.
-
-======================================  =========
-large-signal gain at 7 kHz              -8.38 dB
-AC gain at 7 kHz                        -7.93 dB
-compression                             0.45 dB
-HD3                                     -41.7 dBc
-======================================  =========
-
-Overload
---------
-
-The overload bench drives a 1 kHz tone at 300 mV peak, three times full
-scale, for 2 ms and then steps it to 100 mV at a zero crossing, at code 16.
-THD over four periods from 1 ms after the step is compared with the THD of
-the same window in a run without the overload. From the full sign-off run:
-
-=========  ===============  ===================  ==========
-corner     THD plain, dBc   THD recovered, dBc   excess, dB
-=========  ===============  ===================  ==========
-tt         -50.56           -50.56               0.000
-slow_cold  -46.25           -46.25               -0.001
-fast_hot   -55.26           -55.26               0.000
-=========  ===============  ===================  ==========
-
-No oscillation or latch is left after the overload.
+The model in ``model/`` is the ladder's state-space equations with one
+element per transconductor and capacitor. Each transconductor's Gm, output
+admittance, noise current and DC transfer curve, and each capacitor's MIM
+units, come from block benches that run at the same corner as the filter. It
+chooses the trim code, and its -1 dB edge at that code agrees with the
+transistors within 0.16% at every corner. Its noise and THD print beside the
+transistor figures in every sign-off run, and its Monte Carlo and
+large-signal records are above.
 
 Crossings
 ---------
@@ -385,60 +585,63 @@ Crossings
 Each block's shortest bench was run once outside CI at the crossings of the
 specified ranges: slow_cold, fast_hot at 1.08 V, and rppd and MIM at the
 opposite corner to the transistors. Every run passed, and the trim still
-reaches 7.3 kHz at both passives crossings. The full record, with every
-figure and command, is in ``doc/crossings.rst`` from ``make crossings``.
+reaches 7.3 kHz at both passives crossings. The Crossings record gives every
+figure and command. It was made by ``make crossings`` at commit 229ae77, and
+the cells have not changed since that run.
 
-Ports
------
+Sign-off
+--------
 
-======================  ==========  ===============================================
-port                    direction   description
-======================  ==========  ===============================================
-vdd, vss                supply      1.08 V to 1.32 V
-inp, inn                input       differential input at vcm
-outp, outn              output      differential output at vcm, 2 pF per side
-vcm                     output      common-mode reference, vdd / 3, high impedance
-en                      input       static enable, high on
-trim0 to trim4          input       static trim code, trim4 the MSB
-======================  ==========  ===============================================
+``signoff`` is the sign-off command of this machine. Only SIGNOFF PASS, the
+last line of ``signoff run``, is signed off. The figures on this page come
+from the runs below, on commit a3f95c4. The commit that adds this page
+changes only documents, the pending list and two Makefile targets (the block
+runs keep each corner's folder, and a missing pending list is an error), and
+the block runs were made with that Makefile.
 
-Model records
--------------
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
 
-The model is the ladder's state-space equations with one element per
-transconductor, each measured by a block bench at the corner. The noise and
-thd benches print the model beside the transistors at every corner (runs of
-``signoff sim signoff/patgyr.toml noise thd`` at tt and fast_hot on this
-revision):
+   * - run
+     - command
+     - gives
+   * - release run
+     - ``signoff run signoff/patgyr.toml --release``
+     - characteristics, overload, matching samples and sigmas, trim law,
+       response, noise and THD spectrum plots
+   * - core release run
+     - ``signoff run signoff/gyrator.toml --release``
+     - DRC, LVS, core phase margin, area
+   * - block runs
+     - ``make blocks CORNER=tt`` (and slow_cold, fast_hot)
+     - blocks
+   * - edge-tone run
+     - ``make edge-tone``
+     - 7 kHz transistor transient
+   * - Monte Carlo record
+     - ``make montecarlo``
+     - ``doc/records/montecarlo.csv``, montecarlo.png
+   * - large-signal record
+     - ``make large-signal``
+     - ``doc/records/large_signal_frequency.csv``,
+       ``doc/records/thd_amplitude.csv`` and their plots
 
-=========  ==================  ===========  ===================  ===========
-corner     noise model, uVrms  transistors  THD model, dBc       transistors
-=========  ==================  ===========  ===================  ===========
-tt         81.07               81.12        -51.88               -51.80
-fast_hot   74.15               74.21        -46.13               -46.22
-=========  ==================  ===========  ===================  ===========
+The response, noise, THD spectrum and trim-law plots were drawn from the
+release run's folder by ``python3 scripts/plot_datasheet.py build/signoff/patgyr doc``.
+``make datasheet`` runs the same three benches at the three corners on its
+own and draws them again.
 
-The mismatch bench holds 20 bias and trim sets in one mismatch sample. Its
-a-to-b Gm sigma of the gyrator cores was 0.456% and 0.453% in two samples
-(row gm_match_ab, at most 1%).
+The last lines of the release runs:
 
-``make montecarlo`` trims 1000 model samples at each corner with the measured
-sigmas. Every sample met the limits, and at tt the edge sigma is 44 Hz against
-41 Hz over the ten transistor samples (``doc/records/montecarlo.csv``).
+.. code-block:: text
 
-.. image:: montecarlo.png
+   SIGNOFF PASS gyrator: 6 passed; not applicable: lef, rebuilt, goals
+   SIGNOFF PASS patgyr: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-``make large-signal`` solves the ladder in time with each transconductor's DC
-transfer curve at fast_hot. 1% THD at 1 kHz is reached at 138 mV peak, a
-dynamic range of 62.4 dB against the noise figure
-(``doc/records/thd_amplitude.csv``, ``doc/records/large_signal_frequency.csv``).
-
-.. image:: large_signal_frequency.png
-
-.. image:: thd_amplitude.png
-
-Not yet shown
--------------
-
-This page is not yet rewritten as the reference manual, and the release runs
-are not recorded here. Both stand in ``signoff/pending``.
+Two planted circuit faults are patches that the release run applies to a
+copy. The n-side bank of C2 typed as 6 units in place of 16 moves the
+model's code at tt from 17 to 13 and fails the attenuation row at 16.7 dB.
+R_B written 5.44 um long in place of 54.4 um fails the supply row at 104 uA.
+In the core release run, a missing via2 under the outp sense gate of each
+cmfb fails LVS.

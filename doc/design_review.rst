@@ -49,8 +49,9 @@ Findings
        simulated at that code and both neighbours. The code nearest 7.3 kHz
        is kept, and both codes are printed.
      - Rows edge_mismatch and function_mismatch over ten fixed seeds, which
-       print ``model_code`` and ``code``. The model Monte Carlo record of
-       the trimmed-edge error is not built yet.
+       print ``model_code`` and ``code``. ``make montecarlo`` trims 1000
+       model samples at each corner with the measured Gm sigmas and records
+       the trimmed edge, the mask margin, the code and the yield.
    * - R3
      - The common-mode loops have no margin when all MIM is differential.
        Node mid then has about 0.3 pF per side to ground, PMOS loads sized
@@ -112,8 +113,9 @@ Findings
      - medium
      - The models configuration gives the gyrator cell its layout, so every
        bench simulates the extracted core in both instances at every corner.
-       The thd and cmfb benches stop when the gyrator in their netlist is
-       not a flat extraction with wiring capacitors.
+       The trimmed, noise, thd, cmfb and edge-tone benches stop when the
+       gyrator in their netlist is not a flat extraction with wiring
+       capacitors.
      - ``tests/test_core_view.py`` feeds the check a schematic and an
        extracted core. ``signoff sim signoff/patgyr.toml cmfb --schematic``
        stops with that message.
@@ -242,3 +244,13 @@ it.
        every cell from the filter's bias and trim cells at codes 0, 16 and
        31. The trim block bench takes its reference from the bias cell.
      - ``make blocks``.
+   * - F6
+     - The trimmed and noise benches, which carry the ripple, attenuation,
+       edge and noise rows, ran on a schematic gyrator core without a word,
+       while the thd and cmfb benches refused one.
+     - low
+     - Both benches stop with the same message as the thd bench when the
+       gyrator in their netlist is the schematic.
+     - ``signoff sim signoff/patgyr.toml trimmed noise --corner tt
+       --schematic`` stops both benches with that message, and every row
+       that they carry is not measured.

@@ -18,7 +18,7 @@ Each ladder node is fully differential and carries about 3 pF per side to vss, w
 
 ## Results
 
-Figures from the full sign-off runs of this revision: `signoff run signoff/patgyr.toml` (report `build/signoff/patgyr/report.json`) and `signoff run signoff/gyrator.toml` (report `build/signoff/gyrator/report.json`), both SIGNOFF PASS. In the whole-filter rows both gyrator instances are the extracted core (devices, MIM units and wiring capacitance from Magic), while gin, gsrc, gload, their cmfb, bias and trim are schematics with junction areas and estimated wire loads.
+From the release runs, `signoff run signoff/patgyr.toml --release` and `signoff run signoff/gyrator.toml --release`, whose last lines are SIGNOFF PASS (the datasheet's Sign-off section names the commit and every other run). In the whole-filter rows both gyrator instances are the extracted core (devices, MIM units and wiring capacitance from Magic), while gin, gsrc, gload, their cmfb, bias and trim are schematics with junction areas and estimated wire loads.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
@@ -27,13 +27,18 @@ Figures from the full sign-off runs of this revision: `signoff run signoff/patgy
 | -1 dB edge after trim (kHz) | 7.081 to 7.519 | 7.283 | 7.345 | 7.251 | extracted core |
 | -1 dB edge at code 16, before trim (kHz) | reported | 7.144 | 5.955 | 8.702 | extracted core |
 | trim code | | 17 | 27 | 6 | extracted core |
+| margin to the mask after trim (dB) | at least 0 | 0.316 | 0.307 | 0.324 | extracted core |
 | input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 81.1 | 90.6 | 74.2 | extracted core, .noise |
 | THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -51.8 | -59.8 | -46.2 | extracted core |
 | supply current (uA) | at most 50 at tt | 8.70 | | | extracted core |
 | common-mode phase margin, worst node (deg) | at least 45 | 81.6 | 78.9 | 81.3 | extracted core |
 | common-mode phase margin, core alone (deg) | at least 45 | 85.8 | 84.6 | 85.9 | extracted core |
+| bias after a supply ramp, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
 | THD excess 1 ms after overload (dB) | within 1 | 0.000 | -0.001 | 0.000 | extracted core |
 | model edge against transistors (%) | at most 2 | 0.16 | 0.13 | 0.13 | model against extracted core |
+| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.456 | | | schematic, two mismatch samples |
+
+Over ten mismatch samples at tt the least mask margin is 0.306 dB and the trimmed edge lies from 7.234 kHz to 7.364 kHz. A model Monte Carlo of 1000 samples a corner met every limit.
 
 | gyrator core | value |
 |---|---|
@@ -41,7 +46,7 @@ Figures from the full sign-off runs of this revision: `signoff run signoff/patgy
 | extracted wiring capacitance | 1,256 fF |
 | DRC errors, LVS | 0, match |
 
-The mismatch samples, the block figures, the crossings and the layout are in the datasheet in doc/. Rows that are not met or not built yet stand in `signoff/pending`, which `make test` prints.
+The datasheet in doc/ gives the plots, the mismatch samples, the model records, the block figures, the crossings and the layout. `signoff/pending` lists what is not met or not built, and `make test` prints it.
 
 ## Use
 
@@ -53,7 +58,7 @@ The tests: pytest on the model, the measurements and the layout rule script, the
 
     make test
 
-The model records run with `make montecarlo` (needs a full sign-off run first) and `make large-signal`. Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_hot`), the block characterisation (`make blocks`), the runs at the crossings of the specified ranges (`make crossings`), the 7 kHz tone at fast_hot (`make edge-tone`), the core layout alone (`make layout`, GDS in build/layout) and the datasheet plots (`make datasheet`).
+The model records run with `make montecarlo` (needs a full sign-off run first) and `make large-signal`. Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_hot`), the block characterisation (`make blocks`), the runs at the crossings of the specified ranges (`make crossings`), the 7 kHz tone at fast_hot (`make edge-tone`), the core layout alone (`make layout`, GDS in build/layout) and the datasheet's response, noise, THD spectrum and trim-law plots (`make datasheet`).
 
 ## Ports
 
@@ -76,8 +81,8 @@ The model records run with `make montecarlo` (needs a full sign-off run first) a
 | model | the ladder's state-space model, the trim search and the measurements |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests; tests/cases holds inputs written for them, tests/faults the planted faults |
-| doc | datasheet, design review table, design notes |
-| scripts | datasheet plots, layout picture, crossings record |
+| doc | datasheet, design review table, design notes, crossings record; doc/records holds the model records |
+| scripts | datasheet plots, Monte Carlo and large-signal records, layout picture, crossings record |
 
 ## Tools
 
