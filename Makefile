@@ -68,7 +68,7 @@ blocks: venv
 # shortest bench of each block at the crossings of the specified ranges, outside CI
 # every run is kept with its command, output and exit status, so a failure is recorded and the loop goes on
 CROSSING_CONFIG := benches/crossings.toml
-CROSSING_BENCHES := gm_block cmfb bias_block startup trim_block
+CROSSING_BENCHES := gm_block cmfb bias_block startup startup_enable trim_block
 CROSSING_RUNS := $(foreach crossing,slow_cold fast_hot_vdd_1.08 fast_hot_passives_wcs slow_cold_passives_bcs,\
 	$(addprefix $(crossing)/,$(CROSSING_BENCHES))) fast_hot_passives_wcs/trimmed slow_cold_passives_bcs/trimmed
 

@@ -7,6 +7,7 @@ from model import spice  # noqa: E402
 
 # the powered filter draws several uA; a dead bias loop draws nA
 ALIVE_UA = 1.0
+HELD_FRACTION = 0.1
 
 text = spice.run_log(os.environ)
 spice.check_log(text)
@@ -15,3 +16,11 @@ spice.check_log(text)
 idle = spice.printed_value(text, "idle_ua")
 if idle < ALIVE_UA:
     sys.exit(f"startup_post: operating-state supply current {idle:g} uA, the bias loop is off at the operating point")
+
+# the enable deck must hold the bias off before en rises, or it shows nothing about the kick
+if sys.argv[1:] == ["--held-off"]:
+    held = spice.printed_value(text, "held_ua")
+    if held > HELD_FRACTION * idle:
+        sys.exit(f"startup_post: {held:g} uA before en rose, against {idle:g} uA enabled; the bias was not held off")
+elif sys.argv[1:]:
+    sys.exit(f"startup_post: unknown arguments {sys.argv[1:]}; the only option is --held-off")

@@ -244,17 +244,91 @@ took another 2 minutes. It now changes the AC magnitudes in place with
 about 2 minutes again, so a sample takes about 5 minutes. The bench runs two
 samples at tt only, in parallel.
 
-Start-up slips that the start-up bench does not see
----------------------------------------------------
+Start-up slips and the enable bench
+-----------------------------------
 
-Three slips of the start-up circuit were tried as planted faults, each on a
-copy at the three corners with the startup bench. With the kick's release
-devices on pgate in place of ngate, and with the pull-down gated by en_n so
-that it never conducts, the bias still started after both ramps at every
-corner (bias_ratio 1.000), so the core starts from the supply ramp alone in
-simulation. With the pull-down's drain on ngate, the bias stayed off at tt
-and slow_cold (bias_ratio 0.009 and 0.0004), but at fast_hot the operating
-point itself was the unpowered state, which the bench refuses as an error.
-The planted circuit fault of the bias is therefore a slipped decimal point in
-R_B, caught by the supply row. The startup row passing without the start-up
-circuit is open: the bench does not yet show that the kick is needed.
+The startup bench ramps the supply with en high, and nothing showed how the
+filter starts when en rises with the supply already up. The startup_enable
+bench holds en low for 1 ms after a 1 us supply ramp, checks that the bias is
+held off, and then raises en. It measures the supply current 3.5 ms to 4 ms
+after en over its operating-state value (row startup_enable) and the time
+spent below 95% of that current (``t_on_us``).
+
+Three slips of the start-up circuit were run on a copy at the three corners
+with both benches (``signoff sim signoff/patgyr.toml startup startup_enable
+--corner C``). A previous version of this note reported that the first two
+slips passed the startup bench at every corner. These runs do not reproduce
+that, and the table below replaces it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - slip
+     - corner
+     - startup, 1 us and 1 ms ramp
+     - startup_enable
+     - t_on_us
+   * - none (the cell as drawn)
+     - tt, slow_cold, fast_hot
+     - 1.000, 1.000
+     - 1.000
+     - 40, 68, 37
+   * - pull-down gate on en_n instead of kick
+     - tt
+     - 1.000, 1.000
+     - 11.4 uA before en, not held off
+     -
+   * -
+     - slow_cold
+     - 0.999, 0.0011
+     - run stopped, timestep too small
+     -
+   * -
+     - fast_hot
+     - 1.000, 1.000
+     - 13.0 uA before en, not held off
+     -
+   * - pull-down gate on vss (no kick)
+     - tt
+     - 1.000, 1.000
+     - 1.000
+     - 349
+   * -
+     - slow_cold
+     - 0.999, 0.0010
+     - 0.0005
+     - 4000 (never)
+   * -
+     - fast_hot
+     - not run
+     - 1.000
+     - 4.2, to the first crossing of 95%
+   * - kick release gates on pgate instead of ngate
+     - tt, slow_cold, fast_hot
+     - 1.000, 1.000
+     - 1.000
+     - 64, 357, 35
+   * - pull-down drain on ngate
+     - tt
+     - 0.009, 1.000
+     - 0.009
+     - 4000 (never)
+   * -
+     - slow_cold
+     - 0.0004, 0.0004
+     - 0.0005
+     - 4000 (never)
+   * -
+     - fast_hot
+     - operating point off
+     - operating point off
+     -
+
+Without the kick the core still starts from leakage at tt and fast_hot, in
+349 us at tt against 40 us with it, but at slow_cold it stays off after a
+1 ms ramp and after en. The kick is therefore needed, and the startup row
+shows it at slow_cold. The release gates on pgate keep the kick on after
+start-up, which raises the supply current by 2% at tt and 20% at fast_hot
+without failing a row. The en_n slip is the planted start-up fault
+(startup_kick_gate), caught by the startup row at slow_cold.

@@ -254,3 +254,15 @@ it.
      - ``signoff sim signoff/patgyr.toml trimmed noise --corner tt
        --schematic`` stops both benches with that message, and every row
        that they carry is not measured.
+   * - F7
+     - Every start-up run ramped the supply with en high. Starting the filter
+       by raising en with the supply up was not simulated, and a note claimed
+       that the startup bench passed without the kick, which a rerun did
+       not reproduce.
+     - medium
+     - A startup_enable bench holds the bias off for 1 ms with the supply up
+       and then raises en. The start-up slips were run again on both benches
+       and the note now gives those runs.
+     - Row startup_enable at every corner. The planted fault
+       startup_kick_gate (pull-down gate on en_n) is caught by the startup
+       row at slow_cold.

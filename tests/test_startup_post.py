@@ -24,3 +24,25 @@ def test_live_operating_point_passes(tmp_path):
                                       "idle_ua = 8.7\nTransient op started\n"])
 def test_dead_missing_or_fallback_fails(tmp_path, log_text):
     assert run_post(tmp_path, log_text).returncode != 0
+
+
+def run_enable_post(folder, log_text, *arguments):
+    (folder / "run.log").write_text(log_text)
+    return subprocess.run([sys.executable, str(POST), *arguments], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def test_bias_held_off_before_en_passes(tmp_path):
+    log_text = "idle_ua = 6.5075\nheld_ua = 0.000206\nbias_ratio = 1\nt_on_us = 67\n"
+    assert run_enable_post(tmp_path, log_text, "--held-off").returncode == 0
+
+
+@pytest.mark.parametrize("log_text", ["idle_ua = 8.7\nheld_ua = 1.2\nbias_ratio = 1\n",
+                                      "idle_ua = 8.7\nbias_ratio = 1\n",
+                                      "idle_ua = 8.7\nheld_ua = off\nbias_ratio = 1\n"])
+def test_bias_not_held_off_or_unprinted_fails(tmp_path, log_text):
+    assert run_enable_post(tmp_path, log_text, "--held-off").returncode != 0
+
+
+def test_unknown_option_fails(tmp_path):
+    assert run_enable_post(tmp_path, "idle_ua = 8.7\nheld_ua = 0.01\n", "--held").returncode != 0
