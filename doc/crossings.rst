@@ -53,6 +53,11 @@ A run passes when ``signoff sim`` exits with 0, which it does only when every bi
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml startup --corner slow_cold --samples 0 -j 1 --out build/crossings/slow_cold/startup/sim``
+   * - startup_enable
+     - slow_cold
+     - PASS
+     - bias, cmfb, gm, trim schematic; gyrator extracted
+     - ``signoff sim benches/crossings.toml startup_enable --corner slow_cold --samples 0 -j 1 --out build/crossings/slow_cold/startup_enable/sim``
    * - trim_block
      - slow_cold
      - PASS
@@ -78,6 +83,11 @@ A run passes when ``signoff sim`` exits with 0, which it does only when every bi
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml startup --corner fast_hot --at vdd=1.08 --samples 0 -j 1 --out build/crossings/fast_hot_vdd_1.08/startup/sim``
+   * - startup_enable
+     - fast_hot_vdd_1.08
+     - PASS
+     - bias, cmfb, gm, trim schematic; gyrator extracted
+     - ``signoff sim benches/crossings.toml startup_enable --corner fast_hot --at vdd=1.08 --samples 0 -j 1 --out build/crossings/fast_hot_vdd_1.08/startup_enable/sim``
    * - trim_block
      - fast_hot_vdd_1.08
      - PASS
@@ -103,6 +113,11 @@ A run passes when ``signoff sim`` exits with 0, which it does only when every bi
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml startup --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/crossings/fast_hot_passives_wcs/startup/sim``
+   * - startup_enable
+     - fast_hot_passives_wcs
+     - PASS
+     - bias, cmfb, gm, trim schematic; gyrator extracted
+     - ``signoff sim benches/crossings.toml startup_enable --corner fast_hot_passives_wcs --samples 0 -j 1 --out build/crossings/fast_hot_passives_wcs/startup_enable/sim``
    * - trim_block
      - fast_hot_passives_wcs
      - PASS
@@ -128,6 +143,11 @@ A run passes when ``signoff sim`` exits with 0, which it does only when every bi
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml startup --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/crossings/slow_cold_passives_bcs/startup/sim``
+   * - startup_enable
+     - slow_cold_passives_bcs
+     - PASS
+     - bias, cmfb, gm, trim schematic; gyrator extracted
+     - ``signoff sim benches/crossings.toml startup_enable --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/crossings/slow_cold_passives_bcs/startup_enable/sim``
    * - trim_block
      - slow_cold_passives_bcs
      - PASS
@@ -193,6 +213,12 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - slow_cold tramp=1m
      - 1
      - met on the schematic
+   * - startup_enable
+     - startup_enable
+     - binding
+     - slow_cold
+     - 1
+     - met on the schematic
    * - cmfb
      - cm_stability_in
      - binding
@@ -221,6 +247,12 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - startup
      - binding
      - fast_hot tramp=1m vdd=1.08
+     - 1
+     - met on the schematic
+   * - startup_enable
+     - startup_enable
+     - binding
+     - fast_hot vdd=1.08
      - 1
      - met on the schematic
    * - cmfb
@@ -253,6 +285,12 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - fast_hot_passives_wcs tramp=1m
      - 1
      - met on the schematic
+   * - startup_enable
+     - startup_enable
+     - binding
+     - fast_hot_passives_wcs
+     - 1
+     - met on the schematic
    * - cmfb
      - cm_stability_in
      - binding
@@ -281,6 +319,12 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - startup
      - binding
      - slow_cold_passives_bcs tramp=1m
+     - 1
+     - met on the schematic
+   * - startup_enable
+     - startup_enable
+     - binding
+     - slow_cold_passives_bcs
      - 1
      - met on the schematic
    * - trimmed
@@ -353,7 +397,7 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - model_agreement
      - binding
      - slow_cold_passives_bcs
-     - 0.1669
+     - 0.1667
      - met on the schematic
 
 Figures
@@ -865,6 +909,53 @@ startup
      - 1
      - 1
 
+startup_enable
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - fast_hot_vdd_1.08
+     - fast_hot_passives_wcs
+     - slow_cold_passives_bcs
+   * - idle_ua
+     - 6.508
+     - 11.71
+     - 9.726
+     - 8.118
+   * - held
+     - -2.06e-10
+     - -3.763e-07
+     - -4.161e-07
+     - -2.058e-10
+   * - enabled
+     - -6.508e-06
+     - -1.171e-05
+     - -9.726e-06
+     - -8.118e-06
+   * - waited
+     - 6.815e-05
+     - 3.787e-05
+     - 3.906e-05
+     - 6.08e-05
+   * - held_ua
+     - 0.000206
+     - 0.3763
+     - 0.4161
+     - 0.0002058
+   * - bias_ratio
+     - 1
+     - 1
+     - 1
+     - 1
+   * - t_on_us
+     - 68.15
+     - 37.87
+     - 39.06
+     - 60.8
+
 trim_block
 ~~~~~~~~~~
 
@@ -941,7 +1032,7 @@ trimmed
      - 7.298
    * - model_error_pct
      - 0.1625
-     - 0.1669
+     - 0.1667
    * - model_code
      - 27
      - 6

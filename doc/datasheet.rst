@@ -85,7 +85,9 @@ Operation
 ---------
 
 With en high the bias starts from the supply ramp, and every transconductor
-settles with its own common-mode feedback to vcm. With en low the bias cell
+settles with its own common-mode feedback to vcm. When en rises with the
+supply already up, the supply current spends at most 70 us below 95% of its
+final value at every corner. With en low the bias cell
 draws 0.8 nA at tt (21.6 nA at fast_hot). The driver of inp and inn must take
 its common mode from vcm. vcm is a divider of diode-connected PMOS, so the
 driver must not draw current from it.
@@ -241,6 +243,13 @@ when the gyrator in their netlist is not the extraction.
      - deg
      - extracted core
    * - bias after a 1 us or 1 ms supply ramp, over operating state
+     - at least 0.95
+     - 1.000
+     - 1.000
+     - 1.000
+     -
+     - extracted core
+   * - bias 3.5 ms after en rises with the supply up, over operating state
      - at least 0.95
      - 1.000
      - 1.000
@@ -528,11 +537,18 @@ worst margin. The gyrator core alone, biased at code 16 with its ports loaded
 by capacitors only, keeps 85.8 deg (tt), 84.6 deg (slow_cold) and 85.9 deg
 (fast_hot) in the worse of its two loops, from the core release run.
 
-The start-up bench ramps the supply from zero in 1 us and in 1 ms and
-compares the bias current with its operating-state value. In simulation the
-bias also starts without the start-up circuit's kick, from the supply ramp
-alone, so the bench does not show that the kick is needed. The design notes
-give the three start-up slips that were tried.
+The filter starts in two ways, and both are rows. The startup bench ramps the
+supply from zero in 1 us and in 1 ms with en high. The startup_enable bench
+holds en low for 1 ms with the supply up, which keeps the supply current
+below 0.5 uA, and then raises en. Each compares the supply current a few
+milliseconds later with its operating-state value. After en rises, the
+supply current spends 40 us (tt), 68 us (slow_cold) and 37 us (fast_hot)
+below 95% of its final value.
+
+The start-up circuit pulls the PMOS gate of the constant-gm core low until
+the core conducts. Without it the core still starts from leakage at tt and
+fast_hot, but at slow_cold it stays off after a 1 ms ramp and after en. The
+design notes give the start-up slips that were run.
 
 Gyrator core layout
 -------------------
@@ -586,46 +602,58 @@ Each block's shortest bench was run once outside CI at the crossings of the
 specified ranges: slow_cold, fast_hot at 1.08 V, and rppd and MIM at the
 opposite corner to the transistors. Every run passed, and the trim still
 reaches 7.3 kHz at both passives crossings. The Crossings record gives every
-figure and command. It was made by ``make crossings`` at commit 229ae77, and
-the cells have not changed since that run.
+figure and command, with the startup_enable bench at every crossing.
 
 Sign-off
 --------
 
 ``signoff`` is the sign-off command of this machine. Only SIGNOFF PASS, the
 last line of ``signoff run``, is signed off. The figures on this page come
-from the runs below, on commit a3f95c4. The commit that adds this page
-changes only documents, the pending list and two Makefile targets (the block
-runs keep each corner's folder, and a missing pending list is an error), and
-the block runs were made with that Makefile.
+from the runs below. The release runs and the crossings were run on commit
+e5e9554. The other runs were made on commit a3f95c4, with the Makefile's
+block target already writing each corner to its own folder. The cells and
+the benches that those runs use are the same in both commits, which differ
+only in the enable bench, its row and fault, and the documents.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 50 30
+   :widths: 20 44 26 10
 
    * - run
      - command
      - gives
+     - commit
    * - release run
      - ``signoff run signoff/patgyr.toml --release``
-     - characteristics, overload, matching samples and sigmas, trim law,
-       response, noise and THD spectrum plots
+     - characteristics, start-up, overload, matching samples and sigmas,
+       trim law, planted circuit faults, response, noise, THD spectrum and
+       trim-law plots
+     - e5e9554
    * - core release run
      - ``signoff run signoff/gyrator.toml --release``
-     - DRC, LVS, core phase margin, area
+     - DRC, LVS, core phase margin, area, planted layout fault
+     - e5e9554
+   * - crossings
+     - ``make crossings``
+     - the Crossings record
+     - e5e9554
    * - block runs
      - ``make blocks CORNER=tt`` (and slow_cold, fast_hot)
      - blocks
+     - a3f95c4
    * - edge-tone run
      - ``make edge-tone``
      - 7 kHz transistor transient
+     - a3f95c4
    * - Monte Carlo record
      - ``make montecarlo``
      - ``doc/records/montecarlo.csv``, montecarlo.png
+     - a3f95c4
    * - large-signal record
      - ``make large-signal``
      - ``doc/records/large_signal_frequency.csv``,
        ``doc/records/thd_amplitude.csv`` and their plots
+     - a3f95c4
 
 The response, noise, THD spectrum and trim-law plots were drawn from the
 release run's folder by ``python3 scripts/plot_datasheet.py build/signoff/patgyr doc``.
@@ -639,9 +667,11 @@ The last lines of the release runs:
    SIGNOFF PASS gyrator: 6 passed; not applicable: lef, rebuilt, goals
    SIGNOFF PASS patgyr: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-Two planted circuit faults are patches that the release run applies to a
+Three planted circuit faults are patches that the release run applies to a
 copy. The n-side bank of C2 typed as 6 units in place of 16 moves the
 model's code at tt from 17 to 13 and fails the attenuation row at 16.7 dB.
 R_B written 5.44 um long in place of 54.4 um fails the supply row at 104 uA.
-In the core release run, a missing via2 under the outp sense gate of each
-cmfb fails LVS.
+The start-up pull-down gated by en_n in place of kick fails the startup row
+at slow_cold, where the bias reaches 0.0011 of its operating value after the
+1 ms ramp. In the core release run, a missing via2 under the outp sense
+gate of each cmfb fails LVS.

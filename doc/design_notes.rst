@@ -136,7 +136,7 @@ smaller cascode drain-source voltage over U_T, and ``stack_margin_ut``, the
 least drain-source voltage above the model's saturation voltage vdss over
 tail, pair, cascode and load, in U_T). Both were taken with the bias and trim
 cells at code 16, before the change from a copy of the netlists with the old
-replica, after it from the netlists of this revision
+replica, after it from the current netlists
 (``signoff sim signoff/patgyr.toml gm_block --corner C``).
 
 ==============================  ======  =========  ========

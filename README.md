@@ -34,6 +34,7 @@ From the release runs, `signoff run signoff/patgyr.toml --release` and `signoff 
 | common-mode phase margin, worst node (deg) | at least 45 | 81.6 | 78.9 | 81.3 | extracted core |
 | common-mode phase margin, core alone (deg) | at least 45 | 85.8 | 84.6 | 85.9 | extracted core |
 | bias after a supply ramp, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
+| bias after en rises with the supply up, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
 | THD excess 1 ms after overload (dB) | within 1 | 0.000 | -0.001 | 0.000 | extracted core |
 | model edge against transistors (%) | at most 2 | 0.16 | 0.13 | 0.13 | model against extracted core |
 | a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.456 | | | schematic, two mismatch samples |
