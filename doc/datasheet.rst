@@ -87,10 +87,10 @@ Operation
 With en high the bias starts from the supply ramp, and every transconductor
 settles with its own common-mode feedback to vcm. When en rises with the
 supply already up, the supply current spends at most 70 us below 95% of its
-final value at every corner. With en low the bias cell
-draws 0.8 nA at tt (21.6 nA at fast_hot). The driver of inp and inn must take
-its common mode from vcm. vcm is a divider of diode-connected PMOS, so the
-driver must not draw current from it.
+final value at every corner. With en low the bias cell draws 0.8 nA at tt
+and 21.6 nA at fast_hot (block runs). The driver of inp and inn must take its
+common mode from vcm. vcm is a divider of diode-connected PMOS, so the driver
+must not draw current from it.
 
 The trim code is chosen once for each part, by measuring the -1 dB edge and
 stepping the code toward 7.3 kHz. Raising the code raises the edge, and
@@ -353,7 +353,10 @@ frequency  gain, model  gain, transistors  HD3, model  HD3, transistors
 
 Gain and HD3 of a 100 mV peak tone from 100 Hz to 7 kHz at fast_hot. HD3 is
 worst near the band edge, where node mid peaks at 74 mV, and the gain drops
-0.49 dB below the model's AC response at 7 kHz. The transistor transient at
+0.49 dB below the model's AC response at 7 kHz. Up to 6 kHz the gain at this
+level lies 0.09 dB to 0.17 dB above the AC gain instead. The transistors show the
+same at 1 kHz, where the release run's AC response gives -7.567 dB and the
+transient -7.455 dB. The transistor transient at
 7 kHz (``make edge-tone``) gives an AC gain of -7.93 dB, a large-signal gain
 of -8.38 dB, a compression of 0.45 dB and HD3 of -41.7 dBc.
 
