@@ -23,10 +23,8 @@ INSTANCES = (
 
 
 # node of each gm's input and output in the ladder
-INPUT_NODE = {"gm_in": None, "gm_src": "in", "gm_load": "out", "gyr_a_back": "mid", "gyr_a_fwd": "in",
-              "gyr_b_back": "mid", "gyr_b_fwd": "out"}
-OUTPUT_NODE = {"gm_in": "in", "gm_src": "in", "gm_load": "out", "gyr_a_back": "in", "gyr_a_fwd": "mid",
-               "gyr_b_back": "out", "gyr_b_fwd": "mid"}
+INPUT_NODE = {instance: ladder.INPUT_NODES[element] for instance, _, _, element in INSTANCES}
+OUTPUT_NODE = {instance: ladder.OUTPUT_NODES[element] for instance, _, _, element in INSTANCES}
 
 # block noise sweep, and the worst relative error allowed of its white plus 1/f fit
 NOISE_BAND_HZ = (1.0, 100e3)

@@ -1,6 +1,7 @@
 from corner import ROOT, Corner, report, simulate
 from wholefilter import MID_CODE, trim_pins
 from loops import BREAK_OPTIONS, break_lines
+from netlists import require_extracted_core
 from model import measure, spice
 
 # loops of the core by the pins that sense them and the port pair they drive
@@ -17,6 +18,7 @@ cmid_n mid_n 0 1.3p
 """
 
 corner = Corner()
+require_extracted_core(corner)
 margins = {}
 for loop, (sense, driven) in LOOPS.items():
     pins = {"smid_p": "mid_p", "smid_n": "mid_n", "sin_p": "in_p", "sin_n": "in_n"}

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 from corner import ROOT
 
@@ -100,13 +101,29 @@ def core_capacitors(corner):
     return core_view(*subckt(text, "gyrator", str(corner.netlist)), str(corner.netlist))
 
 
-def require_extracted_core(corner):
-    """Stop a bench whose figure must come from the extracted core when the schematic one is loaded."""
-    core = core_capacitors(corner)
+def require_extracted_netlist(path):
+    """Stop when the gyrator in a netlist file is the schematic and not the extracted core."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no netlist at {path} to hold the gyrator core")
+    core = core_view(*subckt(path.read_text(errors="replace"), "gyrator", str(path)), str(path))
     if not core["extracted"]:
-        raise RuntimeError(f"the gyrator in {corner.netlist} is the schematic, not the extracted core: "
+        raise RuntimeError(f"the gyrator in {path} is the schematic, not the extracted core: "
                            "give the gyrator cell its layout in the sign-off configuration")
     return core
+
+
+def require_extracted_core(corner):
+    """Stop a bench whose figure must come from the extracted core when the schematic one is loaded."""
+    return require_extracted_netlist(corner.netlist)
+
+
+def require_extracted_deck(environ):
+    """The same stop for a deck bench, whose cells signoff writes into its run folder."""
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RuntimeError("SIGNOFF_DIR unset, not run by signoff")
+    return require_extracted_netlist(Path(folder) / "cells.spice")
 
 
 # filter netlists

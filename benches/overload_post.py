@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -8,6 +9,7 @@ from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure, spice  # noqa: E402
+from netlists import require_extracted_deck  # noqa: E402
 
 TONE_HZ = 1e3
 RECOVERY_S = 1e-3
@@ -63,7 +65,12 @@ def main(environ):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(allow_abbrev=False)
+    parser.add_argument("--extracted-core", action="store_true", help="refuse a run on the schematic gyrator")
+    arguments = parser.parse_args()
     try:
+        if arguments.extracted_core:
+            require_extracted_deck(os.environ)
         figures = main(os.environ)
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         sys.exit(f"overload_post: {error}")

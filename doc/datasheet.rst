@@ -5,7 +5,7 @@ patgyr is a fully differential third-order elliptic low-pass filter for the
 vibration and acoustic channel of a sensor chip, on IHP SG13G2. It holds its
 passband within 1 dB from 0 to 7 kHz and rejects by at least 20 dB from
 11 kHz up, from 1.08 V to 1.32 V and -20 C to 85 C, after trim. It draws
-8.7 uA at 1.2 V.
+8.7 uA at 1.2 V (release run, see Sign-off).
 
 The filter simulates a doubly terminated LC ladder with source-degenerated
 transconductors and MIM capacitors, so its passband keeps the ladder's low
@@ -42,7 +42,8 @@ patgyr         the filter
 =============  ==============================================================
 
 gin is not trimmed, so the passband gain follows the R C product of the
-corner (-9.15 dB at tt, -10.75 dB at slow_cold, -7.48 dB at fast_hot). Every
+corner (-9.15 dB at tt, -10.75 dB at slow_cold, -7.48 dB at fast_hot, from the
+release run's trimmed bench). Every
 capacitor is the kit's cap_cmim and every resistor the kit's rppd.
 
 Operating conditions
@@ -144,8 +145,8 @@ from the release run (see Sign-off), at the trimmed code unless the row says
 otherwise. The sign-off command reports these rows as met on the schematic,
 because gin, gsrc, gload, their cmfb, the bias and the trim stay schematics.
 Its notes name the leaf cells gm, cmfb, bias and trim, and not the gyrator,
-as simulated without a layout. The trimmed, noise, thd and cmfb benches stop
-when the gyrator in their netlist is not the extraction.
+as simulated without a layout. Every bench behind these rows stops when the
+gyrator in its netlist is not the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -362,14 +363,15 @@ of -8.38 dB, a compression of 0.45 dB and HD3 of -41.7 dBc.
 
 .. image:: thd_amplitude.png
 
-THD of a 1 kHz tone from 10 mV to 300 mV peak at fast_hot, from the model.
+THD of a 1 kHz tone from 10 mV to 300 mV peak at fast_hot, from the model
+(large-signal record).
 THD reaches 1% at 138 mV peak, which is a dynamic range of 62.4 dB against
 the input-referred noise of the same corner.
 
 After a 1 kHz tone at 300 mV peak, three times full scale, for 2 ms, the
 tone steps to 100 mV at a zero crossing at code 16. THD over four periods from
 1 ms after the step is compared with the THD of the same window in a run
-without the overload.
+without the overload, in the release run's overload bench.
 
 =========  ===============  ===================  ==========
 corner     THD plain, dBc   THD recovered, dBc   excess, dB
@@ -408,7 +410,7 @@ sample  model code  code  edge, kHz  model error, %
 
 The mismatch bench places 20 bias and trim sets, 140 transconductors each
 with its own cmfb, in one mismatch sample, so every copy draws its own
-mismatch. Two samples at tt give these sigmas.
+mismatch. Two samples at tt in the release run give these sigmas.
 
 =============================================  ==============
 figure                                         sigma, %
@@ -569,8 +571,10 @@ devices                             134, with 40 rppd segments and 16 MIM units
 worst LU.b distance (own check)     4.44 um, limit 20 um
 ==================================  ==========================================
 
-The LU.b figure and the spacing beside wide lines are measured by
-``layout/rules.py`` on the GDS, in ``make test``.
+The area is the core release run's figure. The wiring capacitance and the
+device count are summed over the gyrator subcircuit of the extracted netlist
+that the release run simulates. The LU.b figure and the spacing beside wide
+lines are measured by ``layout/rules.py`` on the GDS, in ``make test``.
 
 The devices lie on the west side, forward transconductor and its cmfb in the
 lower half and backward in the upper, with a bus of Metal4 straps, one for

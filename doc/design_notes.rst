@@ -332,3 +332,21 @@ shows it at slow_cold. The release gates on pgate keep the kick on after
 start-up, which raises the supply current by 2% at tt and 20% at fast_hot
 without failing a row. The en_n slip is the planted start-up fault
 (startup_kick_gate), caught by the startup row at slow_cold.
+
+Benches that accepted the schematic core
+----------------------------------------
+
+Only the thd and cmfb benches checked that the gyrator in their netlist was
+the extraction. Every other bench behind a row of the extracted core,
+including the deck benches, would have run on the schematic core when the
+configuration lost the gyrator's layout, and its figures would have been
+reported as if drawn. Each of them now stops with the same message. A
+deck bench does it in its post script, from the netlist that signoff writes
+into the run folder, and ``--schematic`` runs at tt stop every one.
+
+Block runs written over each other
+----------------------------------
+
+``make blocks`` wrote every corner into the same output folder, so a run at
+slow_cold removed the figures of tt, and only the last corner could be read
+back. Each corner now has its own folder under build/blocks.

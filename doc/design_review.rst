@@ -113,9 +113,9 @@ Findings
      - medium
      - The models configuration gives the gyrator cell its layout, so every
        bench simulates the extracted core in both instances at every corner.
-       The trimmed, noise, thd, cmfb and edge-tone benches stop when the
-       gyrator in their netlist is not a flat extraction with wiring
-       capacitors.
+       Every bench whose row is given on the extracted core stops when the
+       gyrator in its netlist is not a flat extraction with wiring
+       capacitors (F6).
      - ``tests/test_core_view.py`` feeds the check a schematic and an
        extracted core. ``signoff sim signoff/patgyr.toml cmfb --schematic``
        stops with that message.
@@ -245,15 +245,19 @@ it.
        31. The trim block bench takes its reference from the bias cell.
      - ``make blocks``.
    * - F6
-     - The trimmed and noise benches, which carry the ripple, attenuation,
-       edge and noise rows, ran on a schematic gyrator core without a word,
-       while the thd and cmfb benches refused one.
+     - Only the thd and cmfb benches refused a schematic gyrator core. The
+       trimmed, noise, response, supply, startup, startup_enable and
+       overload benches and the core's loop bench ran on one without a word,
+       although the datasheet gives their rows on the extracted core.
      - low
-     - Both benches stop with the same message as the thd bench when the
-       gyrator in their netlist is the schematic.
-     - ``signoff sim signoff/patgyr.toml trimmed noise --corner tt
-       --schematic`` stops both benches with that message, and every row
-       that they carry is not measured.
+     - Every one of them stops with the same message when the gyrator in
+       its netlist is the schematic. The deck benches do it in their post
+       scripts, which the sign-off configuration calls with
+       ``--extracted-core``.
+     - ``signoff sim ... --corner tt --schematic`` on these benches stops
+       each with that message, and every row that they carry is not
+       measured. ``tests/test_core_view.py`` runs each post script on a
+       schematic core.
    * - F7
      - Every start-up run ramped the supply with en high. Starting the filter
        by raising en with the supply up was not simulated, and a note claimed

@@ -18,9 +18,11 @@ CAPACITANCES = ("C_in", "C_mid", "C_out", "C2")
 ELEMENTS = TRANSCONDUCTANCES + OUTPUT_CONDUCTANCES + CAPACITANCES
 NODES = ("in", "mid", "out")
 
-# ladder node that each transconductor's output current enters
+# ladder node that each transconductor's output current enters, and the node that drives its input
 OUTPUT_NODES = {"G_in": "in", "G_src": "in", "g_a1": "in", "g_a2": "mid", "g_b2": "mid", "g_b1": "out",
                 "G_load": "out"}
+INPUT_NODES = {"G_in": None, "G_src": "in", "g_a1": "mid", "g_a2": "in", "g_b2": "out", "g_b1": "mid",
+               "G_load": "out"}
 
 
 def stopband_attenuation_db(order=ORDER, ripple_db=RIPPLE_DB, stop_ratio=STOP_RATIO):

@@ -9,16 +9,8 @@ from . import ladder, measure
 
 MIN_POINTS = 9
 
-# voltage at the input of each transconductor
-DRIVEN_BY = {
-    "G_in": "u",
-    "G_src": "v_in",
-    "g_a1": "v_mid",
-    "g_a2": "v_in",
-    "g_b1": "v_mid",
-    "g_b2": "v_out",
-    "G_load": "v_out",
-}
+# voltage at the input of each transconductor, u for the filter's input
+DRIVEN_BY = {name: f"v_{node}" if node else "u" for name, node in ladder.INPUT_NODES.items()}
 
 
 def shaped_curve(name, gm, curve):

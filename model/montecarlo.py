@@ -183,23 +183,13 @@ def scaled_table(table, gm_scale, gout_scale):
 
 # trim
 
-def gain_db(table, code):
-    """Model gain in dB over trim.SWEEP_HZ at one code."""
-    return 20.0 * np.log10(np.abs(ladder.response(elements_at(table, code), trim.SWEEP_HZ)))
-
-
-def edges_khz(table):
-    """Model -1 dB edge at every code."""
-    return np.array([trim.model_edge_khz(elements_at(table, code)) for code in range(trim.CODES)])
-
-
 def trim_sample(table, target_khz=trim.TARGET_KHZ):
     """Code nearest the target by bisection, with its gain in dB and edge."""
     gains, edges = {}, {}
 
     def edge(code):
         if code not in edges:
-            gains[code] = gain_db(table, code)
+            gains[code] = trim.model_gain_db(elements_at(table, code))
             edges[code] = measure.edge_hz(trim.SWEEP_HZ, gains[code]) / 1e3
         return edges[code]
 

@@ -77,9 +77,13 @@ def elements_at(table, fixed, code):
     return ladder.measured_elements(values)
 
 
+def model_gain_db(elements):
+    """Model gain in dB over SWEEP_HZ."""
+    return 20.0 * np.log10(np.abs(ladder.response(elements, SWEEP_HZ)))
+
+
 def model_edge_khz(elements):
-    gain_db = 20.0 * np.log10(np.abs(ladder.response(elements, SWEEP_HZ)))
-    return measure.edge_hz(SWEEP_HZ, gain_db) / 1e3
+    return measure.edge_hz(SWEEP_HZ, model_gain_db(elements)) / 1e3
 
 
 def search(table, fixed, target_khz=TARGET_KHZ):

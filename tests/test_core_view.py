@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,17 +14,7 @@ import netlists  # noqa: E402
 PORTS = "in_p in_n mid_p mid_n smid_p smid_n sin_p sin_n vcm ib_fwd ib_back cb_fwd cb_back vdd vss"
 
 # a flat core as an extraction writes it: devices, units and wiring capacitors with trailing remarks
-EXTRACTED = f"""* SPICE3 file created from gyrator.ext
-.subckt gyrator {PORTS}
-X0 mid_p in_n xgm_fwd_srcp xgm_fwd_srcp sg13_lv_pmos ad=3.8p pd=20.76u as=6.8p ps=41.36u w=20u l=4u
-X1 mid_p mid_n cap_cmim w=29.22u l=29.22u
-X2 mid_n mid_p cap_cmim w=2.922e-05 l=2.922e-05
-C0 mid_p mid_n 2f
-C1 mid_p vss 8f **FLOATING
-C2 in_p xgm_fwd_srcp 0.4f
-C3 xgm_fwd_srcp vss 5f
-.ends
-"""
+EXTRACTED = (ROOT / "tests" / "cases" / "gyrator_extracted.spice").read_text()
 
 SCHEMATIC = f"""* gyrator
 .subckt gyrator {PORTS}
@@ -64,6 +56,36 @@ def test_extracted_core_is_required(tmp_path):
         netlists.require_extracted_core(FakeCorner(path))
     path.write_text(EXTRACTED)
     assert netlists.require_extracted_core(FakeCorner(path))["extracted"]
+
+
+def test_deck_run_folder_must_hold_the_extracted_core(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no netlist"):
+        netlists.require_extracted_deck({"SIGNOFF_DIR": str(tmp_path)})
+    with pytest.raises(RuntimeError, match="SIGNOFF_DIR unset"):
+        netlists.require_extracted_deck({})
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
+    with pytest.raises(RuntimeError, match="schematic"):
+        netlists.require_extracted_deck({"SIGNOFF_DIR": str(tmp_path)})
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    assert netlists.require_extracted_deck({"SIGNOFF_DIR": str(tmp_path)})["extracted"]
+
+
+@pytest.mark.parametrize("post", ["check_log.py", "startup_post.py", "overload_post.py", "response_post.py"])
+def test_deck_posts_refuse_the_schematic_core(tmp_path, post):
+    (tmp_path / "run.log").write_text((ROOT / "tests" / "cases" / "clean.log").read_text())
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / post), "--extracted-core"], cwd=ROOT,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "is the schematic, not the extracted core" in result.stderr
+
+
+def test_check_log_takes_a_clean_run_on_the_extracted_core(tmp_path):
+    (tmp_path / "run.log").write_text((ROOT / "tests" / "cases" / "clean.log").read_text())
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "check_log.py"), "--extracted-core"], cwd=ROOT,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
 
 
 @pytest.mark.parametrize("text, message", [

@@ -126,3 +126,17 @@ def test_measured_elements_rejects_bad_sets():
         ladder.measured_elements({**good, "go_mid": -1e-9})
     with pytest.raises(ValueError):
         ladder.measured_elements({**good, "G_src": "1u"})
+
+
+def test_node_maps_place_every_gm_where_the_equations_do():
+    base = ladder.ideal_elements()
+    index = {node: position for position, node in enumerate(ladder.NODES)}
+    _, conductance, drive = ladder.node_matrices(base)
+    for name in ladder.TRANSCONDUCTANCES:
+        _, changed, changed_drive = ladder.node_matrices({**base, name: base[name] * 2.0})
+        moved = np.argwhere(changed != conductance)
+        if ladder.INPUT_NODES[name] is None:
+            assert moved.size == 0
+            assert np.flatnonzero(changed_drive != drive).tolist() == [index[ladder.OUTPUT_NODES[name]]]
+        else:
+            assert moved.tolist() == [[index[ladder.OUTPUT_NODES[name]], index[ladder.INPUT_NODES[name]]]]

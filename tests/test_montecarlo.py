@@ -60,12 +60,17 @@ def test_without_mismatch_every_sample_matches_the_search():
     assert summary["trim_failures"] == 0
 
 
+def all_edges_khz(table):
+    """Model -1 dB edge at every code, the full search that the bisection replaces."""
+    return np.array([trim.model_edge_khz(montecarlo.elements_at(table, code)) for code in range(trim.CODES)])
+
+
 def test_bisection_keeps_the_code_of_the_full_search():
     sigmas = {**SIGMAS, "gm_sigma_gyrator_pct": 3.0, "gm_ab_sigma_pct": 2.0, "gout_sigma_gyrator_pct": 20.0}
     codes = set()
     for index in range(4):
         table = sample_at(synthetic_table(), sigmas, 9, index)
-        edges = montecarlo.edges_khz(table)
+        edges = all_edges_khz(table)
         plain = int(np.argmin(np.abs(edges - trim.TARGET_KHZ)))
         code, _, edge = montecarlo.trim_sample(table)
         assert code == plain
@@ -77,7 +82,7 @@ def test_bisection_keeps_the_code_of_the_full_search():
 def test_shared_error_is_trimmed_away():
     sigmas = {**ZERO, "gm_sigma_unit_pct": 3.0, "gm_sigma_gyrator_pct": 3.0, "gm_sigma_input_pct": 3.0}
     table = synthetic_table()
-    half_step = 0.5 * np.max(np.diff(montecarlo.edges_khz(montecarlo.check_table(table))))
+    half_step = 0.5 * np.max(np.diff(all_edges_khz(montecarlo.check_table(table))))
 
     trimmed = [sample.edge_khz for sample in montecarlo.run_corner(table, sigmas, 40, seed=2)]
     untrimmed = [trim.model_edge_khz(montecarlo.elements_at(sample_at(table, sigmas, 2, index), MID_CODE))

@@ -47,6 +47,8 @@ Over ten mismatch samples at tt the least mask margin is 0.306 dB and the trimme
 | extracted wiring capacitance | 1,256 fF |
 | DRC errors, LVS | 0, match |
 
+Area, DRC and LVS come from the core release run. The wiring capacitance is summed over the gyrator in the extracted netlist that the release run of the filter simulates.
+
 The datasheet in doc/ gives the plots, the mismatch samples, the model records, the block figures, the crossings and the layout. `signoff/pending` lists what is not met or not built, and `make test` prints it.
 
 ## Use
