@@ -616,11 +616,13 @@ Sign-off
 
 ``signoff`` is the sign-off command of this machine. Only SIGNOFF PASS, the
 last line of ``signoff run``, is signed off. The figures on this page come
-from the runs below. The release runs and the crossings were run on commit
-e5e9554. The other runs were made on commit a3f95c4, with the Makefile's
-block target already writing each corner to its own folder. The cells and
-the benches that those runs use are the same in both commits, which differ
-only in the enable bench, its row and fault, and the documents.
+from the runs below, each made on the commit in its row. The block runs were
+made with the Makefile's block target already writing each corner to its own
+folder. No cell changes between a3f95c4 and 22cce4d. e5e9554 adds the enable
+bench with its row and fault, and 22cce4d makes every bench refuse a
+schematic core and keeps the model's node maps in one place. The release run
+on 22cce4d prints the same figures as the runs on a3f95c4 for every bench
+that they share.
 
 .. list-table::
    :header-rows: 1
@@ -635,11 +637,11 @@ only in the enable bench, its row and fault, and the documents.
      - characteristics, start-up, overload, matching samples and sigmas,
        trim law, planted circuit faults, response, noise, THD spectrum and
        trim-law plots
-     - e5e9554
+     - 22cce4d
    * - core release run
      - ``signoff run signoff/gyrator.toml --release``
      - DRC, LVS, core phase margin, area, planted layout fault
-     - e5e9554
+     - 22cce4d
    * - crossings
      - ``make crossings``
      - the Crossings record
