@@ -1,4 +1,6 @@
+import copy
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +30,27 @@ class Corner:
                 raise FileNotFoundError(f"signoff file missing: {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder)
+
+    def at(self, temp, vdd, name):
+        """The same process and passives at another temperature and supply, run in a subfolder."""
+        if temp == self.temp and vdd == self.vdd:
+            return self
+        text = self.header.read_text()
+        lines = ((r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}"),
+                 (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}"))
+        for pattern, line in lines:
+            text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+            if count != 1:
+                raise RuntimeError(f"{self.header}: {count} lines match {pattern!r}, expected one")
+        moved = copy.copy(self)
+        moved.name = f"{self.name}_{name}"
+        moved.temp, moved.vdd = float(temp), float(vdd)
+        moved.folder = self.folder / name
+        moved.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(moved.folder)
+        moved.header = moved.folder / "header.spice"
+        moved.header.write_text(text)
+        return moved
 
 
 def write_spiceinit(folder):

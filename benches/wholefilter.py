@@ -1,3 +1,5 @@
+import math
+
 from corner import simulate
 from model import measure, spice, trim
 
@@ -15,16 +17,20 @@ def trim_pins(code):
     return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(5))
 
 
-def filter_top(code, plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180", supply="dc {vdd}"):
-    """Whole filter from a 10 kohm differential source at vcm, 2 pF per output."""
+def filter_top(code, plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180", supply="dc {vdd}", drive=None):
+    """Whole filter from a 10 kohm differential source at vcm, 2 pF per output.
+
+    drive replaces the two source lines from cm to sp and sn when given.
+    """
     half = SOURCE_OHMS / 2
+    if drive is None:
+        drive = f"vsp sp cm {plus}\nvsn sn cm {minus}"
     return f"""
 vdd vdd 0 {supply}
 vss vss 0 0
 xdut vdd vss inp inn outp outn vcm vdd {trim_pins(code)} patgyr
 ecm cm 0 vcm 0 1
-vsp sp cm {plus}
-vsn sn cm {minus}
+{drive}
 rsp sp inp {half:g}
 rsn sn inn {half:g}
 clp outp 0 {LOAD_FARADS:g}
@@ -63,6 +69,45 @@ wrdata {name}.dat vout vin
     simulate(corner, name, f"patgyr tone at {tone_hz / 1e3:g} kHz, {peak_v * 1e3:g} mV, code {code}", body)
     data = spice.read_wrdata(corner.folder / f"{name}.dat", ["vout", "vin"])
     return data["time"], data["vout"], data["vin"]
+
+
+def tone_sequence(tones, peak_v):
+    """Tones one after another, each a whole number of its periods, as a behavioural source expression.
+
+    tones holds (frequency, periods) pairs. Every tone starts at zero phase
+    where the one before ends, so the drive has no step. Returns the
+    expression and the end time of each tone.
+    """
+    terms, ends, start = [], [], 0.0
+    for frequency, periods in tones:
+        if frequency <= 0 or periods < 1 or periods != int(periods):
+            raise ValueError(f"tone of {frequency:g} Hz for {periods} periods cannot be driven")
+        end = start + periods / frequency
+        terms.append((end, f"sin({2 * math.pi * frequency:.9g}*(time-{start:.9g}))"))
+        ends.append(end)
+        start = end
+    expression = terms[-1][1]
+    for end, term in reversed(terms[:-1]):
+        expression = f"(time < {end:.9g} ? {term} : {expression})"
+    return f"{peak_v / 2:g}*{expression}", ends
+
+
+def tone_sequence_response(corner, code, name, tones, peak_v, step_s, ramp_s=10e-6):
+    """Transient of the whole filter driven by tone_sequence from the supply ramp: time, output, input, tone ends."""
+    expression, ends = tone_sequence(tones, peak_v)
+    drive = f"bsp sp cm v = {expression}\nbsn sn cm v = -({expression})"
+    body = filter_top(code, drive=drive, supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
+    body += f"""
+.control
+tran {step_s:g} {ends[-1]:.9g} 0 {2 * step_s:g} uic
+let vout = v(outp) - v(outn)
+let vin = v(sp) - v(sn)
+wrdata {name}.dat vout vin
+.endc
+"""
+    simulate(corner, name, f"patgyr tone sequence of {peak_v * 1e3:g} mV at code {code}", body)
+    data = spice.read_wrdata(corner.folder / f"{name}.dat", ["vout", "vin"])
+    return data["time"], data["vout"], data["vin"], ends
 
 
 def response_figures(f, gain_db):

@@ -206,3 +206,56 @@ def harmonic_amplitudes(t, v, f0, periods, orders, samples_per_period=256, name=
     samples = CubicSpline(t[first:], v[first:])(uniform)
     spectrum = np.abs(np.fft.rfft(samples)) * 2.0 / count
     return [float(spectrum[order * periods]) for order in orders]
+
+
+def tone_gain_db(t, vout, vin, f0, t_end, periods):
+    """Gain of one tone of a sequence, from its fundamental over the last whole periods before t_end."""
+    t, vout = _sweep(t, vout, "tone_gain_db", positive=False)
+    _, vin = _sweep(t, vin, "tone_gain_db", positive=False)
+    try:
+        t_end = float(t_end)
+    except (TypeError, ValueError):
+        raise ValueError(f"tone_gain_db: end time is not a number: {t_end!r}") from None
+    if not t[0] < t_end <= t[-1] * (1 + 1e-9):
+        raise ValueError(f"tone_gain_db: end {t_end:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    kept = t <= t_end * (1 + 1e-9)
+    (output,) = harmonic_amplitudes(t[kept], vout[kept], f0, periods, (1,), name="tone_gain_db")
+    (source,) = harmonic_amplitudes(t[kept], vin[kept], f0, periods, (1,), name="tone_gain_db")
+    if not (output > 0.0 and source > 0.0):
+        raise ValueError(f"tone_gain_db: no tone at {f0:g} Hz in the record")
+    return 20.0 * math.log10(output / source)
+
+
+def spread_db(gains_db):
+    """Largest gain less smallest."""
+    try:
+        values = np.asarray(list(gains_db), dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("spread_db: gains are not numeric") from None
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError(f"spread_db: needs two or more finite gains, got {values.tolist()}")
+    return float(np.max(values) - np.min(values))
+
+
+def highest_rate_hz(rates, margins_db, floor_db):
+    """Rate where the margin falls through floor_db, interpolated in log rate between the tested rates."""
+    try:
+        rates = np.asarray(list(rates), dtype=float)
+        margins_db = np.asarray(list(margins_db), dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("highest_rate_hz: rates or margins are not numeric") from None
+    if rates.size < 2 or rates.shape != margins_db.shape:
+        raise ValueError(f"highest_rate_hz: needs two or more rates, each with one margin")
+    if not (np.all(np.isfinite(rates)) and np.all(np.isfinite(margins_db)) and np.all(rates > 0)):
+        raise ValueError("highest_rate_hz: rates must be positive and margins finite")
+    order = np.argsort(rates)
+    rates, margins_db = rates[order], margins_db[order]
+    if margins_db[0] < floor_db:
+        raise ValueError(f"highest_rate_hz: the lowest rate {rates[0]:g} already leaves {margins_db[0]:.3f} dB")
+    below = np.nonzero(margins_db < floor_db)[0]
+    if below.size == 0:
+        raise ValueError(f"highest_rate_hz: every rate up to {rates[-1]:g} keeps {floor_db:g} dB, none bounds it")
+    high = int(below[0])
+    low = high - 1
+    share = (margins_db[low] - floor_db) / (margins_db[low] - margins_db[high])
+    return float(np.exp(np.log(rates[low]) + share * (np.log(rates[high]) - np.log(rates[low]))))
