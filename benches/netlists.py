@@ -142,6 +142,12 @@ def gm_lengths():
     return found
 
 
+def ladder_view():
+    """MIM units and bottom-plate estimates of the ladder_caps subcircuit that the decks include."""
+    where = "cells/ladder_caps.spice"
+    return core_view(*subckt((ROOT / where).read_text(), "ladder_caps", where), where)
+
+
 def mim_sizes():
     """Distinct MIM sizes of the filter, read from its netlists."""
     sizes = sorted({(width, length) for _, _, _, width, length in mim_instances()})
@@ -160,21 +166,21 @@ def mim_instances(core=None):
     if core is None:
         core = schematic_core()
     found = [("gyrator", *unit) for unit in core["mims"]]
-    text = (ROOT / "cells" / "ladder_caps.spice").read_text()
-    for match in re.finditer(r"^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", text, re.MULTILINE):
-        found.append(("ladder_caps", *match.groups()))
+    found += [("ladder_caps", *unit) for unit in ladder_view()["mims"]]
     return found
 
 
 def wire_instances(core=None):
     """Every wiring capacitor of the filter as (cell, plus, minus, farads).
 
-    patgyr's are estimates. The core's come from core (see core_capacitors),
-    extracted once the core is drawn.
+    patgyr's are estimates, and so are the bottom plates of the ladder_caps
+    units. The core's come from core (see core_capacitors), extracted once
+    the core is drawn.
     """
     if core is None:
         core = schematic_core()
     found = [("gyrator", *wire) for wire in core["wires"]]
     for plus, minus, value in plain_capacitors((ROOT / "cells" / "patgyr.spice").read_text(), "cells/patgyr.spice"):
         found.append(("patgyr", plus, minus, value))
+    found += [("ladder_caps", *wire) for wire in ladder_view()["wires"]]
     return found

@@ -28,7 +28,7 @@ def mim_units(cell):
 
 def test_every_mim_is_a_unit_that_can_be_drawn():
     units = mim_units("gyrator") + mim_units("ladder_caps")
-    assert len(units) == 16 + 89
+    assert len(units) == 16 + 90
     for _, _, width, length in units:
         assert float(width) <= 30.0 and float(length) <= 30.0
 
