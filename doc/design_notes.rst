@@ -350,3 +350,46 @@ Block runs written over each other
 ``make blocks`` wrote every corner into the same output folder, so a run at
 slow_cold removed the figures of tt, and only the last corner could be read
 back. Each corner now has its own folder under build/blocks.
+
+Trim searched at every corner's own condition
+---------------------------------------------
+
+The trimmed, noise and thd benches searched the code at each corner's own
+temperature and supply, which a chip never sees, because it is trimmed once
+at test and keeps its code. At a fixed code the edge moves about 2.4% over
+temperature and supply (ss with wcs passives at code 27: 7.382 kHz at -20 C
+and 1.32 V, 7.207 kHz at 85 C and 1.08 V). The search now runs at 27 C and
+1.2 V with the corner's process and passives, and the filter is judged with
+that code held at the corner. The trimmed bench prints the edge at the trim
+condition (``edge_trim_khz``) beside the held edge (``edge_khz``). The codes
+stayed at 17, 27 and 6 (tt, slow_cold, fast_hot), and the held edges are
+7.283, 7.346 and 7.252 kHz against 7.283, 7.313 and 7.273 kHz at the trim
+condition (trimmed bench at each corner, before the vcm and plate changes).
+
+One-sided ladder capacitor banks
+--------------------------------
+
+Every unit of c_in and c_out was written the same way round, so node in had
+no bottom plate on its p side and 23 on its n side, and node out 16 against
+38. A bottom plate carries about 13 fF to substrate (12.6 and 14.6 fF per
+unit on the two sides of mid in the extracted core), so one side of a node
+carried up to 0.3 pF more than the other and turned common-mode signal into
+differential. Every bank across a node is now two equal halves with swapped
+plates (C_in became 24 units of 29.10 um), each plate off vss carries a 13 fF
+estimate to vss until the ladder is drawn, and the grounded units were made
+smaller by the same amount so that every node keeps its capacitance. The
+trimmed bench at tt moved by less than 0.001 dB in ripple and mask margin.
+
+Floating R_D bodies in the extraction
+-------------------------------------
+
+The extracted core holds 40 nets that signoff ties to vss through 1e15 ohm.
+Each is the poly body of one R_D segment. Magic 8.3.629 gives the body a
+node of its own on the device record and writes only the two ends and the
+bulk, so the body keeps only its coupling capacitance (about 3.3 fF to vss
+and 0.7 fF to each neighbour). The bulk terminal is already vss, as in the
+schematic. A body cannot be tied to a net in the layout without shorting
+the segment, so the item stays listed in signoff/pending. The effect is
+small, because the kit's rppd model carries its own body capacitance. The
+vmax warnings that ngspice prints on the segments appear in schematic decks
+as well, and only during the operating-point search.

@@ -144,7 +144,7 @@ through LVS in that review.
        because netgen adds area and perimeter of the units.
      - high
      - Every MIM of the filter is written as unit squares of at most 30 um,
-       one instance each: 16 units of 29.22 um in the core, 89 units in
+       one instance each: 16 units of 29.22 um in the core, 90 units in
        ``cells/ladder_caps.spice``. The layout script stops when a generator
        draws a size other than the one asked for.
      - LVS of the drawn core (``signoff run signoff/gyrator.toml``).
