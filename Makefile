@@ -65,29 +65,33 @@ blocks: venv
 		signoff sim signoff/patgyr.toml $$bench --corner $(CORNER) --out build/blocks/$(CORNER)/$$bench || exit 1; \
 	done
 
-# shortest bench of each block at the crossings of the specified ranges, outside CI
-# every run is kept with its command, output and exit status, so a failure is recorded and the loop goes on
+# shortest bench of each block at the crossings of the specified ranges, outside CI, and the trimmed
+# bench with its held code at both ends of temperature and supply for each process; every run keeps its
+# command, output and exit status, so a failure is recorded and the others go on (make -j4 crossings)
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_BENCHES := gm_block cmfb bias_block startup startup_enable trim_block
+HELD_CROSSINGS := $(foreach corner,tt slow_cold fast_hot,$(foreach temp,-20 85,$(foreach vdd,1.08 1.32,\
+	$(corner)_at_$(temp)C_$(vdd)V)))
 CROSSING_RUNS := $(foreach crossing,slow_cold fast_hot_vdd_1.08 fast_hot_passives_wcs slow_cold_passives_bcs,\
-	$(addprefix $(crossing)/,$(CROSSING_BENCHES))) fast_hot_passives_wcs/trimmed slow_cold_passives_bcs/trimmed
+	$(addprefix $(crossing)/,$(CROSSING_BENCHES))) fast_hot_passives_wcs/trimmed slow_cold_passives_bcs/trimmed \
+	$(addsuffix /trimmed,$(HELD_CROSSINGS))
 
-crossings: venv layout
-	rm -rf build/crossings
-	@mkdir -p build/crossings
+crossings: $(addprefix build/crossings/,$(addsuffix /status,$(CROSSING_RUNS)))
 	@printf '%s\n' $(CROSSING_RUNS) > build/crossings/runs
-	@for run in $(CROSSING_RUNS); do \
-		crossing=$${run%/*}; bench=$${run#*/}; \
-		case $$crossing in \
-			fast_hot_vdd_1.08) corner="--corner fast_hot --at vdd=1.08";; \
-			*) corner="--corner $$crossing";; \
-		esac; \
-		mkdir -p build/crossings/$$run; \
-		command="signoff sim $(CROSSING_CONFIG) $$bench $$corner --samples 0 -j 1 --out build/crossings/$$run/sim"; \
-		echo "$$command" | tee build/crossings/$$run/command; \
-		$$command > build/crossings/$$run/output 2>&1; echo $$? > build/crossings/$$run/status; \
-	done
 	python3 scripts/crossings_record.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst
+
+build/crossings/%/status: $(wildcard cells/*.spice benches/*) build/layout/gyrator.gds | venv
+	@run=$*; crossing=$${run%/*}; bench=$${run#*/}; \
+	case $$crossing in \
+		fast_hot_vdd_1.08) corner="--corner fast_hot --at vdd=1.08";; \
+		*_at_*) held=$${crossing#*_at_}; vdd=$${held#*C_}; \
+			corner="--corner $${crossing%%_at_*} --at temp=$${held%%C_*} --at vdd=$${vdd%V}";; \
+		*) corner="--corner $$crossing";; \
+	esac; \
+	rm -rf build/crossings/$$run; mkdir -p build/crossings/$$run; \
+	command="signoff sim $(CROSSING_CONFIG) $$bench $$corner --samples 0 -j 1 --out build/crossings/$$run/sim"; \
+	echo "$$command" | tee build/crossings/$$run/command; \
+	$$command > build/crossings/$$run/output 2>&1; echo $$? > build/crossings/$$run/status
 
 # one transient at 7 kHz and 100 mV near the band edge, at the trimmed code
 edge-tone: venv layout

@@ -87,7 +87,36 @@ def core_view(ports, body, where):
             width, length = (value * 1e6 if value < 1e-3 else value for value in (width, length))
             mims.append((kept[1], kept[2], f"{width:.6g}", f"{length:.6g}"))
     wires = plain_capacitors("\n".join(body), where)
-    return {"ports": ports, "mims": mims, "wires": wires, "extracted": leaves == 0 and bool(wires)}
+    floating = floating_nets(body, where)
+    return {"ports": ports, "mims": mims, "wires": wires, "floating": floating,
+            "extracted": leaves == 0 and bool(wires)}
+
+
+def floating_nets(body, where):
+    """Nets that signoff ties down by 1e15 ohm, which must carry no device terminal.
+
+    The extraction writes each R_D body as a net with coupling capacitance
+    only; a floating net on a device would be an open in the layout.
+    """
+    floating = set()
+    for line in body:
+        fields = line.split()
+        if fields[0][0].lower() == "r" and len(fields) >= 4 and fields[2] == "0":
+            try:
+                value = spice_number(fields[3])
+            except ValueError:
+                continue
+            if value >= 1e14:
+                floating.add(fields[1])
+    for line in body:
+        fields = line.split()
+        if fields[0][0].lower() != "x":
+            continue
+        terminals = [field for field in fields[1:] if "=" not in field][:-1]
+        touched = floating.intersection(terminals)
+        if touched:
+            raise RuntimeError(f"{where}: net {sorted(touched)[0]} floats but is a terminal of {fields[0]}")
+    return sorted(floating)
 
 
 def schematic_core():

@@ -125,3 +125,11 @@ def test_extracted_wiring_reaches_the_ladder_nodes():
     assert wired["C_in"] - plain["C_in"] == pytest.approx(2e-15 / 4, rel=1e-9)
     assert wired["C_out"] - plain["C_out"] == pytest.approx(2e-15 / 4, rel=1e-9)
     assert wired["C2"] == pytest.approx(plain["C2"], rel=1e-12)
+
+
+def test_floating_body_nets_are_counted_and_an_open_device_fails():
+    body = ["X1 a b vss rppd l=27.5u w=0.5u", "C1 body vss 3f", "C2 body a 0.7f", "Rfloat0 body 0 1e15"]
+    assert netlists.floating_nets(body, "case") == ["body"]
+    with pytest.raises(RuntimeError, match="floats but is a terminal of X2"):
+        netlists.floating_nets(body + ["X2 body c vss rppd l=27.5u w=0.5u"], "case")
+    assert netlists.floating_nets(["X1 a b vss rppd l=27.5u w=0.5u", "R1 a 0 10k"], "case") == []
