@@ -75,7 +75,7 @@ def block_netlist(copies=1):
                 f"vip_{key} ip_{key} halfp dc 0 ac {{ain/2}}",
                 f"vin_{key} in_{key} halfn dc 0 ac {{-ain/2}}",
                 f"xg_{key} ip_{key} in_{key} op_{key} on_{key} cmc_{key} {leg(gm_bias)} vdd vss gm"
-                f" lrd={lrd[sizing(instance)]}",
+                f" {lrd[sizing(instance)]}",
                 f"xc_{key} op_{key} on_{key} vcm cmc_{key} {leg(cm_bias)} vdd vss cmfb",
                 f"vo_{key} op_{key} on_{key} dc 0 ac {{aout}}",
             ]

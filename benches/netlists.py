@@ -128,17 +128,19 @@ def require_extracted_deck(environ):
 
 # filter netlists
 
-def gm_lengths():
-    """R_D lengths of the three gm sizings, read from the filter netlists."""
-    top = (ROOT / "cells" / "patgyr.spice").read_text()
-    core = (ROOT / "cells" / "gyrator.spice").read_text()
+def gm_lengths(top=None, core=None):
+    """R_D and cascode lengths of the three gm sizings as instance parameters, read from the filter netlists."""
+    top = (ROOT / "cells" / "patgyr.spice").read_text() if top is None else top
+    core = (ROOT / "cells" / "gyrator.spice").read_text() if core is None else core
     found = {}
-    for key, text, pattern in (("in", top, r"^xgm_in .* gm lrd=(\S+)"), ("unit", top, r"^xgm_src .* gm lrd=(\S+)"),
-                               ("gyrator", core, r"^xgm_fwd .* gm lrd=(\S+)")):
-        match = re.search(pattern, text, re.MULTILINE)
-        if not match:
-            raise RuntimeError(f"no lrd for the {key} gm in the filter netlists")
-        found[key] = match.group(1)
+    for key, text, instance in (("in", top, "xgm_in"), ("unit", top, "xgm_src"), ("gyrator", core, "xgm_fwd")):
+        lines = [line.split() for line in statements(text) if line.split()[0] == instance]
+        if len(lines) != 1 or "gm" not in lines[0]:
+            raise RuntimeError(f"no single gm instance {instance} for the {key} gm in the filter netlists")
+        fields = lines[0][lines[0].index("gm") + 1:]
+        if not any(field.startswith("lrd=") for field in fields) or not all("=" in field for field in fields):
+            raise RuntimeError(f"{instance} gives no lrd or a parameter without a value: {' '.join(fields)}")
+        found[key] = " ".join(fields)
     return found
 
 
