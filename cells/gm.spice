@@ -1,6 +1,6 @@
 * gm
 * the defaults are the sizes of the drawn core, and gin at 2 i_b sets lengths of its own
-.subckt gm inp inn outp outn cmc ibias vdd vss lrd=875u lpair=4u ltail=20u lref=16u
+.subckt gm inp inn outp outn cmc ibias vdd vss lrd=875u lpair=4u ltail=14u lref=13u
 
 * bias mirror and tails
 xbias ibias ibias vdd vdd sg13_lv_pmos w=2u l={ltail} as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -35,9 +35,9 @@ xrd20 rd19 srcn vss rppd w=0.5u l={lrd/20}
 
 * cascoded loads
 xcascp outp vcas dropp vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xloadp dropp cmc vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; low gm for noise, mirrors the cmfb diode
+xloadp dropp cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide for a low vdss at code 31, long for low gm and noise
 xcascn outn vcas dropn vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xloadn dropn cmc vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadn dropn cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cascode gate
 * the replica holds the load drains at a fixed voltage above vss, about 0.14 V (slow_cold, code 0) to 0.28 V

@@ -33,7 +33,7 @@ cmfb           continuous-time common-mode feedback, one for every
 gyrator        one gyrator core: two transconductors, their two cmfb and
                half of C_mid, drawn in Magic
 bias           constant-gm reference that makes Gm track an rppd resistor
-               (R_B), with start-up, enable and the vcm divider
+               (R_B), with start-up, enable and the vcm reference
 trim           5-bit current array that biases gsrc, gload and the four
                transconductors of the two gyrator cores
 ladder_caps    the ladder's MIM capacitors as unit squares, typed out by
@@ -54,7 +54,7 @@ supply                  1.08 V to 1.32 V
 temperature             -20 C to 85 C
 source                  10 kOhm differential, at vcm
 load                    2 pF per output to vss
-input common mode       vcm, vdd / 3, from the filter's vcm pin
+input common mode       vcm, about 0.44 V, from the filter's vcm pin
 input amplitude         100 mV peak differential full scale
 ======================  =========================================
 
@@ -77,7 +77,7 @@ port                    direction   description
 vdd, vss                supply      1.08 V to 1.32 V
 inp, inn                input       differential input at vcm
 outp, outn              output      differential output at vcm, 2 pF per side
-vcm                     output      common-mode reference, vdd / 3, high impedance
+vcm                     output      common-mode reference, about 0.44 V
 en                      input       static enable, high on
 trim0 to trim4          input       static trim code, trim4 the MSB
 ======================  ==========  ===============================================
@@ -88,17 +88,25 @@ Operation
 With en high the bias starts from the supply ramp, and every transconductor
 settles with its own common-mode feedback to vcm. When en rises with the
 supply already up, the supply current spends at most 70 us below 95% of its
-final value at every corner. With en low the bias cell draws 0.8 nA at tt
-and 21.6 nA at fast_hot (block runs). The driver of inp and inn must take its
-common mode from vcm. vcm is a divider of diode-connected PMOS, so the driver
-must not draw current from it.
+final value at every corner. With en low every bias current stops, vcm falls
+to vss through its resistor and the outputs follow (Power-down). The driver
+of inp and inn must take its common mode from vcm.
 
-The trim code is chosen once for each part, by measuring the -1 dB edge and
-stepping the code toward 7.3 kHz. Raising the code raises the edge, and
+vcm is four times the bias current I_B into 1.5 times R_B of the same rppd,
+so it is 6 n U_T ln(8), about 0.44 V at 27 C. It follows U_T and not the
+supply or the sheet resistance, which keeps the output stack of every
+transconductor out of triode at 1.08 V. vcm has an output resistance near
+1 MOhm, so the driver must take it at a gate and draw no current from it.
+
+The trim code is chosen once for each part, at 27 C and 1.2 V, by measuring
+the -1 dB edge and stepping the code toward 7.3 kHz, and the part keeps its
+code over temperature and supply. Raising the code raises the edge, and
 code 16 is the middle of the range. In simulation the model proposes a code
-from the block figures of the corner, and the code nearest 7.3 kHz among the
-proposal and its two neighbours on transistors is kept. The codes chosen at
-the three corners are 17 (tt), 27 (slow_cold) and 6 (fast_hot).
+from the block figures of the corner's process and passives at 27 C and
+1.2 V, the code nearest 7.3 kHz among the proposal and its two neighbours on
+transistors is kept, and the filter is then judged at the corner's own
+temperature and supply with that code held. The held codes are
+@CODES@.
 
 trim4 and trim3 choose one of four segments, each with its own base current
 and LSB unit, and trim2 to trim0 add up to seven units. The unit grows from

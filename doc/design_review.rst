@@ -270,3 +270,138 @@ it.
      - Row startup_enable at every corner. The planted fault
        startup_kick_gate (pull-down gate on en_n) is caught by the startup
        row at slow_cold.
+
+Landed filter
+-------------
+
+The filter as landed, with every locked row met at the three corners on the
+extracted core, was reviewed by reading the netlists, the extracted core, the
+testbenches and the documents, and by runs at the crossings of the specified
+ranges. No locked row was missed. The rows below are the margins and modes
+that the testbenches could not see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - At ff, 85 C and 1.08 V the gm block bench printed a stack margin of
+       -1.34 U_T at code 16 and -2.92 U_T at code 31, a cascode vds of
+       1.5 U_T and G / g_out of 126 at code 31. gin's stack was measured by
+       no bench, and its cascode had 0.082 V across it against a vdss of
+       0.133 V. The crossing record read PASS because gm_block had no row.
+     - high
+     - @L1FIX@
+     - @L1RUN@
+   * - L2
+     - At fast_hot a 100 mV tone at 7 kHz came out 0.45 dB below the AC gain
+       and the gain expanded by about 0.1 dB at 1 kHz, so the passband at
+       full scale spread about 0.9 dB, which the small-signal ripple row
+       cannot see.
+     - medium
+     - A testbench of 100 mV tones at 1, 4, 6.5 and 7 kHz in one transient at
+       the held code. The spread meets the 1 dB row at every corner. The
+       plan's budgets of 0.15 dB of compression and 0.85 dB of spread are not
+       met at fast_hot, and the remedy that keeps one D in every trimmed gm
+       is studied, not built (design notes, Full-scale compression).
+     - Row fullscale_spread at every corner, compression printed per tone.
+       The budget stands in signoff/pending.
+   * - L3
+     - The testbenches searched the trim code at each corner's own temperature
+       and supply, where a chip is trimmed once and keeps its code.
+     - medium
+     - The search runs at 27 C and 1.2 V with the corner's process and
+       passives, and every row is judged at the held code. The noise, thd
+       and fullscale testbenches use the same held code.
+     - The trimmed bench prints ``edge_trim_khz`` beside the held
+       ``edge_khz``. ``make crossings`` runs the held code at both ends of
+       temperature and supply for each process (Crossings).
+   * - L4
+     - With the start-up kick held off, bias_ratio stayed 1.000 at tt and
+       fast_hot, and at fast_hot the kick node sat at 6.3 mV once the core
+       conducted, so the start-up device leaked about 3 nA into pgate.
+     - medium
+     - @L4FIX@
+     - @L4RUN@
+   * - L5
+     - Every ladder MIM bank faced one way, so node in had no bottom plate
+       on its p side and 23 on its n side, and node out 16 against 38.
+     - medium
+     - Each bank across a node is two equal halves with swapped plates (C_in
+       24 units), and each plate off vss carries a 13 fF estimate to vss.
+     - ``tests/test_bottom_plates.py`` counts the plates per side of every
+       node and fails on the old netlist. The model reads the estimates.
+   * - L6
+     - The output is the load termination, about 1 MOhm, and a sampling
+       converter draws f_s C from it. No record gave the rate it tolerates.
+     - medium
+     - The datasheet states the highest converter rate that keeps 0.2 dB of
+       mask margin.
+     - ``make loading``, recorded in doc/records/output_loading.csv.
+   * - L7
+     - Both core instances use one extraction, so the a-to-b match has no
+       layout behind it.
+     - medium
+     - The trim cell's a1/b1 and a2/b2 legs are to be drawn as matched pairs,
+       and the two cores mirrored and adjacent in the top level.
+     - Not run yet. The trim cell and the top level are not drawn, and both
+       stand in signoff/pending.
+   * - L8
+     - The extracted core holds 40 floating nets near the R_D segments, each
+       tied down by 1e15 ohm, and ngspice warns about vmax on the segments.
+     - low
+     - The nets are the poly bodies of the R_D segments, which the extraction
+       writes as nodes of their own. The bulk terminal is vss as in the
+       schematic, and no layout change can tie a body without shorting the
+       segment. The vmax warnings come from the operating-point search and
+       appear in schematic decks too.
+     - Listed in signoff/pending as a tool item. Every bench that loads the
+       extracted core stops when a floating net is a device terminal
+       (``tests/test_core_view.py``).
+
+Band and drawn-block plan
+-------------------------
+
+The plan's production trim, its new budgets, the programmable band and the
+drawn leaf blocks were reviewed by reading and hand calculation on the ideal
+ladder. The rows that the present filter answers are below. The others wait
+for the band and the drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P2
+     - The prototype alone spans 0.70 dB over the full-scale tones, which
+       used up a spread budget of 0.7 dB, and lowering D in the gyrator gms
+       alone makes g / G move with the trim code.
+     - high
+     - Spread budget 0.85 dB under the 1 dB row and 0.15 dB of compression
+       per tone, with one D in every trimmed gm.
+     - Row fullscale_spread. The budget is not met and stands in
+       signoff/pending (L2).
+   * - P4
+     - With vcm at vdd / 3 and the load drains fixed against vss, the
+       cascode kept 164 mV at 1.32 V but 84 mV (2.7 U_T) at 1.08 V, and node
+       mid swings 37 mV per side.
+     - medium
+     - @P4FIX@
+     - Row stack_margin with vdd at 1.08 V and 1.32 V at every corner.
+   * - P5
+     - The budgets undercounted the band sections, and C_in's 23 units could
+       not be split evenly.
+     - low
+     - C_in is 24 units in two swapped halves. The core area and CI time
+       budgets wait for the band sections.
+     - ``tests/test_bottom_plates.py``. The CI time of this landing is in the
+       datasheet's Sign-off section.

@@ -5,16 +5,16 @@ set output build/layout/gyrator_magic.gds
 
 # device sizes in um, as in cells/gm.spice and cells/cmfb.spice
 set tail_w 2.0
-set tail_l 20.0
+set tail_l 14.0
 set pair_w 20.0
 set pair_l 4.0
 set pair_ng 2
 set casc_w 8.0
 set casc_l 4.0
-set load_w 1.0
+set load_w 2.0
 set load_l 20.0
 set loadref_w 0.5
-set loadref_l 16.0
+set loadref_l 13.0
 set rd_w 0.5
 set rd_l 27.5
 set rd_segments 20
@@ -25,7 +25,7 @@ set sense_l 2.0
 set deg_w 0.5
 set deg_l 30.0
 set diode_w 1.0
-set diode_l 20.0
+set diode_l 10.0
 set mim_side 29.22
 
 # floorplan
