@@ -15,14 +15,22 @@ rsn cm inn 5k
 clp outp 0 2p
 cln outn 0 2p
 
+* much of the filter floats on leakage until the bias starts, and the default solver stops there
+* (timestep too small), so gear, a tight abstol and a 10 TOhm shunt on every node are set
+.options method=gear abstol=1e-14 rshunt=1e13
+
 .control
 op
 let idle = i(vdd)
 let idle_ua = -idle * 1e6
 print idle_ua
+save vdd#branch @n.xdut.xbias.xmsu.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids]
 tran 1u 5m 0 5u uic
 meas tran held avg i(vdd) from=0.9m to=1m
 meas tran enabled avg i(vdd) from=4.5m to=5m
+meas tran kick_left avg @n.xdut.xbias.xmsu.nsg13_lv_pmos[ids] from=4.5m to=5m
+meas tran unit avg @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids] from=4.5m to=5m
+let kick_residual_pct = 100 * kick_left / unit
 let held_ua = -held * 1e6
 let bias_ratio = enabled / op1.idle
 
@@ -34,5 +42,6 @@ let t_on_us = waited * 1e6
 print held_ua
 print bias_ratio
 print t_on_us
+print kick_residual_pct
 .endc
 .end

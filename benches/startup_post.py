@@ -26,6 +26,9 @@ idle = spice.printed_value(text, "idle_ua")
 if idle < ALIVE_UA:
     sys.exit(f"startup_post: operating-state supply current {idle:g} uA, the bias loop is off at the operating point")
 
+# both decks print the start-up current left in the core, and a run without it is refused
+spice.printed_value(text, "kick_residual_pct")
+
 # the enable deck must hold the bias off before en rises, or it shows nothing about the kick
 if arguments.held_off:
     held = spice.printed_value(text, "held_ua")
