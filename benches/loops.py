@@ -8,8 +8,9 @@ def break_lines(net):
     return [f"rbreak_{net} {net} {net}_sense 1g", f"cbreak_{net} {net}_sense inj 1"]
 
 
-# 1 fS from every node to ground, so the operating point of a broken loop never meets a singular matrix
-BREAK_OPTIONS = ".options rshunt=1e15"
+# 0.1 pS from every node to ground, as the sign-off configurations set it, so that the operating
+# point of a broken loop never meets a singular matrix
+BREAK_OPTIONS = ".options rshunt=1e13"
 
 
 # sense inputs of each common-mode loop: leaf cmfb by position, gyrator core by pin name

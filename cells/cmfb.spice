@@ -30,7 +30,7 @@ xrefn cmc vcm refn refn sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xdegn sensen vss refn vdd sg13_lv_pmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cmc diode
-xdiode cmc cmc vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the W/L of the gm loads, which mirror it 1:1; half their length keeps the row height of the core
+xdiode cmc cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sized as the gm loads, which mirror it 1:1
 * estimated wire loads, about 0.1 fF per um of route
 cw_sensep sensep vss 2f
 cw_refp refp vss 2f

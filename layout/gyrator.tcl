@@ -24,8 +24,8 @@ set sense_w 4.0
 set sense_l 2.0
 set deg_w 0.5
 set deg_l 30.0
-set diode_w 1.0
-set diode_l 10.0
+set diode_w 2.0
+set diode_l 20.0
 set mim_side 29.22
 
 # floorplan
@@ -243,7 +243,7 @@ proc trunk {x y1 y2} {
 # transconductor: rppd R_D on the west, then rows of loads, cascodes, pair and tails
 proc gm {tag y0 inp inn outp outn ibias} {
     global mos stack tail_w tail_l pair_w pair_l pair_ng casc_w casc_l load_w load_l
-    global loadref_w loadref_l rd_w rd_l rd_segments gm_x foot
+    global loadref_w loadref_l rd_w rd_l rd_segments gm_x foot diode_w
 
     # rows end here, east of R_D and the pair row
     set east [expr {$gm_x + 53.88}]
@@ -260,7 +260,8 @@ proc gm {tag y0 inp inn outp outn ibias} {
     face_east ${tag}_loadref $east
     tie_ring ${tag}_loadref/S [ring_left ${tag}_loadref]
     rail_taps ${tag}_loadref bottom
-    set loadref_top [ring_top ${tag}_loadref]
+    # the cmfb diode on the same rail is wider than loadref, so the lines above it rise with it
+    set loadref_top [expr {[ring_top ${tag}_loadref] + $diode_w - 1.0}]
     set dropref_y [expr {$loadref_top + 0.6}]
     set vcas_low [expr {$loadref_top + 1.2}]
     set cmc_y [expr {$loadref_top + 1.8}]
@@ -421,7 +422,7 @@ proc gm {tag y0 inp inn outp outn ibias} {
 
     # vss: the rings joined on Metal1 to the loadref ring on the rail
     set x [expr {$east - 1.0}]
-    vwire m1 $x $loadref_top [ring_bottom ${tag}_load] 0.6
+    vwire m1 $x [ring_top ${tag}_loadref] [ring_bottom ${tag}_load] 0.6
     vwire m1 [expr {[ring_right ${tag}_casc] - 0.6}] $loads_top [ring_bottom ${tag}_casc] 0.6
     set y [expr {[ring_bottom ${tag}_casc] + 1.0}]
     hwire m1 $y [ring_right ${tag}_rd] [ring_left ${tag}_casc] 0.6
