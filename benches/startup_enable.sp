@@ -16,8 +16,8 @@ clp outp 0 2p
 cln outn 0 2p
 
 * much of the filter floats on leakage until the bias starts, and the default solver stops there
-* (timestep too small), so gear, a tight abstol and a 10 TOhm shunt on every node are set
-.options method=gear abstol=1e-14 rshunt=1e13
+* (timestep too small), so gear, tight abstol and chgtol and a 10 TOhm shunt on every node are set
+.options method=gear abstol=1e-14 chgtol=1e-16 rshunt=1e13
 
 .control
 op

@@ -81,7 +81,8 @@ its residual current, after the core had started, disturbed the core's
 current. Its pull-up now mirrors
 the top diode of the vcm divider, so the residual current is about an eighth
 of the divider current, and two long NMOS devices on the core's gate end the
-kick once the loop conducts.
+kick once the loop conducts. This branch went with the divider (see Start-up
+kick left on).
 
 Operating point of a ramped supply
 ----------------------------------
@@ -150,8 +151,11 @@ G / g_out, before               354     467        170
 G / g_out, after                343     465        192
 ==============================  ======  =========  ========
 
-Every cascode now keeps more than 4 U_T across it and every device of the
-stack stays above its saturation voltage at every corner. A margin of 4 U_T
+Every cascode then kept more than 4 U_T across it and every device of the
+stack stayed above its saturation voltage at the three locked corners. That
+did not hold at the crossing of ff, 85 C and 1.08 V, where the stack margin
+was -1.34 U_T at code 16 and -2.92 U_T at code 31 (see Output stack at low
+supply below). A margin of 4 U_T
 above vdss on both cascode and load cannot be reached at fast_hot with vcm at
 vdd / 3: the two saturation voltages alone take 0.35 V of the 0.41 V below
 the lowest output. THD at fast_hot did not move with the fix (-46.43 dBc
@@ -393,3 +397,81 @@ the segment, so the item stays listed in signoff/pending. The effect is
 small, because the kit's rppd model carries its own body capacitance. The
 vmax warnings that ngspice prints on the segments appear in schematic decks
 as well, and only during the operating-point search.
+
+Output stack at low supply
+--------------------------
+
+With vcm at vdd / 3 and the load drains held by a replica at a fixed
+voltage above vss, every millivolt that vcm lost at low supply came out of
+the cascodes. At ff, 85 C and 1.08 V the least margin above vdss over codes
+0, 16 and 31 was -1.51 U_T in the unit gm, -3.16 U_T in the gyrator gm and
+-2.01 U_T in gin, and gin's G / g_out was 61 (gm_block, which now measures
+every kind at its node's full-scale swing). vcm is now four unit currents into
+1.5 R_B, about 0.44 V at 27 C, following U_T. That moved the squeeze to the
+tails at fast_hot, where vcm rises to 0.53 V and the gyrator tail at code 31
+sat 0.24 U_T below vdss. The loads are now 2 um wide (with the cmfb diode
+that they mirror), the tails 14 um long and the cascode replica 13 um long.
+gin, at twice the current, has its own lengths (pair 8 um, tails 10 um,
+replica 20 um), because its pair's drain conductance had set its G / g_out.
+gm_block with vdd at 1.08 V and 1.32 V gives:
+
+==================  ===============  ==============  =========
+corner and supply   least margin     least cascode   least
+                    above vdss, U_T  vds, U_T        G / g_out
+==================  ===============  ==============  =========
+tt, 1.08 V          1.19             7.02            199
+tt, 1.32 V          1.19             7.29            197
+slow_cold, 1.08 V   1.39             7.86            229
+slow_cold, 1.32 V   1.39             8.16            227
+fast_hot, 1.08 V    1.09             5.79            156
+fast_hot, 1.32 V    1.10             6.18            156
+==================  ===============  ==============  =========
+
+The tail headroom at slow_cold and 1.08 V is 0.27 V in gin and 0.31 V in the
+unit gm. The core was redrawn with the new sizes.
+
+cmfb diode and the core's rows
+------------------------------
+
+The cmfb diode must keep the size of the loads that mirror it. Drawn 2 um
+wide it no longer fitted under the cmc line of the core, so a first cut kept
+it 1 um wide and 10 um long, at the loads' W / L. With that diode the
+output common mode sat 34 mV below vcm at fast_hot and 1.08 V, which took the
+stack margin to -3.0 U_T and G / g_out to 34 (gm_block), so the two shapes do
+not mirror 1:1. The diode is now 2 um by 20 um, and the core's script
+raises the lines above the rail by the diode's extra width.
+
+Operating point at slow_cold
+----------------------------
+
+With the new stack, the operating point of the gm block bench at slow_cold,
+1.08 V and code 0, and of the core's loop bench at slow_cold, met a singular
+matrix in the R_D chains, and ngspice fell back to a transient that left the
+outputs at vss. Both configurations now set ``rshunt=1e13``, 0.1 pS from
+every node to ground, which is far below the kit's junction leakage, and the
+loop benches use the same value in place of 1e15.
+
+Start-up kick left on
+---------------------
+
+At fast_hot the kick node sat at 6.3 mV once the core conducted, so the
+start-up NMOS leaked about 3 nA into pgate. An off lv NMOS of 0.3 um by 4 um
+leaks 2.5 nA at ff and 85 C with its gate at 0 V, and 0.8 nA even at 20 um,
+so no gate level could remove it. The kick is now a PMOS into ncas, which
+leaks 0.02 nA when off, and it is released by one current comparison: a copy
+of the unit diode against a 4:1 mirrored pull-down of about 10 nA. Three cuts
+failed on the way. A pull-up gated by ncas coupled the supply ramp into ncas,
+so the core started without the kick and the planted fault passed at
+slow_cold. A kick through a NAND gate relaxed six times during a 1 ms ramp at
+slow_cold and ngspice stopped on it. A 1:1 pull-down reached 0.8 I_B at ss,
+-20 C and 1.32 V and held the kick on at 10.6% of I_B. The residual start-up
+current is now at most 0.014% of I_B (startup bench at every corner), and the
+start-up decks set gear integration, ``abstol=1e-14`` and ``rshunt=1e13``,
+without which ngspice stopped on a small time step at the en edge.
+
+en below vdd
+------------
+
+With en held at 1.08 V and vdd stepped to 1.32 V at ff and 85 C, the enable
+PMOS on pgate conducted at a V_SG of 0.24 V and turned the core off. en must
+be driven to vdd, and the bias block bench steps en with the supply.

@@ -10,7 +10,7 @@ patgyr is a third-order elliptic anti-alias low-pass filter for the vibration an
                 gsrc, C_in           C_mid / 2 in each      gload, C_out
                                          core
 
-  bias: constant-gm reference (R_B), start-up, en, vcm = vdd / 3
+  bias: constant-gm reference (R_B), start-up, en, vcm = 4 I_B into 1.5 R_B (about 0.44 V)
   trim: trim0..trim4 set the current of gsrc, gload and both gyrator cores
 ```
 
@@ -70,7 +70,7 @@ The model records run with `make montecarlo` (needs a full sign-off run first) a
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | inp, inn | input | differential input at common mode vcm, from a 10 kOhm differential source |
 | outp, outn | output | differential output at common mode vcm, for a 2 pF per side converter load |
-| vcm | output | common-mode reference for the driver, vdd / 3, high impedance |
+| vcm | output | common-mode reference for the driver, about 0.44 V at 27 C (6 n U_T ln 8), output resistance near 1 MOhm; 0 V with en low |
 | en | input | static enable, high on; low removes all bias current |
 | trim0..trim4 | input | static trim code, trim4 the MSB; code 16 is the middle of the range |
 
