@@ -120,6 +120,15 @@ def literal(text):
     return f"``{text}``" if text else ""
 
 
+def held_conditions(crossing):
+    """Conditions of a held-code crossing, read from its name, as no deck of a command bench states them."""
+    match = re.fullmatch(r"(\w+?)_at_(-?[\d.]+)C_([\d.]+)V", crossing)
+    if not match:
+        return "not read, no deck ran"
+    corner, temp, vdd = match.groups()
+    return f"process and passives of {corner}, {vdd} V, {temp} C, code held from 27 C and 1.2 V"
+
+
 def document(runs, stretch):
     crossings = list(dict.fromkeys(run["crossing"] for run in runs))
     conditions = {}
@@ -137,8 +146,13 @@ def document(runs, stretch):
             "``benches/crossings.toml``, which includes the sign-off configuration. Schematics are simulated "
             "with their estimated wire loads, and a drawn cell from its extraction once its layout is built. "
             "The netlists of each run are named in its row below.", ""]
+    out += ["The trimmed testbench also runs at both ends of temperature and supply for the process and "
+            "passives of each locked corner (crossings named CORNER_at_TEMP_VDD), with the code that the trim at "
+            "27 C and 1.2 V chose held there, as a part keeps its code after the production trim. Its figures "
+            "give the edge at the trim condition (``edge_trim_khz``) and the held edge, ripple and mask margin.",
+            ""]
     out += table(["crossing", "conditions"],
-                 [[crossing, conditions.get(crossing, "not read, no deck ran")] for crossing in crossings])
+                 [[crossing, conditions.get(crossing, held_conditions(crossing))] for crossing in crossings])
 
     out += ["Runs", "----", ""]
     out += ["A run passes when ``signoff sim`` exits with 0, which it does only when every binding row that it "
