@@ -7,7 +7,7 @@ from trimming import trim_search
 from model import measure, spice
 
 # converter rates in S/s; a sampled input of C at f_s draws f_s C, a resistor of 1 / (f_s C) to its common mode
-RATES = (24e3, 48e3, 96e3, 192e3)
+RATES = (24e3, 48e3, 96e3, 192e3, 384e3, 768e3)
 MARGIN_DB = 0.2
 
 corner = Corner()
