@@ -5,7 +5,7 @@ patgyr is a fully differential third-order elliptic low-pass filter for the
 vibration and acoustic channel of a sensor chip, on IHP SG13G2. It holds its
 passband within 1 dB from 0 to 7 kHz and rejects by at least 20 dB from
 11 kHz up, from 1.08 V to 1.32 V and -20 C to 85 C, after trim. It draws
-8.7 uA at 1.2 V (release run, see Sign-off).
+9.2 uA at 1.2 V (sign-off run, see Sign-off).
 
 The filter simulates a doubly terminated LC ladder with source-degenerated
 transconductors and MIM capacitors, so its passband keeps the ladder's low
@@ -42,8 +42,8 @@ patgyr         the filter
 =============  ==============================================================
 
 gin is not trimmed, so the passband gain follows the R C product of the
-corner (-9.15 dB at tt, -10.75 dB at slow_cold, -7.48 dB at fast_hot, from the
-release run's trimmed bench). Every
+corner (-9.39 dB at tt, -10.98 dB at slow_cold, -7.69 dB at fast_hot, from the
+sign-off run's trimmed bench). Every
 capacitor is the kit's cap_cmim and every resistor the kit's rppd.
 
 Operating conditions
@@ -89,7 +89,10 @@ With en high the bias starts from the supply ramp, and every transconductor
 settles with its own common-mode feedback to vcm. When en rises with the
 supply already up, the supply current spends at most 70 us below 95% of its
 final value at every corner. With en low every bias current stops, vcm falls
-to vss through its resistor and the outputs follow (Power-down). The driver
+to vss through its resistor and the outputs follow. The whole filter then
+draws 0.019 uA at tt, 0.0004 uA at slow_cold and 0.42 uA at fast_hot, vcm
+sits within 3 mV of vss and the output common mode at 3 to 93 mV (powerdown
+bench, sign-off run). The driver
 of inp and inn must take its common mode from vcm.
 
 vcm is four times the bias current I_B into 1.5 times R_B of the same rppd,
@@ -97,6 +100,14 @@ so it is 6 n U_T ln(8), about 0.44 V at 27 C. It follows U_T and not the
 supply or the sheet resistance, which keeps the output stack of every
 transconductor out of triode at 1.08 V. vcm has an output resistance near
 1 MOhm, so the driver must take it at a gate and draw no current from it.
+
+The output is the load termination, about 1 MOhm, so a sampling converter,
+which draws f_s C from each output, adds load conductance. With 2 pF sampled
+at f_s, taken as 1 / (f_s 2 pF) from each output to vcm beside the 2 pF, the
+mask margin at tt stays at or above 0.2 dB up to 387 kS/s (``make loading``
+on commit 9258c72, doc/records/output_loading.csv). It rises from 0.317 dB
+unloaded to 0.439 dB at 96 kS/s, because the added conductance damps the
+passband, and falls to 0.205 dB at 384 kS/s and -0.233 dB at 768 kS/s.
 
 The trim code is chosen once for each part, at 27 C and 1.2 V, by measuring
 the -1 dB edge and stepping the code toward 7.3 kHz, and the part keeps its
@@ -106,12 +117,12 @@ from the block figures of the corner's process and passives at 27 C and
 1.2 V, the code nearest 7.3 kHz among the proposal and its two neighbours on
 transistors is kept, and the filter is then judged at the corner's own
 temperature and supply with that code held. The held codes are
-@CODES@.
+17 (tt), 27 (slow_cold) and 6 (fast_hot). Held at their corners, the edges lie at 7.283, 7.344 and 7.221 kHz against 7.283, 7.311 and 7.274 kHz at the trim condition (sign-off run), and ``make crossings`` holds them at both ends of temperature and supply (Crossings).
 
 trim4 and trim3 choose one of four segments, each with its own base current
 and LSB unit, and trim2 to trim0 add up to seven units. The unit grows from
 3.6% of the base in the lowest segment to 5.4% in the highest, because Gm
-loses degeneration as its current rises. The release run gives the trim law
+loses degeneration as its current rises. The sign-off run gives the trim law
 below.
 
 .. list-table::
@@ -137,7 +148,7 @@ below.
 .. image:: trim_law.png
 
 Gm against code for a unit (G) and a gyrator (g) transconductor, from the
-block characterisation of the release run's trimmed bench. The grey lines
+block characterisation of the sign-off run's trimmed bench. The grey lines
 mark 0.75 and 1.30.
 
 Characteristics
@@ -149,7 +160,7 @@ while gin, gsrc, gload, their cmfb, the bias and the trim are schematics with
 junction areas and estimated wire loads. The model row compares the model
 with those transistors. Ripple is taken from 1 Hz to 7 kHz and attenuation
 from 11 kHz to 10 MHz, both against the passband maximum. All figures are
-from the release run (see Sign-off), at the trimmed code unless the row says
+from the sign-off run (see Sign-off), at the trimmed code unless the row says
 otherwise. The sign-off command reports these rows as met on the schematic,
 because gin, gsrc, gload, their cmfb, the bias and the trim stay schematics.
 Its notes name the leaf cells gm, cmfb, bias and trim, and not the gyrator,
@@ -169,86 +180,86 @@ gyrator in its netlist is not the extraction.
      - view
    * - passband ripple, 0 to 7 kHz
      - at most 1.0
-     - 0.684
-     - 0.693
-     - 0.676
+     - 0.683
+     - 0.692
+     - 0.677
      - dB
      - extracted core
    * - attenuation from 11 kHz
      - at least 20
      - 22.94
-     - 22.95
-     - 22.93
+     - 22.94
+     - 22.94
      - dB
      - extracted core
    * - -1 dB edge after trim
      - 7.081 to 7.519
      - 7.283
-     - 7.345
-     - 7.251
+     - 7.344
+     - 7.221
      - kHz
      - extracted core
    * - -1 dB edge at code 16, before trim
      - reported
      - 7.144
-     - 5.955
-     - 8.702
+     - 5.954
+     - 8.666
      - kHz
      - extracted core
    * - margin to the mask after trim
      - at least 0
-     - 0.316
-     - 0.307
-     - 0.324
+     - 0.317
+     - 0.308
+     - 0.323
      - dB
      - extracted core
    * - margin to the mask at code 16, tt
      - at least 0
-     - 0.317
+     - 0.318
      -
      -
      - dB
      - extracted core
    * - input-referred noise, 100 Hz to 7 kHz
      - at most 150
-     - 81.1
-     - 90.6
-     - 74.2
+     - 87.1
+     - 97.0
+     - 80.2
      - uVrms
      - extracted core, .noise
    * - THD, 1 kHz, 100 mV peak
      - at most -35 (stretch -40)
-     - -51.8
-     - -59.8
-     - -46.2
+     - -52.3
+     - -60.3
+     - -46.5
      - dBc
      - extracted core
    * - supply current
      - at most 50 at tt
-     - 8.70
+     - 9.21
      -
      -
      - uA
      - extracted core
    * - common-mode phase margin, node in
      - at least 45
-     - 105.8
-     - 101.8
-     - 105.9
+     - 104.4
+     - 105.1
+     - 103.4
      - deg
      - extracted core
    * - common-mode phase margin, node mid
      - at least 45
-     - 81.6
-     - 78.9
-     - 81.3
+     - 79.4
+     - 80.8
+     - 77.6
      - deg
      - extracted core
    * - common-mode phase margin, node out
      - at least 45
-     - 108.9
+     - 108.5
      - 108.6
-     - 108.9
+     - 108.1
      - deg
      - extracted core
    * - bias after a 1 us or 1 ms supply ramp, over operating state
@@ -267,21 +278,49 @@ gyrator in its netlist is not the extraction.
      - extracted core
    * - THD 1 ms after a 300 mV overload, less THD without it
      - within 1
-     - 0.000
+     - -0.000
      - -0.001
-     - 0.000
+     - -0.000
      - dB
+     - extracted core
+   * - spread of the gain of 100 mV tones at 1, 4, 6.5 and 7 kHz
+     - at most 1.0
+     - 0.649
+     - 0.685
+     - 0.976
+     - dB
+     - extracted core
+   * - compression of a 100 mV tone at 7 kHz against the AC gain
+     - reported
+     - 0.196
+     - 0.078
+     - 0.459
+     - dB
+     - extracted core
+   * - least stack margin above vdss, every gm kind, 1.08 V and 1.32 V
+     - at least 0
+     - 1.19
+     - 1.39
+     - 1.09
+     - U_T
+     - schematic
+   * - supply current with en low
+     - at most 1
+     - 0.019
+     - 0.0004
+     - 0.417
+     - uA
      - extracted core
    * - model edge against transistors
      - at most 2
      - 0.16
      - 0.13
-     - 0.13
+     - 0.12
      - %
      - model
    * - a-to-b Gm sigma of the gyrator cores
      - at most 1
-     - 0.456
+     - 0.547
      -
      -
      - %
@@ -314,16 +353,16 @@ and flicker noise current and the source resistor, lies on the transistors'
 curve at this scale. The curve is output noise over the passband gain at
 every frequency, so it falls above the band edge with the filter's response.
 
-The block benches give a white noise current of 178 to 237 fA/rtHz for each
-transconductor and flicker corners of 0.85 kHz to 1.87 kHz. The model's
-figures are printed by the release run's noise bench.
+The block benches give a white noise current of 185 to 258 fA/rtHz for each
+transconductor and flicker corners of 0.73 kHz to 2.34 kHz. The model's
+figures are printed by the sign-off run's noise bench.
 
 =========  ==================  ===================  =======
 corner     model, uVrms        transistors, uVrms   ratio
 =========  ==================  ===================  =======
-tt         81.07               81.12                0.999
-slow_cold  90.55               90.59                1.000
-fast_hot   74.15               74.21                0.999
+tt         87.00               87.06                0.999
+slow_cold  96.96               97.00                1.000
+fast_hot   80.17               80.23                0.999
 =========  ==================  ===================  =======
 
 Linearity
@@ -332,7 +371,7 @@ Linearity
 .. image:: thd_spectrum.png
 
 Harmonics of a 1 kHz, 100 mV peak tone at fast_hot, the worst corner for
-THD, at the trimmed code, from the release run's thd bench. HD3 dominates,
+THD, at the trimmed code, from the sign-off run's thd bench. HD3 dominates,
 and even harmonics stay below -110 dBc.
 
 The thd bench also solves the model in time with each transconductor's DC
@@ -342,12 +381,14 @@ its cmfb closed) at the same tone and code.
 =========  ===============  ====================
 corner     THD model, dBc   THD transistors, dBc
 =========  ===============  ====================
-tt         -51.88           -51.80
-slow_cold  -59.83           -59.81
-fast_hot   -46.13           -46.22
+tt         -52.36           -52.28
+slow_cold  -60.31           -60.28
+fast_hot   -46.45           -46.48
 =========  ===============  ====================
 
-``make large-signal`` uses the same model at fast_hot and the trimmed code 6
+The records below (``make large-signal``) were made on commit a3f95c4, before
+the vcm reference, the output-stack sizes and the swapped ladder plates, and
+were not run again on this design. They use the same model at fast_hot and the trimmed code 6
 over frequency and amplitude, and compares it with the transistor transients
 at 1 kHz and 7 kHz.
 
@@ -364,7 +405,7 @@ Gain and HD3 of a 100 mV peak tone from 100 Hz to 7 kHz at fast_hot. HD3 is
 worst near the band edge, where node mid peaks at 74 mV, and the gain drops
 0.49 dB below the model's AC response at 7 kHz. Up to 6 kHz the gain at this
 level lies 0.09 dB to 0.17 dB above the AC gain instead. The transistors show the
-same at 1 kHz, where the release run's AC response gives -7.567 dB and the
+same at 1 kHz, where the sign-off run's AC response gives -7.567 dB and the
 transient -7.455 dB. The transistor transient at
 7 kHz (``make edge-tone``) gives an AC gain of -7.93 dB, a large-signal gain
 of -8.38 dB, a compression of 0.45 dB and HD3 of -41.7 dBc.
@@ -376,17 +417,40 @@ THD of a 1 kHz tone from 10 mV to 300 mV peak at fast_hot, from the model
 THD reaches 1% at 138 mV peak, which is a dynamic range of 62.4 dB against
 the input-referred noise of the same corner.
 
+Full-scale passband
+~~~~~~~~~~~~~~~~~~~
+
+The fullscale bench drives 100 mV peak tones at 1, 4, 6.5 and 7 kHz one
+after another in one transient at the held code and compares each tone's
+gain with the AC gain at the same frequency (sign-off run).
+
+=========  =========  ==========  ============  ============  ======
+corner     1 kHz, dB  4 kHz, dB   6.5 kHz, dB   7 kHz, dB     spread
+=========  =========  ==========  ============  ============  ======
+tt         -9.434     -10.031     -9.382        -9.977        0.649
+slow_cold  -11.076    -11.679     -10.994       -11.373       0.685
+fast_hot   -7.670     -8.263      -7.738        -8.646        0.976
+=========  =========  ==========  ============  ============  ======
+
+The gain at 7 kHz falls 0.196 dB (tt), 0.078 dB (slow_cold) and 0.459 dB
+(fast_hot) below the AC gain, because node mid compresses the gyrator pairs,
+and at fast_hot the gain at 1 kHz and 4 kHz lies about 0.1 dB above the AC
+gain. The spread meets the 1 dB row at every corner, but the plan's budgets
+of 0.15 dB of compression and 0.85 dB of spread are not met at fast_hot (and
+the compression not at tt). This stands in signoff/pending, and the design
+notes give the remedy that was studied.
+
 After a 1 kHz tone at 300 mV peak, three times full scale, for 2 ms, the
 tone steps to 100 mV at a zero crossing at code 16. THD over four periods from
 1 ms after the step is compared with the THD of the same window in a run
-without the overload, in the release run's overload bench.
+without the overload, in the sign-off run's overload bench.
 
 =========  ===============  ===================  ==========
 corner     THD plain, dBc   THD recovered, dBc   excess, dB
 =========  ===============  ===================  ==========
-tt         -50.56           -50.56               0.000
-slow_cold  -46.25           -46.25               -0.001
-fast_hot   -55.26           -55.26               0.000
+tt         -51.04           -51.04               -0.000
+slow_cold  -46.75           -46.75               -0.001
+fast_hot   -55.37           -55.37               -0.000
 =========  ===============  ===================  ==========
 
 No oscillation or latch is left after the overload.
@@ -395,45 +459,46 @@ Matching
 --------
 
 Ten fixed-seed mismatch samples at tt, each trimmed by the full search, from
-the release run. The least mask margin is 0.306 dB and the trimmed edge lies
-between 7.234 kHz and 7.364 kHz. The transistor check kept the model's code
-in nine samples and moved it by one code in sample 7. The check runs in every
+the sign-off run. The least mask margin is 0.291 dB and the trimmed edge lies
+between 7.228 kHz and 7.376 kHz. The transistor check kept the model's code
+in nine samples and moved it by one code in sample 4. The check runs in every
 sample, because the block benches draw their own mismatch and not the
 filter's.
 
 ======  ==========  ====  =========  ===============
 sample  model code  code  edge, kHz  model error, %
 ======  ==========  ====  =========  ===============
-1       17          17    7.262      0.35
-2       16          16    7.276      0.11
-3       17          17    7.319      0.03
-4       17          17    7.306      0.20
-5       17          17    7.258      0.28
-6       17          17    7.234      0.05
-7       15          16    7.335      0.28
-8       17          17    7.289      0.21
-9       17          17    7.330      0.28
-10      17          17    7.364      0.10
+1       18          18    7.341      0.17
+2       17          17    7.328      0.06
+3       17          17    7.355      0.34
+4       17          18    7.376      0.09
+5       17          17    7.228      0.03
+6       17          17    7.298      0.30
+7       16          16    7.252      0.41
+8       17          17    7.242      0.30
+9       17          17    7.366      0.44
+10      17          17    7.287      0.88
 ======  ==========  ====  =========  ===============
 
 The mismatch bench places 20 bias and trim sets, 140 transconductors each
 with its own cmfb, in one mismatch sample, so every copy draws its own
-mismatch. Two samples at tt in the release run give these sigmas.
+mismatch. Two samples at tt in the sign-off run give these sigmas.
 
 =============================================  ==============
 figure                                         sigma, %
 =============================================  ==============
-Gm, unit transconductor                        1.31 to 1.39
-Gm, gyrator transconductor                     1.21 to 1.35
-Gm, input transconductor                       0.27 to 0.44
-output conductance, unit transconductor        2.61 to 2.76
-output conductance, gyrator transconductor     2.50 to 2.61
-output conductance, input transconductor       1.47 to 2.90
-a-to-b Gm, gyrator cores                       0.453 to 0.456
+Gm, unit transconductor                        1.21 to 1.36
+Gm, gyrator transconductor                     1.23 to 1.36
+Gm, input transconductor                       0.39 to 0.46
+output conductance, unit transconductor        2.41 to 2.52
+output conductance, gyrator transconductor     2.78 to 2.80
+output conductance, input transconductor       1.51 to 2.01
+a-to-b Gm, gyrator cores                       0.533 to 0.547
 =============================================  ==============
 
-``make montecarlo`` trims 1000 model samples at each corner with these
-sigmas. Every sample met the specification's limits.
+``make montecarlo`` trimmed 1000 model samples at each corner with the sigmas
+of commit a3f95c4, before the present vcm reference and stack, and was not
+run again on this design. Every sample met the specification's limits.
 
 =========  ==============  ===============  ================  ==========  =======
 corner     edge mean, kHz  edge sigma, Hz   least margin, dB  codes       yield
@@ -443,19 +508,118 @@ slow_cold  7.300           41               0.284             25 to 29    100%
 fast_hot   7.299           37               0.300             4 to 9      100%
 =========  ==============  ===============  ================  ==========  =======
 
-At tt the ten transistor samples give an edge sigma of 41 Hz and a least
-margin of 0.306 dB, against 44 Hz and 0.292 dB from the model.
+On that commit the ten transistor samples at tt gave an edge sigma of 41 Hz
+and a least margin of 0.306 dB, against 44 Hz and 0.292 dB from the model.
 
 .. image:: montecarlo.png
 
 Blocks
 ------
 
-From the block runs at each corner, on the schematics of the leaf cells. The
-gm block bench takes every R_D length from the filter netlists and biases
-each cell from the filter's own bias and trim cells at code 16. The swing
-figures hold the gyrator transconductor's outputs 30 mV above and below vcm,
-the peak of node mid at a 100 mV input.
+From the block runs on the schematics of the leaf cells (``make blocks`` at
+each corner). The gm block bench takes every R_D length and device length
+from the filter netlists and biases each cell from the filter's own bias and
+trim cells at codes 0, 16 and 31. It runs at 1.08 V and 1.32 V, as the
+stack_margin row does, and holds the outputs of the gyrator transconductor
+37 mV a side apart (node mid at full scale) and those of the unit and input
+transconductors 18 mV apart (nodes in and out). The stack figures are the
+least over the three kinds and the three codes, the others are at code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.08 V
+     - slow_cold, 1.08 V
+     - fast_hot, 1.32 V
+     - fast_hot, 1.08 V
+     - unit
+   * - Gm, unit transconductor (G)
+     - 0.979
+     - 0.894
+     - 1.080
+     - 1.074
+     - uS
+   * - Gm, gyrator transconductor (g)
+     - 1.466
+     - 1.341
+     - 1.616
+     - 1.606
+     - uS
+   * - Gm, input transconductor (gin)
+     - 0.686
+     - 0.628
+     - 0.751
+     - 0.757
+     - uS
+   * - degeneration factor D, unit
+     - 0.562
+     - 0.563
+     - 0.560
+     - 0.562
+     -
+   * - degeneration factor D, gyrator
+     - 0.586
+     - 0.587
+     - 0.584
+     - 0.587
+     -
+   * - degeneration factor D, input
+     - 0.230
+     - 0.229
+     - 0.229
+     - 0.233
+     -
+   * - least G over output conductance, every kind and code
+     - 199
+     - 229
+     - 156
+     - 156
+     -
+   * - least cascode vds at full-scale swing, over U_T
+     - 7.0
+     - 7.9
+     - 6.2
+     - 5.8
+     -
+   * - least vds over vdss in every output stack, at that swing
+     - 1.19
+     - 1.39
+     - 1.10
+     - 1.09
+     - U_T
+   * - tail headroom, unit
+     - 0.331
+     - 0.317
+     - 0.580
+     - 0.349
+     - V
+   * - tail headroom, input
+     - 0.277
+     - 0.272
+     - 0.513
+     - 0.283
+     - V
+   * - unit bias current at code 16
+     - 120.3
+     - 91.0
+     - 161.7
+     - 160.4
+     - nA
+   * - common-mode phase margin, three unit loops on 1 pF
+     - 75.1
+     - 76.2
+     - 74.5
+     - 73.9
+     - deg
+   * - input-referred noise of a unit cell, 100 Hz to 7 kHz
+     - 18.6
+     - 17.7
+     - 19.4
+     - 19.4
+     - uVrms
+
+The bias and trim blocks run at each corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -465,81 +629,41 @@ the peak of node mid at a 100 mV input.
      - slow_cold
      - fast_hot
      - unit
-   * - Gm, unit transconductor (G)
-     - 0.981
-     - 0.893
-     - 1.080
-     - uS
-   * - Gm, gyrator transconductor (g)
-     - 1.469
-     - 1.339
-     - 1.616
-     - uS
-   * - Gm, input transconductor (gin)
-     - 0.704
-     - 0.651
-     - 0.773
-     - uS
-   * - degeneration factor D, unit
-     - 0.561
-     - 0.564
-     - 0.559
-     -
-   * - degeneration factor D, input
-     - 0.206
-     - 0.209
-     - 0.205
-     -
-   * - G over output conductance, unit
-     - 343
-     - 465
-     - 192
-     -
-   * - cascode vds at a 30 mV swing, over U_T
-     - 7.4
-     - 12.0
-     - 5.3
-     -
-   * - least vds over vdss in the output stack, at that swing
-     - 1.37
-     - 1.62
-     - 1.02
-     - U_T
-   * - tail headroom, unit
-     - 0.482
-     - 0.252
-     - 0.668
-     - V
-   * - unit bias current at code 16
-     - 120.3
-     - 90.9
-     - 161.8
-     - nA
-   * - common-mode phase margin, three unit loops on 1 pF
-     - 78.5
-     - 77.4
-     - 79.2
-     - deg
-   * - input-referred noise of a unit cell, 100 Hz to 7 kHz
-     - 18.3
-     - 17.5
-     - 19.1
-     - uVrms
    * - bias reference current I_B
      - 129.7
      - 98.0
-     - 175.1
+     - 173.5
      - nA
-   * - vcm error from vdd / 3
-     - 0.43
-     - 0.80
-     - 1.04
+   * - vcm
+     - 0.440
+     - 0.363
+     - 0.537
+     - V
+   * - vcm change from 1.08 V to 1.32 V
+     - 3.88
+     - 3.19
+     - 5.67
      - mV
    * - bias cell current with en low
-     - 0.81
-     - 0.03
-     - 21.6
+     - 4.28
+     - 0.67
+     - 35.60
      - nA
+   * - trim array current ratio, code 31 over code 0
+     - 3.207
+     - 3.203
+     - 3.201
+     -
+   * - largest current step between codes
+     - 5.43
+     - 5.40
+     - 5.45
+     - %
+   * - smallest current step between codes
+     - 2.59
+     - 2.71
+     - 2.27
+     - %
 
 Stability and start-up
 ----------------------
@@ -547,8 +671,8 @@ Stability and start-up
 Each ladder node's common-mode loops are broken at once at every sense input
 that closes them, at codes 0, 16 and 31, and the characteristics give the
 worst margin. The gyrator core alone, biased at code 16 with its ports loaded
-by capacitors only, keeps 85.8 deg (tt), 84.6 deg (slow_cold) and 85.9 deg
-(fast_hot) in the worse of its two loops, from the core release run.
+by capacitors only, keeps 84.6 deg (tt), 85.2 deg (slow_cold) and 84.0 deg
+(fast_hot) in the worse of its two loops, from the core sign-off run.
 
 The filter starts in two ways, and both are rows. The startup bench ramps the
 supply from zero in 1 us and in 1 ms with en high. The startup_enable bench
@@ -568,20 +692,20 @@ Gyrator core layout
 
 One gyrator core is drawn by ``layout/gyrator.tcl`` in Magic from the kit's
 device generators, and both instances of the filter simulate from its
-extraction. The core release run finds zero DRC errors, an LVS match against
+extraction. The core sign-off run finds zero DRC errors, an LVS match against
 the netlist that ``layout/gyrator_lvs.py`` types out, and the planted layout
 fault caught by LVS.
 
 ==================================  ==========================================
 area                                35,010 um2, 247.3 um by 141.6 um
-extracted wiring capacitance        1,256 fF
+extracted wiring capacitance        1,262 fF
 devices                             134, with 40 rppd segments and 16 MIM units
 worst LU.b distance (own check)     4.44 um, limit 20 um
 ==================================  ==========================================
 
-The area is the core release run's figure. The wiring capacitance and the
+The area is the core sign-off run's figure. The wiring capacitance and the
 device count are summed over the gyrator subcircuit of the extracted netlist
-that the release run simulates. The LU.b figure and the spacing beside wide
+that the sign-off run simulates. The LU.b figure and the spacing beside wide
 lines are measured by ``layout/rules.py`` on the GDS, in ``make test``.
 
 The devices lie on the west side, forward transconductor and its cmfb in the
@@ -615,8 +739,13 @@ Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the
 specified ranges: slow_cold, fast_hot at 1.08 V, and rppd and MIM at the
-opposite corner to the transistors. Every run passed, and the trim still
-reaches 7.3 kHz at both passives crossings. The Crossings record gives every
+opposite corner to the transistors. The trimmed bench also ran with its code
+held at both ends of temperature and supply for each process. All 38 runs
+passed (``make crossings`` on commit 9258c72). With the held code the edge
+lies from 7.173 kHz (fast_hot process, 85 C, 1.08 V) to 7.387 kHz (slow_cold process, -20 C,
+1.32 V), ripple stays at or below 0.699 dB and the mask margin at or above
+0.301 dB. At ff with wcs passives the least stack margin is 0.95 U_T and
+G / g_out 138, just under the plan's 1 U_T and 150. The Crossings record gives every
 figure and command, with the startup_enable bench at every crossing.
 
 Sign-off
@@ -624,13 +753,9 @@ Sign-off
 
 ``signoff`` is the sign-off command of this machine. Only SIGNOFF PASS, the
 last line of ``signoff run``, is signed off. The figures on this page come
-from the runs below, each made on the commit in its row. The block runs were
-made with the Makefile's block target already writing each corner to its own
-folder. No cell changes between a3f95c4 and 22cce4d. e5e9554 adds the enable
-bench with its row and fault, and 22cce4d makes every bench refuse a
-schematic core and keeps the model's node maps in one place. The release run
-on 22cce4d prints the same figures as the runs on a3f95c4 for every bench
-that they share.
+from the runs below, each made on the commit in its row. The records of
+the Monte Carlo and the large signal were made on an earlier design and are
+named as such where they appear.
 
 .. list-table::
    :header-rows: 1
@@ -640,28 +765,28 @@ that they share.
      - command
      - gives
      - commit
-   * - release run
-     - ``signoff run signoff/patgyr.toml --release``
-     - characteristics, start-up, overload, matching samples and sigmas,
-       trim law, planted circuit faults, response, noise, THD spectrum and
-       trim-law plots
-     - 22cce4d
-   * - core release run
-     - ``signoff run signoff/gyrator.toml --release``
+   * - sign-off run
+     - ``signoff run signoff/patgyr.toml``
+     - characteristics, start-up, overload, full scale, power-down, stack,
+       matching samples and sigmas, trim law, planted circuit faults, response,
+       noise, THD spectrum and trim-law plots
+     - 9258c72
+   * - core run
+     - ``signoff run signoff/gyrator.toml``
      - DRC, LVS, core phase margin, area, planted layout fault
-     - 22cce4d
+     - f77c410
    * - crossings
-     - ``make crossings``
+     - ``make -j4 crossings``
      - the Crossings record
-     - e5e9554
+     - 9258c72
    * - block runs
      - ``make blocks CORNER=tt`` (and slow_cold, fast_hot)
      - blocks
-     - a3f95c4
-   * - edge-tone run
-     - ``make edge-tone``
-     - 7 kHz transistor transient
-     - a3f95c4
+     - 9258c72
+   * - output loading
+     - ``make loading``
+     - ``doc/records/output_loading.csv``
+     - 9258c72
    * - Monte Carlo record
      - ``make montecarlo``
      - ``doc/records/montecarlo.csv``, montecarlo.png
@@ -673,22 +798,12 @@ that they share.
      - a3f95c4
 
 The response, noise, THD spectrum and trim-law plots were drawn from the
-release run's folder by ``python3 scripts/plot_datasheet.py build/signoff/patgyr doc``.
-``make datasheet`` runs the same three benches at the three corners on its
-own and draws them again.
+sign-off run's folder by ``python3 scripts/plot_datasheet.py build/signoff/patgyr doc``.
+The sign-off run took 13 min 52 s on 8 cores, faults included.
 
-The last lines of the release runs:
+The last lines of the runs:
 
 .. code-block:: text
 
    SIGNOFF PASS gyrator: 6 passed; not applicable: lef, rebuilt, goals
    SIGNOFF PASS patgyr: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-
-Three planted circuit faults are patches that the release run applies to a
-copy. The n-side bank of C2 typed as 6 units in place of 16 moves the
-model's code at tt from 17 to 13 and fails the attenuation row at 16.7 dB.
-R_B written 5.44 um long in place of 54.4 um fails the supply row at 104 uA.
-The start-up pull-down gated by en_n in place of kick fails the startup row
-at slow_cold, where the bias reaches 0.0011 of its operating value after the
-1 ms ramp. In the core release run, a missing via2 under the outp sense
-gate of each cmfb fails LVS.

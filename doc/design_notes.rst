@@ -475,3 +475,24 @@ en below vdd
 With en held at 1.08 V and vdd stepped to 1.32 V at ff and 85 C, the enable
 PMOS on pgate conducted at a V_SG of 0.24 V and turned the core off. en must
 be driven to vdd, and the bias block bench steps en with the supply.
+
+Full-scale compression
+----------------------
+
+The fullscale bench, 100 mV peak tones at 1, 4, 6.5 and 7 kHz at the held
+code, gives a spread of 0.649, 0.685 and 0.976 dB (tt, slow_cold, fast_hot),
+within the 1 dB row, with the tone at 7 kHz 0.196, 0.078 and 0.459 dB below
+the AC gain (sign-off run on 9258c72). Before the stack change the figures
+were 0.648, 0.688 and 0.924 dB of spread and 0.215, 0.085 and 0.454 dB at
+7 kHz. The plan's budgets of 0.85 dB of spread and 0.15 dB of compression
+are not met at fast_hot, where the held code runs the lowest current and
+the degeneration factor D is largest, since compression of a degenerated
+weak-inversion pair grows as D cubed. A study on the schematic core raised
+the current of every trimmed gm 1.5 times with R_D 1.55 times longer (D 0.56
+to 0.36 at code 16), which took the fast_hot compression at 7 kHz to 0.14 dB
+and the spread to 0.65 dB (fullscale bench, fast_hot, schematic core). With
+a trim array redone for the wider current range the trimmed bench then
+reached only 0.77 to 1.26 of the code-16 Gm and the held edge at slow_cold
+came to 7.597 kHz, outside the window, because the pairs leave weak
+inversion at the upper codes. The remedy therefore also needs wider pairs and
+a redrawn core. It is not built, and the budget stands in signoff/pending.

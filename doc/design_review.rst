@@ -296,8 +296,8 @@ that the testbenches could not see.
        no bench, and its cascode had 0.082 V across it against a vdss of
        0.133 V. The crossing record read PASS because gm_block had no row.
      - high
-     - @L1FIX@
-     - @L1RUN@
+     - vcm is four unit currents into 1.5 R_B, about 0.44 V at 27 C and following U_T, not vdd / 3. The loads are 2 um wide with the cmfb diode, the tails 14 um and the cascode replica 13 um long, and gin has its own pair, tail and replica lengths. The core was redrawn.
+     - Row stack_margin (gm_block.stack_margin_ut over the unit, gyrator and input gm at codes 0, 16 and 31, node swings of 37 mV and 18 mV a side) with vdd at 1.08 V and 1.32 V at every corner: 1.09 U_T at the worst. ``tests/test_gm_block.py``.
    * - L2
      - At fast_hot a 100 mV tone at 7 kHz came out 0.45 dB below the AC gain
        and the gain expanded by about 0.1 dB at 1 kHz, so the passband at
@@ -326,8 +326,8 @@ that the testbenches could not see.
        fast_hot, and at fast_hot the kick node sat at 6.3 mV once the core
        conducted, so the start-up device leaked about 3 nA into pgate.
      - medium
-     - @L4FIX@
-     - @L4RUN@
+     - The kick is a PMOS into ncas, released by a copy of the unit diode against a 4:1 mirrored pull-down, so it leaks 0.02 nA when off.
+     - The startup and startup_enable benches print ``kick_residual_pct``: at most 0.014% of I_B (fast_hot). The planted fault startup_kick_gate fails the startup row at slow_cold (0.0076).
    * - L5
      - Every ladder MIM bank faced one way, so node in had no bottom plate
        on its p side and 23 on its n side, and node out 16 against 38.
@@ -395,7 +395,7 @@ for the band and the drawn blocks.
        cascode kept 164 mV at 1.32 V but 84 mV (2.7 U_T) at 1.08 V, and node
        mid swings 37 mV per side.
      - medium
-     - @P4FIX@
+     - vcm is a fixed reference near 0.44 V, and the stack was resized for the tails at fast_hot (L1). The gyrator gm is held apart by 37 mV a side in the stack bench.
      - Row stack_margin with vdd at 1.08 V and 1.32 V at every corner.
    * - P5
      - The budgets undercounted the band sections, and C_in's 23 units could

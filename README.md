@@ -18,36 +18,40 @@ Each ladder node is fully differential and carries about 3 pF per side to vss, w
 
 ## Results
 
-From the release runs, `signoff run signoff/patgyr.toml --release` and `signoff run signoff/gyrator.toml --release`, whose last lines are SIGNOFF PASS (the datasheet's Sign-off section names the commit and every other run). In the whole-filter rows both gyrator instances are the extracted core (devices, MIM units and wiring capacitance from Magic), while gin, gsrc, gload, their cmfb, bias and trim are schematics with junction areas and estimated wire loads.
+From the sign-off runs `signoff run signoff/patgyr.toml` and `signoff run signoff/gyrator.toml`, whose last lines are SIGNOFF PASS (the datasheet's Sign-off section names the commit and every other run). The trim code is searched at 27 C and 1.2 V with each corner's process and passives and then held at the corner's own temperature and supply, as a part keeps its code after the production trim. In the whole-filter rows both gyrator instances are the extracted core (devices, MIM units and wiring capacitance from Magic), while gin, gsrc, gload, their cmfb, bias and trim are schematics with junction areas and estimated wire loads.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| ripple after trim (dB) | at most 1.0 | 0.684 | 0.693 | 0.676 | extracted core |
-| attenuation from 11 kHz after trim (dB) | at least 20 | 22.94 | 22.95 | 22.93 | extracted core |
-| -1 dB edge after trim (kHz) | 7.081 to 7.519 | 7.283 | 7.345 | 7.251 | extracted core |
-| -1 dB edge at code 16, before trim (kHz) | reported | 7.144 | 5.955 | 8.702 | extracted core |
-| trim code | | 17 | 27 | 6 | extracted core |
-| margin to the mask after trim (dB) | at least 0 | 0.316 | 0.307 | 0.324 | extracted core |
-| input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 81.1 | 90.6 | 74.2 | extracted core, .noise |
-| THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -51.8 | -59.8 | -46.2 | extracted core |
-| supply current (uA) | at most 50 at tt | 8.70 | | | extracted core |
-| common-mode phase margin, worst node (deg) | at least 45 | 81.6 | 78.9 | 81.3 | extracted core |
-| common-mode phase margin, core alone (deg) | at least 45 | 85.8 | 84.6 | 85.9 | extracted core |
+| ripple after trim (dB) | at most 1.0 | 0.683 | 0.692 | 0.677 | extracted core |
+| attenuation from 11 kHz after trim (dB) | at least 20 | 22.94 | 22.94 | 22.94 | extracted core |
+| -1 dB edge after trim, held code (kHz) | 7.081 to 7.519 | 7.283 | 7.344 | 7.221 | extracted core |
+| -1 dB edge at the trim condition, 27 C and 1.2 V (kHz) | | 7.283 | 7.311 | 7.274 | extracted core |
+| -1 dB edge at code 16, before trim (kHz) | reported | 7.144 | 5.954 | 8.666 | extracted core |
+| held trim code | | 17 | 27 | 6 | extracted core |
+| margin to the mask after trim (dB) | at least 0 | 0.317 | 0.308 | 0.323 | extracted core |
+| input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 87.1 | 97.0 | 80.2 | extracted core, .noise |
+| THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -52.3 | -60.3 | -46.5 | extracted core |
+| spread of 100 mV tones from 1 kHz to 7 kHz (dB) | at most 1.0 | 0.649 | 0.685 | 0.976 | extracted core |
+| supply current (uA) | at most 50 at tt | 9.21 | | | extracted core |
+| supply current with en low (uA) | at most 1 | 0.019 | 0.0004 | 0.417 | extracted core |
+| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.19 | 1.39 | 1.09 | schematic |
+| common-mode phase margin, worst node (deg) | at least 45 | 79.4 | 80.8 | 77.6 | extracted core |
+| common-mode phase margin, core alone (deg) | at least 45 | 84.6 | 85.2 | 84.0 | extracted core |
 | bias after a supply ramp, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
 | bias after en rises with the supply up, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
-| THD excess 1 ms after overload (dB) | within 1 | 0.000 | -0.001 | 0.000 | extracted core |
-| model edge against transistors (%) | at most 2 | 0.16 | 0.13 | 0.13 | model against extracted core |
-| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.456 | | | schematic, two mismatch samples |
+| THD excess 1 ms after overload (dB) | within 1 | -0.000 | -0.001 | -0.000 | extracted core |
+| model edge against transistors (%) | at most 2 | 0.16 | 0.13 | 0.12 | model against extracted core |
+| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.547 | | | schematic, two mismatch samples |
 
-Over ten mismatch samples at tt the least mask margin is 0.306 dB and the trimmed edge lies from 7.234 kHz to 7.364 kHz. A model Monte Carlo of 1000 samples a corner met every limit.
+Over ten mismatch samples at tt the least mask margin is 0.291 dB and the trimmed edge lies from 7.228 kHz to 7.376 kHz. The full-scale spread meets its row, but the plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.46 dB at 7 kHz) and tt (0.20 dB); it stands in `signoff/pending`. A converter sampling up to 387 kS/s on the outputs keeps 0.2 dB of mask margin at tt (`make loading`).
 
 | gyrator core | value |
 |---|---|
 | area | 35,010 um2 (247.3 um by 141.6 um) |
-| extracted wiring capacitance | 1,256 fF |
+| extracted wiring capacitance | 1,262 fF |
 | DRC errors, LVS | 0, match |
 
-Area, DRC and LVS come from the core release run. The wiring capacitance is summed over the gyrator in the extracted netlist that the release run of the filter simulates.
+Area, DRC and LVS come from the core sign-off run. The wiring capacitance is summed over the gyrator in the extracted netlist that the sign-off run of the filter simulates.
 
 The datasheet in doc/ gives the plots, the mismatch samples, the model records, the block figures, the crossings and the layout. `signoff/pending` lists what is not met or not built, and `make test` prints it.
 
@@ -61,7 +65,7 @@ The tests: pytest on the model, the measurements and the layout rule script, the
 
     make test
 
-The model records run with `make montecarlo` (needs a full sign-off run first) and `make large-signal`. Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_hot`), the block characterisation (`make blocks`), the runs at the crossings of the specified ranges (`make crossings`), the 7 kHz tone at fast_hot (`make edge-tone`), the core layout alone (`make layout`, GDS in build/layout) and the datasheet's response, noise, THD spectrum and trim-law plots (`make datasheet`).
+The model records run with `make montecarlo` (needs a full sign-off run first) and `make large-signal`. Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_hot`), the block characterisation (`make blocks`), the runs at the crossings of the specified ranges and of the held trim code (`make -j4 crossings`), the output-loading record (`make loading`), the 7 kHz tone at fast_hot (`make edge-tone`), the core layout alone (`make layout`, GDS in build/layout) and the datasheet's response, noise, THD spectrum and trim-law plots (`make datasheet`).
 
 ## Ports
 
