@@ -1,10 +1,10 @@
 import csv
 
-from corner import Corner, report, simulate
+from corner import Corner, report
 from netlists import require_extracted_core
-from wholefilter import LOAD_FARADS, SWEEP, filter_top, response_figures
+from wholefilter import LOAD_FARADS, filter_response, response_figures
 from trimming import trim_search
-from model import measure, spice
+from model import measure
 
 # converter rates in S/s; a sampled input of C at f_s draws f_s C, a resistor of 1 / (f_s C) to its common mode
 RATES = (24e3, 48e3, 96e3, 192e3, 384e3, 768e3)
@@ -19,18 +19,9 @@ rows = [("none", figures)]
 for rate in RATES:
     ohms = 1 / (rate * LOAD_FARADS)
     name = f"loading_{rate / 1e3:g}k"
-    body = filter_top(code) + f"""
-rlp outp vcm {ohms:.6g}
-rln outn vcm {ohms:.6g}
-.control
-{SWEEP}
-let gain = db(v(outp) - v(outn))
-wrdata {name}.dat gain
-.endc
-"""
-    simulate(corner, name, f"patgyr at code {code} with a converter sampling at {rate / 1e3:g} kS/s", body)
-    data = spice.read_wrdata(corner.folder / f"{name}.dat", ["gain"])
-    rows.append((rate, response_figures(data["frequency"], data["gain"])))
+    extra = f"rlp outp vcm {ohms:.6g}\nrln outn vcm {ohms:.6g}\n"
+    f, gain = filter_response(corner, code, name, extra)
+    rows.append((rate, response_figures(f, gain)))
 
 with open(corner.folder / "loading.csv", "w", newline="") as handle:
     writer = csv.writer(handle)

@@ -38,9 +38,9 @@ cln outn 0 {LOAD_FARADS:g}
 """
 
 
-def filter_response(corner, code, name):
-    """AC response of the whole filter at one code: frequency and gain in dB."""
-    body = filter_top(code) + f"""
+def filter_response(corner, code, name, extra=""):
+    """AC response of the whole filter at one code: frequency and gain in dB. extra adds lines to the top."""
+    body = filter_top(code) + extra + f"""
 .control
 {SWEEP}
 let gain = db(v(outp) - v(outn))
@@ -52,23 +52,29 @@ wrdata {name}.dat gain
     return data["frequency"], data["gain"]
 
 
-def tone_response(corner, code, name, tone_hz, peak_v, stop_s, step_s, ramp_s=10e-6):
-    """Transient of the whole filter with a differential tone, from the supply ramp: time, output, input."""
-    # supply ramp and tone start together, so start-up is part of the run
-    half = peak_v / 2
-    body = filter_top(code, plus=f"sin(0 {half:g} {tone_hz:g})", minus=f"sin(0 {-half:g} {tone_hz:g})",
-                      supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
-    body += f"""
+def transient(corner, name, title, top, step_s, stop_s):
+    """Transient of a filter top from its supply ramp: time, differential output, differential input."""
+    body = top + f"""
 .control
-tran {step_s:g} {stop_s:g} 0 {2 * step_s:g} uic
+tran {step_s:g} {stop_s:.9g} 0 {2 * step_s:g} uic
 let vout = v(outp) - v(outn)
 let vin = v(sp) - v(sn)
 wrdata {name}.dat vout vin
 .endc
 """
-    simulate(corner, name, f"patgyr tone at {tone_hz / 1e3:g} kHz, {peak_v * 1e3:g} mV, code {code}", body)
+    simulate(corner, name, title, body)
     data = spice.read_wrdata(corner.folder / f"{name}.dat", ["vout", "vin"])
     return data["time"], data["vout"], data["vin"]
+
+
+def tone_response(corner, code, name, tone_hz, peak_v, stop_s, step_s, ramp_s=10e-6):
+    """Transient of the whole filter with a differential tone, from the supply ramp: time, output, input."""
+    # supply ramp and tone start together, so start-up is part of the run
+    half = peak_v / 2
+    top = filter_top(code, plus=f"sin(0 {half:g} {tone_hz:g})", minus=f"sin(0 {-half:g} {tone_hz:g})",
+                     supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
+    title = f"patgyr tone at {tone_hz / 1e3:g} kHz, {peak_v * 1e3:g} mV, code {code}"
+    return transient(corner, name, title, top, step_s, stop_s)
 
 
 def tone_sequence(tones, peak_v):
@@ -96,18 +102,9 @@ def tone_sequence_response(corner, code, name, tones, peak_v, step_s, ramp_s=10e
     """Transient of the whole filter driven by tone_sequence from the supply ramp: time, output, input, tone ends."""
     expression, ends = tone_sequence(tones, peak_v)
     drive = f"bsp sp cm v = {expression}\nbsn sn cm v = -({expression})"
-    body = filter_top(code, drive=drive, supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
-    body += f"""
-.control
-tran {step_s:g} {ends[-1]:.9g} 0 {2 * step_s:g} uic
-let vout = v(outp) - v(outn)
-let vin = v(sp) - v(sn)
-wrdata {name}.dat vout vin
-.endc
-"""
-    simulate(corner, name, f"patgyr tone sequence of {peak_v * 1e3:g} mV at code {code}", body)
-    data = spice.read_wrdata(corner.folder / f"{name}.dat", ["vout", "vin"])
-    return data["time"], data["vout"], data["vin"], ends
+    top = filter_top(code, drive=drive, supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
+    title = f"patgyr tone sequence of {peak_v * 1e3:g} mV at code {code}"
+    return (*transient(corner, name, title, top, step_s, ends[-1]), ends)
 
 
 def response_figures(f, gain_db):
