@@ -68,6 +68,10 @@ xtrim2 t0 t1 t2 t3 t4 iref2 gs2 gl2 ga3 ga4 gb3 gb4 cs2 cl2 ca3 ca4 cb3 cb4 vdd 
         text += f"xspare_{leg} {leg} {leg} vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
 
     text += f"""
+* the output holds sit on a buffered copy of vcm, because their dc currents would pull the reference, which has
+* about 1 Mohm of output resistance
+evcmo vcmo 0 vcm 0 1
+
 * unit gm into a differential short, also the noise run
 vinu diffu 0 dc 0 ac 1
 einpu inpu vcm diffu 0 0.5
@@ -76,8 +80,8 @@ vddgu vddgu 0 {{vdd}}
 vddcu vddcu 0 {{vdd}}
 xgu inpu innu outpu outnu cmcu gs1 vddgu 0 gm {lrd['unit']}
 xcu outpu outnu vcm cmcu cs1 vddcu 0 cmfb
-vopu outpu vcm 0
-vonu outnu vcm 0
+vopu outpu vcmo 0
+vonu outnu vcmo 0
 * noiseless transresistance of 1 megohm on the differential output current
 hnoise noutu 0 poly(2) vopu vonu 0 0.5meg -0.5meg
 
@@ -87,8 +91,8 @@ einpg inpg vcm diffg 0 0.5
 einng inng vcm diffg 0 -0.5
 xgg inpg inng outpg outng cmcg ga1 vdd 0 gm {lrd['gyrator']}
 xcg outpg outng vcm cmcg ca1 vdd 0 cmfb
-vopg outpg vcm 0
-vong outng vcm 0
+vopg outpg vcmo 0
+vong outng vcmo 0
 
 * input gm, untrimmed
 vini diffi 0 dc 0 ac 1
@@ -96,8 +100,8 @@ einpi inpi vcm diffi 0 0.5
 einni inni vcm diffi 0 -0.5
 xgi inpi inni outpi outni cmci g_in vdd 0 gm {lrd['in']}
 xci outpi outni vcm cmci c_in vdd 0 cmfb
-vopi outpi vcm 0
-voni outni vcm 0
+vopi outpi vcmo 0
+voni outni vcmo 0
 
 * every gm kind with its outputs held apart by its node's swing around the common mode its cmfb sets
 * the ac part of each swing source gives the output conductance there

@@ -299,9 +299,9 @@ gyrator in its netlist is not the extraction.
      - extracted core
    * - least stack margin above vdss, every gm kind, 1.08 V and 1.32 V
      - at least 0
-     - 1.19
-     - 1.39
-     - 1.09
+     - 1.18
+     - 1.36
+     - 0.85
      - U_T
      - schematic
    * - supply current with en low
@@ -520,7 +520,7 @@ From the block runs on the schematics of the leaf cells (``make blocks`` at
 each corner). The gm block bench takes every R_D length and device length
 from the filter netlists and biases each cell from the filter's own bias and
 trim cells at codes 0, 16 and 31. It runs at 1.08 V and 1.32 V, as the
-stack_margin row does, and holds the outputs of the gyrator transconductor
+stack_margin row does, with its output holds on a buffered copy of vcm, and holds the outputs of the gyrator transconductor
 37 mV a side apart (node mid at full scale) and those of the unit and input
 transconductors 18 mV apart (nodes in and out). The stack figures are the
 least over the three kinds and the three codes, the others are at code 16.
@@ -536,13 +536,13 @@ least over the three kinds and the three codes, the others are at code 16.
      - unit
    * - Gm, unit transconductor (G)
      - 0.979
-     - 0.894
+     - 0.895
      - 1.080
      - 1.074
      - uS
    * - Gm, gyrator transconductor (g)
-     - 1.466
-     - 1.341
+     - 1.467
+     - 1.342
      - 1.616
      - 1.606
      - uS
@@ -550,7 +550,7 @@ least over the three kinds and the three codes, the others are at code 16.
      - 0.686
      - 0.628
      - 0.751
-     - 0.757
+     - 0.758
      - uS
    * - degeneration factor D, unit
      - 0.562
@@ -571,34 +571,34 @@ least over the three kinds and the three codes, the others are at code 16.
      - 0.233
      -
    * - least G over output conductance, every kind and code
-     - 199
-     - 229
+     - 198
+     - 227
      - 156
      - 156
      -
    * - least cascode vds at full-scale swing, over U_T
-     - 7.0
-     - 7.9
-     - 6.2
-     - 5.8
+     - 6.7
+     - 6.7
+     - 6.3
+     - 6.1
      -
    * - least vds over vdss in every output stack, at that swing
-     - 1.19
-     - 1.39
+     - 1.18
+     - 1.36
      - 1.10
-     - 1.09
+     - 0.85
      - U_T
    * - tail headroom, unit
-     - 0.331
-     - 0.317
-     - 0.580
-     - 0.349
+     - 0.345
+     - 0.347
+     - 0.576
+     - 0.341
      - V
    * - tail headroom, input
-     - 0.277
-     - 0.272
-     - 0.513
-     - 0.283
+     - 0.291
+     - 0.303
+     - 0.510
+     - 0.275
      - V
    * - unit bias current at code 16
      - 120.3
@@ -607,10 +607,10 @@ least over the three kinds and the three codes, the others are at code 16.
      - 160.4
      - nA
    * - common-mode phase margin, three unit loops on 1 pF
-     - 75.1
-     - 76.2
-     - 74.5
-     - 73.9
+     - 75.3
+     - 76.7
+     - 74.4
+     - 73.7
      - deg
    * - input-referred noise of a unit cell, 100 Hz to 7 kHz
      - 18.6

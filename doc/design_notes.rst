@@ -419,16 +419,21 @@ gm_block with vdd at 1.08 V and 1.32 V gives:
 corner and supply   least margin     least cascode   least
                     above vdss, U_T  vds, U_T        G / g_out
 ==================  ===============  ==============  =========
-tt, 1.08 V          1.19             7.02            199
-tt, 1.32 V          1.19             7.29            197
-slow_cold, 1.08 V   1.39             7.86            229
-slow_cold, 1.32 V   1.39             8.16            227
-fast_hot, 1.08 V    1.09             5.79            156
-fast_hot, 1.32 V    1.10             6.18            156
+tt, 1.08 V          1.18             6.65            198
+tt, 1.32 V          1.18             6.83            196
+slow_cold, 1.08 V   1.36             6.66            227
+slow_cold, 1.32 V   1.37             6.85            225
+fast_hot, 1.08 V    0.85             6.12            156
+fast_hot, 1.32 V    1.10             6.32            156
 ==================  ===============  ==============  =========
 
-The tail headroom at slow_cold and 1.08 V is 0.27 V in gin and 0.31 V in the
-unit gm. The core was redrawn with the new sizes.
+The tail headroom at slow_cold and 1.08 V is 0.30 V in gin and 0.35 V in the
+unit gm. The core was redrawn with the new sizes. At fast_hot and 1.08 V the
+least margin, 0.85 U_T, stays under the plan's 1 U_T. The row holds it at or
+above 0. The figures above are from the bench with its output holds on a
+buffered copy of vcm. Without the buffer the holds' dc currents pulled the
+reference, which has about 1 Mohm of output resistance, by up to 36 mV, and the
+bench had read 1.09 U_T there.
 
 cmfb diode and the core's rows
 ------------------------------

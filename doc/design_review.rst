@@ -297,7 +297,7 @@ that the testbenches could not see.
        0.133 V. The crossing record read PASS because gm_block had no row.
      - high
      - vcm is four unit currents into 1.5 R_B, about 0.44 V at 27 C and following U_T, not vdd / 3. The loads are 2 um wide with the cmfb diode, the tails 14 um and the cascode replica 13 um long, and gin has its own pair, tail and replica lengths. The core was redrawn.
-     - Row stack_margin (gm_block.stack_margin_ut over the unit, gyrator and input gm at codes 0, 16 and 31, node swings of 37 mV and 18 mV a side) with vdd at 1.08 V and 1.32 V at every corner: 1.09 U_T at the worst. ``tests/test_gm_block.py``.
+     - Row stack_margin (gm_block.stack_margin_ut over the unit, gyrator and input gm at codes 0, 16 and 31, node swings of 37 mV and 18 mV a side) with vdd at 1.08 V and 1.32 V at every corner: 0.85 U_T at the worst (fast_hot, 1.08 V), under the plan's 1 U_T. ``tests/test_gm_block.py``.
    * - L2
      - At fast_hot a 100 mV tone at 7 kHz came out 0.45 dB below the AC gain
        and the gain expanded by about 0.1 dB at 1 kHz, so the passband at

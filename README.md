@@ -34,7 +34,7 @@ From the sign-off runs `signoff run signoff/patgyr.toml` and `signoff run signof
 | spread of 100 mV tones from 1 kHz to 7 kHz (dB) | at most 1.0 | 0.649 | 0.685 | 0.976 | extracted core |
 | supply current (uA) | at most 50 at tt | 9.21 | | | extracted core |
 | supply current with en low (uA) | at most 1 | 0.019 | 0.0004 | 0.417 | extracted core |
-| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.19 | 1.39 | 1.09 | schematic |
+| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.18 | 1.36 | 0.85 | schematic |
 | common-mode phase margin, worst node (deg) | at least 45 | 79.4 | 80.8 | 77.6 | extracted core |
 | common-mode phase margin, core alone (deg) | at least 45 | 84.6 | 85.2 | 84.0 | extracted core |
 | bias after a supply ramp, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
