@@ -744,8 +744,10 @@ held at both ends of temperature and supply for each process. All 38 runs
 passed (``make crossings`` on commit 9258c72). With the held code the edge
 lies from 7.173 kHz (fast_hot process, 85 C, 1.08 V) to 7.387 kHz (slow_cold process, -20 C,
 1.32 V), ripple stays at or below 0.699 dB and the mask margin at or above
-0.301 dB. At ff with wcs passives the least stack margin is 0.95 U_T and
-G / g_out 138, just under the plan's 1 U_T and 150. The Crossings record gives every
+0.301 dB. At ff with wcs passives G / g_out is 138, just under the plan's
+150. The gm_block runs of the record were made before the bench held its
+outputs on a buffered copy of vcm, so their stack margins read vcm up to
+36 mV high and are superseded by the Blocks figures. The Crossings record gives every
 figure and command, with the startup_enable bench at every crossing.
 
 Sign-off
