@@ -37,7 +37,7 @@ xdut in_p in_n mid_p mid_n {pins['smid_p']} {pins['smid_n']} {pins['sin_p']} {pi
 
 * idle bias legs into diodes, as a transconductor's bias mirror would take them
 .subckt spare port vdd
-xd port port vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd port port vdd vdd sg13_lv_pmos w=3u l=14u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends spare
 {chr(10).join(f'xspare_{net} {net} vdd spare' for net in ('g_in', 'c_in', 'g_src', 'g_load', 'g_b1', 'g_b2', 'c_src', 'c_load', 'c_b1', 'c_b2'))}
 {PORT_LOADS}

@@ -3,9 +3,9 @@
 .subckt gm inp inn outp outn cmc ibias vdd vss lrd=875u lpair=4u ltail=14u lref=13u
 
 * bias mirror and tails
-xbias ibias ibias vdd vdd sg13_lv_pmos w=2u l={ltail} as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtailp srcp ibias vdd vdd sg13_lv_pmos w=2u l={ltail} as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long for low noise
-xtailn srcn ibias vdd vdd sg13_lv_pmos w=2u l={ltail} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias ibias ibias vdd vdd sg13_lv_pmos w=3u l={ltail} as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtailp srcp ibias vdd vdd sg13_lv_pmos w=3u l={ltail} as=1.02p ad=1.02p ps=6.68u pd=6.68u ; long for low noise, 3u for vdss at code 31, fast_hot, 1.08 V
+xtailn srcn ibias vdd vdd sg13_lv_pmos w=3u l={ltail} as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * input pair
 * bulks tie to their own sources so that gmb does not scale R_D
@@ -43,7 +43,7 @@ xloadn dropn cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4
 * the replica holds the load drains at a fixed voltage above vss, about 0.14 V (slow_cold, code 0) to 0.28 V
 * (fast_hot, code 31). each cascode gets the rest of the output's voltage, vcm less the swing (37 mV a side at
 * mid), so the stack needs vcm to be a fixed reference and not a fraction of vdd.
-xtailc vcas ibias vdd vdd sg13_lv_pmos w=2u l={ltail} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtailc vcas ibias vdd vdd sg13_lv_pmos w=3u l={ltail} as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xcascref vcas vcas dropref vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; copy of the cascodes
 xloadref dropref vcas vss vss sg13_lv_nmos w=0.5u l={lref} as=0.17p ad=0.17p ps=1.68u pd=1.68u ; longer raises the load drains
 * estimated wire loads, about 0.1 fF per um of route

@@ -4,7 +4,7 @@
 set output build/layout/gyrator_magic.gds
 
 # device sizes in um, as in cells/gm.spice and cells/cmfb.spice
-set tail_w 2.0
+set tail_w 3.0
 set tail_l 14.0
 set pair_w 20.0
 set pair_l 4.0
@@ -29,7 +29,7 @@ set diode_l 20.0
 set mim_side 29.22
 
 # floorplan
-set half_height 70.0
+set half_height 71.0
 set gm_x 0.0
 set cmfb_x 69.3
 set field_x 122.0

@@ -1,8 +1,8 @@
 * gyrator core for lvs, typed out by layout/gyrator_lvs.py from cells/gyrator.spice, gm.spice and cmfb.spice
 .subckt gyrator_gm inp inn outp outn cmc ibias vdd vss
-xbias ibias ibias vdd vdd sg13_lv_pmos w=2u l=14u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtailp srcp ibias vdd vdd sg13_lv_pmos w=2u l=14u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtailn srcn ibias vdd vdd sg13_lv_pmos w=2u l=14u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias ibias ibias vdd vdd sg13_lv_pmos w=3u l=14u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtailp srcp ibias vdd vdd sg13_lv_pmos w=3u l=14u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtailn srcn ibias vdd vdd sg13_lv_pmos w=3u l=14u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpairp outp inn srcp srcp sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xpairn outn inp srcn srcn sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xrd1 srcp rd1 vss rppd w=0.5u l=27.5u
@@ -29,7 +29,7 @@ xcascp outp vcas dropp vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd
 xloadp dropp cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcascn outn vcas dropn vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xloadn dropn cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtailc vcas ibias vdd vdd sg13_lv_pmos w=2u l=14u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtailc vcas ibias vdd vdd sg13_lv_pmos w=3u l=14u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xcascref vcas vcas dropref vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xloadref dropref vcas vss vss sg13_lv_nmos w=0.5u l=13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends gyrator_gm
