@@ -16,7 +16,8 @@ clp outp 0 2p
 cln outn 0 2p
 
 * much of the filter floats on leakage until the bias starts, and the default solver stops there
-* (timestep too small), so gear, tight abstol and chgtol and a 10 TOhm shunt on every node are set
+* (timestep too small), so gear, tight abstol and chgtol and a 10 TOhm shunt on every node are set.
+* the step is capped at 1 us, because at slow_cold the en edge otherwise stops the solver as the core turns on
 .options method=gear abstol=1e-14 chgtol=1e-16 rshunt=1e13
 
 .control
@@ -25,7 +26,7 @@ let idle = i(vdd)
 let idle_ua = -idle * 1e6
 print idle_ua
 save vdd#branch @n.xdut.xbias.xmsu.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids]
-tran 1u 5m 0 5u uic
+tran 1u 5m 0 1u uic
 meas tran held avg i(vdd) from=0.9m to=1m
 meas tran enabled avg i(vdd) from=4.5m to=5m
 meas tran kick_left avg @n.xdut.xbias.xmsu.nsg13_lv_pmos[ids] from=4.5m to=5m
