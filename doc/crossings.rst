@@ -273,13 +273,13 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - stack_margin
      - binding
      - slow_cold vdd=1.08
-     - 1.387
+     - 1.363
      - met on the schematic
    * - gm_block
      - stack_margin
      - binding
      - slow_cold vdd=1.32
-     - 1.394
+     - 1.368
      - met on the schematic
    * - cmfb
      - cm_stability_in
@@ -291,7 +291,7 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - cm_stability_mid
      - binding
      - slow_cold
-     - 80.77
+     - 80.81
      - met on the schematic
    * - cmfb
      - cm_stability_out
@@ -321,7 +321,7 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - stack_margin
      - binding
      - fast_hot vdd=1.08
-     - 1.091
+     - 1.098
      - met on the schematic
    * - cmfb
      - cm_stability_in
@@ -333,7 +333,7 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - cm_stability_mid
      - binding
      - fast_hot vdd=1.08
-     - 76.92
+     - 76.98
      - met on the schematic
    * - cmfb
      - cm_stability_out
@@ -363,13 +363,13 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - stack_margin
      - binding
      - fast_hot_passives_wcs vdd=1.08
-     - 0.9549
+     - 0.961
      - met on the schematic
    * - gm_block
      - stack_margin
      - binding
      - fast_hot_passives_wcs vdd=1.32
-     - 0.9636
+     - 0.9678
      - met on the schematic
    * - cmfb
      - cm_stability_in
@@ -381,7 +381,7 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - cm_stability_mid
      - binding
      - fast_hot_passives_wcs
-     - 79.64
+     - 79.69
      - met on the schematic
    * - cmfb
      - cm_stability_out
@@ -411,13 +411,13 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - stack_margin
      - binding
      - slow_cold_passives_bcs vdd=1.08
-     - 1.516
+     - 1.493
      - met on the schematic
    * - gm_block
      - stack_margin
      - binding
      - slow_cold_passives_bcs vdd=1.32
-     - 1.524
+     - 1.499
      - met on the schematic
    * - cmfb
      - cm_stability_in
@@ -429,7 +429,7 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - cm_stability_mid
      - binding
      - slow_cold_passives_bcs
-     - 78.87
+     - 78.93
      - met on the schematic
    * - cmfb
      - cm_stability_out
@@ -459,7 +459,7 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - ripple
      - binding
      - fast_hot_passives_wcs
-     - 0.6939
+     - 0.694
      - met on the schematic
    * - trimmed
      - attenuation
@@ -471,25 +471,25 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - fast_hot_passives_wcs
-     - 7.259
+     - 7.262
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - fast_hot_passives_wcs
-     - 5.868
+     - 5.871
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - fast_hot_passives_wcs
-     - 0.3061
+     - 0.306
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - fast_hot_passives_wcs
-     - 0.1805
+     - 0.1813
      - met on the schematic
    * - trimmed
      - ripple
@@ -507,13 +507,13 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - slow_cold_passives_bcs
-     - 7.282
+     - 7.284
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - slow_cold_passives_bcs
-     - 8.784
+     - 8.786
      - missed on the schematic
    * - trimmed
      - function
@@ -525,85 +525,85 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - model_agreement
      - binding
      - slow_cold_passives_bcs
-     - 0.1712
+     - 0.1716
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - tt temp=-20.0 vdd=1.08
+     - 0.6831
+     - met on the schematic
+   * - trimmed
+     - attenuation
+     - binding
+     - tt temp=-20.0 vdd=1.08
+     - 22.95
+     - met on the schematic
+   * - trimmed
+     - edge
+     - binding
+     - tt temp=-20.0 vdd=1.08
+     - 7.316
+     - met on the schematic
+   * - trimmed
+     - edge_untrimmed
+     - stretch
+     - tt temp=-20.0 vdd=1.08
+     - 7.169
+     - met on the schematic
+   * - trimmed
+     - function
+     - binding
+     - tt temp=-20.0 vdd=1.08
+     - 0.3169
+     - met on the schematic
+   * - trimmed
+     - model_agreement
+     - binding
+     - tt temp=-20.0 vdd=1.08
+     - 0.1474
+     - met on the schematic
+   * - trimmed
+     - ripple
+     - binding
+     - tt temp=-20.0 vdd=1.32
      - 0.683
      - met on the schematic
    * - trimmed
      - attenuation
      - binding
-     - tt temp=-20.0 vdd=1.08
+     - tt temp=-20.0 vdd=1.32
      - 22.95
      - met on the schematic
    * - trimmed
      - edge
      - binding
-     - tt temp=-20.0 vdd=1.08
-     - 7.314
+     - tt temp=-20.0 vdd=1.32
+     - 7.361
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
-     - tt temp=-20.0 vdd=1.08
-     - 7.168
+     - tt temp=-20.0 vdd=1.32
+     - 7.203
      - met on the schematic
    * - trimmed
      - function
      - binding
-     - tt temp=-20.0 vdd=1.08
+     - tt temp=-20.0 vdd=1.32
      - 0.317
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
-     - tt temp=-20.0 vdd=1.08
-     - 0.1477
-     - met on the schematic
-   * - trimmed
-     - ripple
-     - binding
      - tt temp=-20.0 vdd=1.32
-     - 0.6829
-     - met on the schematic
-   * - trimmed
-     - attenuation
-     - binding
-     - tt temp=-20.0 vdd=1.32
-     - 22.95
-     - met on the schematic
-   * - trimmed
-     - edge
-     - binding
-     - tt temp=-20.0 vdd=1.32
-     - 7.358
-     - met on the schematic
-   * - trimmed
-     - edge_untrimmed
-     - stretch
-     - tt temp=-20.0 vdd=1.32
-     - 7.201
-     - met on the schematic
-   * - trimmed
-     - function
-     - binding
-     - tt temp=-20.0 vdd=1.32
-     - 0.3171
-     - met on the schematic
-   * - trimmed
-     - model_agreement
-     - binding
-     - tt temp=-20.0 vdd=1.32
-     - 0.0786
+     - 0.07421
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - tt temp=85.0 vdd=1.08
-     - 0.6821
+     - 0.6826
      - met on the schematic
    * - trimmed
      - attenuation
@@ -615,31 +615,31 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - tt temp=85.0 vdd=1.08
-     - 7.193
+     - 7.196
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - tt temp=85.0 vdd=1.08
-     - 7.063
+     - 7.069
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - tt temp=85.0 vdd=1.08
-     - 0.3179
+     - 0.3174
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - tt temp=85.0 vdd=1.08
-     - 0.07739
+     - 0.08415
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - tt temp=85.0 vdd=1.32
-     - 0.6833
+     - 0.6834
      - met on the schematic
    * - trimmed
      - attenuation
@@ -651,31 +651,31 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - tt temp=85.0 vdd=1.32
-     - 7.231
+     - 7.234
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - tt temp=85.0 vdd=1.32
-     - 7.103
+     - 7.105
      - met on the schematic
    * - trimmed
      - function
      - binding
      - tt temp=85.0 vdd=1.32
-     - 0.3167
+     - 0.3166
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - tt temp=85.0 vdd=1.32
-     - 0.1382
+     - 0.1417
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - slow_cold temp=-20.0 vdd=1.08
-     - 0.6917
+     - 0.6918
      - met on the schematic
    * - trimmed
      - attenuation
@@ -687,25 +687,25 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - slow_cold temp=-20.0 vdd=1.08
-     - 7.344
+     - 7.345
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - slow_cold temp=-20.0 vdd=1.08
-     - 5.954
+     - 5.956
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - slow_cold temp=-20.0 vdd=1.08
-     - 0.3083
+     - 0.3082
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - slow_cold temp=-20.0 vdd=1.08
-     - 0.1321
+     - 0.132
      - met on the schematic
    * - trimmed
      - ripple
@@ -723,13 +723,13 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - slow_cold temp=-20.0 vdd=1.32
-     - 7.387
+     - 7.389
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - slow_cold temp=-20.0 vdd=1.32
-     - 5.982
+     - 5.983
      - missed on the schematic
    * - trimmed
      - function
@@ -741,49 +741,49 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - model_agreement
      - binding
      - slow_cold temp=-20.0 vdd=1.32
-     - 0.03707
+     - 0.03374
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - slow_cold temp=85.0 vdd=1.08
-     - 0.6994
+     - 0.6973
      - met on the schematic
    * - trimmed
      - attenuation
      - binding
      - slow_cold temp=85.0 vdd=1.08
-     - 22.95
+     - 22.94
      - met on the schematic
    * - trimmed
      - edge
      - binding
      - slow_cold temp=85.0 vdd=1.08
-     - 7.256
+     - 7.245
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - slow_cold temp=85.0 vdd=1.08
-     - 5.826
+     - 5.831
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - slow_cold temp=85.0 vdd=1.08
-     - 0.3006
+     - 0.3027
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - slow_cold temp=85.0 vdd=1.08
-     - 0.2579
+     - 0.1953
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - slow_cold temp=85.0 vdd=1.32
-     - 0.692
+     - 0.6921
      - met on the schematic
    * - trimmed
      - attenuation
@@ -795,31 +795,31 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - slow_cold temp=85.0 vdd=1.32
-     - 7.255
+     - 7.257
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - slow_cold temp=85.0 vdd=1.32
-     - 5.873
+     - 5.875
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - slow_cold temp=85.0 vdd=1.32
-     - 0.308
+     - 0.3079
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - slow_cold temp=85.0 vdd=1.32
-     - 0.1778
+     - 0.1801
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - fast_hot temp=-20.0 vdd=1.08
-     - 0.6778
+     - 0.6779
      - met on the schematic
    * - trimmed
      - attenuation
@@ -831,31 +831,31 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - fast_hot temp=-20.0 vdd=1.08
-     - 7.31
+     - 7.312
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - fast_hot temp=-20.0 vdd=1.08
-     - 8.822
+     - 8.825
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - fast_hot temp=-20.0 vdd=1.08
-     - 0.3222
+     - 0.3221
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - fast_hot temp=-20.0 vdd=1.08
-     - 0.1388
+     - 0.1379
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - fast_hot temp=-20.0 vdd=1.32
-     - 0.6775
+     - 0.6777
      - met on the schematic
    * - trimmed
      - attenuation
@@ -867,67 +867,67 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - fast_hot temp=-20.0 vdd=1.32
-     - 7.363
+     - 7.367
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - fast_hot temp=-20.0 vdd=1.32
-     - 8.886
+     - 8.89
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - fast_hot temp=-20.0 vdd=1.32
-     - 0.3225
+     - 0.3223
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - fast_hot temp=-20.0 vdd=1.32
-     - 0.05885
+     - 0.05225
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - fast_hot temp=85.0 vdd=1.08
-     - 0.6764
+     - 0.6767
      - met on the schematic
    * - trimmed
      - attenuation
      - binding
      - fast_hot temp=85.0 vdd=1.08
-     - 22.93
+     - 22.94
      - met on the schematic
    * - trimmed
      - edge
      - binding
      - fast_hot temp=85.0 vdd=1.08
-     - 7.173
+     - 7.176
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - fast_hot temp=85.0 vdd=1.08
-     - 8.613
+     - 8.617
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - fast_hot temp=85.0 vdd=1.08
-     - 0.3236
+     - 0.3233
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - fast_hot temp=85.0 vdd=1.08
-     - 0.02581
+     - 0.03249
      - met on the schematic
    * - trimmed
      - ripple
      - binding
      - fast_hot temp=85.0 vdd=1.32
-     - 0.677
+     - 0.6772
      - met on the schematic
    * - trimmed
      - attenuation
@@ -939,25 +939,25 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - edge
      - binding
      - fast_hot temp=85.0 vdd=1.32
-     - 7.221
+     - 7.224
      - met on the schematic
    * - trimmed
      - edge_untrimmed
      - stretch
      - fast_hot temp=85.0 vdd=1.32
-     - 8.666
+     - 8.67
      - missed on the schematic
    * - trimmed
      - function
      - binding
      - fast_hot temp=85.0 vdd=1.32
-     - 0.323
+     - 0.3228
      - met on the schematic
    * - trimmed
      - model_agreement
      - binding
      - fast_hot temp=85.0 vdd=1.32
-     - 0.1212
+     - 0.1241
      - met on the schematic
 
 Figures
@@ -980,845 +980,845 @@ gm_block
      - slow_cold_passives_bcs_vdd_1.08
      - slow_cold_passives_bcs_vdd_1.32
    * - headroom_v
-     - 0.3168
-     - 0.5506
-     - 0.3488
-     - 0.3678
-     - 0.5998
-     - 0.3047
-     - 0.538
+     - 0.3472
+     - 0.5839
+     - 0.3413
+     - 0.3612
+     - 0.5962
+     - 0.333
+     - 0.5695
    * - load_drain_v
-     - 0.1491
-     - 0.1494
-     - 0.2112
-     - 0.1996
-     - 0.2003
-     - 0.1566
-     - 0.157
+     - 0.1484
+     - 0.1487
+     - 0.2114
+     - 0.1998
+     - 0.2004
+     - 0.156
+     - 0.1564
    * - cascode_vds_v
-     - 0.2537
-     - 0.2602
-     - 0.312
-     - 0.3134
-     - 0.3206
-     - 0.2522
-     - 0.2592
+     - 0.2247
+     - 0.2287
+     - 0.3194
+     - 0.3199
+     - 0.3243
+     - 0.2252
+     - 0.2294
    * - cm_offset_mv
-     - 9.864
+     - 10.68
+     - 11.96
+     - -0.1104
+     - -0.3001
+     - 0.1843
      - 10.91
-     - -0.3278
-     - -0.49
-     - -0.01603
-     - 10.09
-     - 11.23
+     - 12.29
    * - cm_offset_gyrator_mv
-     - 10.54
-     - 11.84
-     - -0.2718
-     - -0.2125
-     - 0.4579
-     - 10.79
-     - 12.22
+     - 11.54
+     - 13.12
+     - 0.08377
+     - 0.04896
+     - 0.7196
+     - 11.8
+     - 13.5
    * - i_gm_ua
-     - 0.3635
-     - 0.3672
-     - 0.6422
-     - 0.5167
-     - 0.5225
-     - 0.4534
-     - 0.4581
+     - 0.3638
+     - 0.3675
+     - 0.6425
+     - 0.517
+     - 0.5229
+     - 0.4538
+     - 0.4585
    * - i_cmfb_ua
-     - 0.2274
+     - 0.2275
      - 0.2295
-     - 0.4017
+     - 0.4016
      - 0.3231
      - 0.3264
-     - 0.2837
-     - 0.2863
+     - 0.2838
+     - 0.2864
    * - ibias_unit_na
-     - 91.01
-     - 91.63
-     - 160.4
+     - 91.02
+     - 91.64
+     - 160.5
      - 129
      - 130.2
      - 113.6
      - 114.4
    * - vcm_v
-     - 0.3929
-     - 0.3988
-     - 0.5235
-     - 0.5135
-     - 0.5209
-     - 0.3987
-     - 0.405
+     - 0.3625
+     - 0.3654
+     - 0.531
+     - 0.5201
+     - 0.5245
+     - 0.3703
+     - 0.3735
    * - headroom_unit_v
-     - 0.3168
-     - 0.5506
-     - 0.3487
-     - 0.3677
-     - 0.5998
-     - 0.3047
-     - 0.538
+     - 0.3472
+     - 0.5839
+     - 0.3412
+     - 0.3611
+     - 0.5962
+     - 0.333
+     - 0.5695
    * - headroom_gyrator_v
-     - 0.305
-     - 0.5388
-     - 0.3315
-     - 0.3508
-     - 0.5828
-     - 0.2926
-     - 0.5259
+     - 0.3354
+     - 0.5721
+     - 0.3239
+     - 0.3442
+     - 0.5792
+     - 0.321
+     - 0.5574
    * - headroom_input_v
-     - 0.2723
-     - 0.5061
-     - 0.2826
-     - 0.3038
-     - 0.5358
-     - 0.2586
-     - 0.4918
+     - 0.3027
+     - 0.5393
+     - 0.275
+     - 0.2972
+     - 0.5322
+     - 0.2869
+     - 0.5232
    * - gm_unit_us
-     - 0.8943
-     - 0.8998
+     - 0.8949
+     - 0.9003
      - 1.074
-     - 0.8802
-     - 0.8858
-     - 1.092
-     - 1.099
+     - 0.8804
+     - 0.8861
+     - 1.093
+     - 1.1
    * - gm_gyrator_us
-     - 1.341
-     - 1.349
-     - 1.606
-     - 1.322
+     - 1.342
+     - 1.35
+     - 1.607
+     - 1.323
      - 1.331
-     - 1.631
-     - 1.641
+     - 1.632
+     - 1.642
    * - gm_input_us
-     - 0.6282
-     - 0.6278
-     - 0.7566
-     - 0.6201
-     - 0.6184
-     - 0.763
-     - 0.7619
+     - 0.628
+     - 0.628
+     - 0.7544
+     - 0.6197
+     - 0.6186
+     - 0.7622
+     - 0.762
    * - d_unit
-     - 0.5634
-     - 0.5606
-     - 0.5624
-     - 0.562
-     - 0.5591
-     - 0.5631
+     - 0.563
      - 0.5603
+     - 0.5622
+     - 0.5619
+     - 0.5589
+     - 0.5628
+     - 0.56
    * - d_gyrator
+     - 0.5866
+     - 0.5839
      - 0.5869
-     - 0.5842
-     - 0.5871
+     - 0.5851
+     - 0.5822
+     - 0.5879
      - 0.5852
-     - 0.5823
-     - 0.5882
-     - 0.5854
    * - d_input
-     - 0.229
-     - 0.2267
-     - 0.2328
-     - 0.2264
-     - 0.2239
-     - 0.2345
-     - 0.2319
+     - 0.2286
+     - 0.2265
+     - 0.2318
+     - 0.226
+     - 0.2238
+     - 0.2338
+     - 0.2317
    * - gout_unit_ns
-     - 2.167
-     - 2.189
-     - 5.839
-     - 5.011
-     - 5.048
-     - 2.799
-     - 2.829
+     - 2.199
+     - 2.223
+     - 5.845
+     - 5.018
+     - 5.059
+     - 2.835
+     - 2.869
    * - gout_gyrator_ns
-     - 3.594
-     - 3.632
-     - 9.252
-     - 7.867
-     - 7.936
-     - 4.664
-     - 4.717
+     - 3.63
+     - 3.671
+     - 9.285
+     - 7.894
+     - 7.965
+     - 4.704
+     - 4.762
    * - gout_input_ns
-     - 2.738
-     - 2.755
-     - 4.725
-     - 3.871
-     - 3.885
-     - 3.392
-     - 3.415
+     - 2.764
+     - 2.787
+     - 4.717
+     - 3.867
+     - 3.886
+     - 3.418
+     - 3.447
    * - noise_unit_1k_nv
-     - 244.4
-     - 244.4
-     - 269.1
-     - 288.7
-     - 288.6
-     - 228.9
-     - 228.9
+     - 243.8
+     - 243.7
+     - 268.2
+     - 287.8
+     - 287.8
+     - 228.2
+     - 228.2
    * - noise_unit_7k_nv
-     - 188.6
-     - 188.3
-     - 206.3
-     - 227.8
-     - 227.5
-     - 171.2
-     - 170.9
+     - 189.4
+     - 189.1
+     - 207.2
+     - 228.8
+     - 228.5
+     - 171.9
+     - 171.6
    * - noise_unit_uvrms
-     - 17.68
      - 17.67
-     - 19.44
-     - 21.02
-     - 21.01
-     - 16.42
+     - 17.66
+     - 19.41
+     - 21
+     - 20.99
      - 16.41
+     - 16.4
    * - headroom_v_code0
-     - 0.3383
-     - 0.5727
-     - 0.3708
-     - 0.3898
-     - 0.6224
-     - 0.3259
-     - 0.5599
+     - 0.3621
+     - 0.5988
+     - 0.363
+     - 0.3826
+     - 0.6177
+     - 0.3482
+     - 0.5846
    * - load_drain_v_code0
-     - 0.1346
-     - 0.1349
-     - 0.186
-     - 0.1775
-     - 0.178
-     - 0.1401
-     - 0.1405
+     - 0.1341
+     - 0.1344
+     - 0.1862
+     - 0.1777
+     - 0.1781
+     - 0.1397
+     - 0.14
    * - cascode_vds_v_code0
-     - 0.2609
-     - 0.2667
-     - 0.3363
-     - 0.334
-     - 0.3407
-     - 0.2619
-     - 0.2681
+     - 0.2381
+     - 0.2418
+     - 0.344
+     - 0.3412
+     - 0.3455
+     - 0.2405
+     - 0.2445
    * - cm_offset_mv_code0
-     - 9.205
-     - 10.03
-     - -0.8674
-     - -1.276
-     - -0.9491
-     - 9.406
-     - 10.31
+     - 9.722
+     - 10.68
+     - -0.7002
+     - -1.121
+     - -0.8019
+     - 9.93
+     - 10.97
    * - cm_offset_gyrator_mv_code0
-     - 9.801
-     - 10.82
-     - -0.4221
-     - -0.6338
-     - -0.2014
-     - 10.02
-     - 11.12
+     - 10.44
+     - 11.64
+     - -0.2173
+     - -0.4499
+     - -0.01014
+     - 10.66
+     - 11.95
    * - i_gm_ua_code0
-     - 0.2136
-     - 0.2157
-     - 0.378
-     - 0.3042
-     - 0.3077
-     - 0.2664
-     - 0.2691
+     - 0.2137
+     - 0.2158
+     - 0.3781
+     - 0.3043
+     - 0.3078
+     - 0.2666
+     - 0.2693
    * - i_cmfb_ua_code0
      - 0.1336
-     - 0.1347
+     - 0.1348
      - 0.2363
      - 0.1901
      - 0.1921
-     - 0.1666
-     - 0.1681
+     - 0.1667
+     - 0.1682
    * - ibias_unit_na_code0
-     - 53.42
+     - 53.43
      - 53.79
-     - 94.32
+     - 94.33
      - 75.87
      - 76.58
-     - 66.66
+     - 66.67
      - 67.14
    * - vcm_v_code0
-     - 0.3863
-     - 0.3916
-     - 0.5232
-     - 0.5128
-     - 0.5197
-     - 0.3926
-     - 0.3983
-   * - headroom_unit_v_code0
-     - 0.3383
-     - 0.5727
-     - 0.3707
-     - 0.3897
-     - 0.6224
-     - 0.3259
-     - 0.5598
-   * - headroom_gyrator_v_code0
-     - 0.327
-     - 0.5614
-     - 0.3543
+     - 0.3625
+     - 0.3654
+     - 0.5309
+     - 0.52
+     - 0.5244
+     - 0.3703
      - 0.3735
-     - 0.6061
-     - 0.3144
-     - 0.5484
+   * - headroom_unit_v_code0
+     - 0.3621
+     - 0.5988
+     - 0.363
+     - 0.3826
+     - 0.6176
+     - 0.3482
+     - 0.5846
+   * - headroom_gyrator_v_code0
+     - 0.3508
+     - 0.5875
+     - 0.3465
+     - 0.3663
+     - 0.6013
+     - 0.3367
+     - 0.5731
    * - headroom_input_v_code0
-     - 0.279
-     - 0.5133
-     - 0.2829
-     - 0.3045
-     - 0.537
-     - 0.2647
-     - 0.4985
+     - 0.3027
+     - 0.5394
+     - 0.2751
+     - 0.2972
+     - 0.5323
+     - 0.2869
+     - 0.5232
    * - gm_unit_us_code0
-     - 0.6572
-     - 0.6622
-     - 0.7925
-     - 0.6467
-     - 0.652
-     - 0.8066
-     - 0.8129
+     - 0.6577
+     - 0.6625
+     - 0.7927
+     - 0.6469
+     - 0.6522
+     - 0.8072
+     - 0.8133
    * - gm_gyrator_us_code0
-     - 0.9843
-     - 0.9919
-     - 1.184
-     - 0.9701
-     - 0.9782
+     - 0.985
+     - 0.9925
+     - 1.185
+     - 0.9704
+     - 0.9786
      - 1.204
-     - 1.213
+     - 1.214
    * - gm_input_us_code0
-     - 0.6281
-     - 0.6278
-     - 0.7566
-     - 0.6201
-     - 0.6184
-     - 0.7628
-     - 0.7619
+     - 0.628
+     - 0.628
+     - 0.7544
+     - 0.6197
+     - 0.6186
+     - 0.7622
+     - 0.762
    * - d_unit_code0
-     - 0.6791
-     - 0.6766
-     - 0.6768
-     - 0.6779
-     - 0.6752
-     - 0.6773
-     - 0.6747
+     - 0.6788
+     - 0.6764
+     - 0.6767
+     - 0.6778
+     - 0.6751
+     - 0.677
+     - 0.6745
    * - d_gyrator_code0
-     - 0.6968
-     - 0.6944
-     - 0.6953
-     - 0.6955
-     - 0.6929
-     - 0.696
-     - 0.6936
+     - 0.6965
+     - 0.6942
+     - 0.6952
+     - 0.6954
+     - 0.6928
+     - 0.6958
+     - 0.6934
    * - d_input_code0
-     - 0.2289
-     - 0.2267
-     - 0.2328
-     - 0.2264
-     - 0.2239
-     - 0.2343
+     - 0.2286
+     - 0.2265
      - 0.2318
+     - 0.226
+     - 0.2238
+     - 0.2338
+     - 0.2317
    * - gout_unit_ns_code0
-     - 1.313
-     - 1.326
-     - 4.903
-     - 4.563
-     - 4.583
-     - 1.687
-     - 1.705
+     - 1.329
+     - 1.344
+     - 4.913
+     - 4.575
+     - 4.596
+     - 1.706
+     - 1.726
    * - gout_gyrator_ns_code0
-     - 2.152
-     - 2.174
-     - 7.593
-     - 7.039
-     - 7.065
-     - 2.787
-     - 2.818
+     - 2.172
+     - 2.195
+     - 7.626
+     - 7.075
+     - 7.103
+     - 2.81
+     - 2.843
    * - gout_input_ns_code0
-     - 2.744
-     - 2.763
-     - 4.725
-     - 3.872
-     - 3.887
-     - 3.398
-     - 3.422
+     - 2.764
+     - 2.787
+     - 4.717
+     - 3.867
+     - 3.886
+     - 3.418
+     - 3.447
    * - headroom_v_code31
-     - 0.2879
-     - 0.5202
-     - 0.325
-     - 0.3418
-     - 0.5714
-     - 0.277
-     - 0.5082
+     - 0.3287
+     - 0.5653
+     - 0.3139
+     - 0.3344
+     - 0.5694
+     - 0.314
+     - 0.5503
    * - load_drain_v_code31
-     - 0.1732
-     - 0.1738
-     - 0.2532
-     - 0.2368
-     - 0.2378
-     - 0.1839
-     - 0.1846
+     - 0.1723
+     - 0.1729
+     - 0.2536
+     - 0.2371
+     - 0.2379
+     - 0.1831
+     - 0.1837
    * - cascode_vds_v_code31
-     - 0.2407
-     - 0.2488
-     - 0.2663
-     - 0.2758
-     - 0.2855
-     - 0.2344
-     - 0.2436
+     - 0.2023
+     - 0.2065
+     - 0.2775
+     - 0.2832
+     - 0.2876
+     - 0.1996
+     - 0.2041
    * - cm_offset_mv_code31
-     - 10.67
-     - 12.07
-     - -0.473
-     - -0.1843
-     - 0.6741
-     - 10.92
-     - 12.49
+     - 12.08
+     - 13.86
+     - 0.03954
+     - 0.1501
+     - 0.9733
+     - 12.34
+     - 14.26
    * - cm_offset_gyrator_mv_code31
-     - 11.32
-     - 13.19
-     - -2.922
-     - -0.8883
-     - 0.9232
-     - 11.32
-     - 13.66
+     - 13.13
+     - 15.31
+     - -0.8773
+     - -0.009312
+     - 1.33
+     - 13.36
+     - 15.75
    * - i_gm_ua_code31
-     - 0.6826
-     - 0.6907
-     - 1.206
-     - 0.9709
-     - 0.9827
-     - 0.851
-     - 0.8617
+     - 0.6834
+     - 0.6913
+     - 1.207
+     - 0.9715
+     - 0.9834
+     - 0.8521
+     - 0.8624
    * - i_cmfb_ua_code31
-     - 0.4274
-     - 0.4318
-     - 0.7549
+     - 0.4276
+     - 0.4319
+     - 0.7548
      - 0.6075
      - 0.6142
-     - 0.533
-     - 0.5388
+     - 0.5332
+     - 0.5389
    * - ibias_unit_na_code31
      - 171.1
      - 172.6
      - 301.8
      - 242.8
-     - 245.1
+     - 245.2
      - 213.5
-     - 215.3
+     - 215.4
    * - vcm_v_code31
-     - 0.4033
-     - 0.4106
-     - 0.52
-     - 0.5128
-     - 0.5226
-     - 0.4074
-     - 0.4158
-   * - headroom_unit_v_code31
-     - 0.2879
+     - 0.3625
+     - 0.3655
+     - 0.5311
      - 0.5202
-     - 0.325
-     - 0.3418
-     - 0.5714
-     - 0.2769
-     - 0.5081
+     - 0.5246
+     - 0.3703
+     - 0.3735
+   * - headroom_unit_v_code31
+     - 0.3286
+     - 0.5652
+     - 0.3139
+     - 0.3344
+     - 0.5693
+     - 0.314
+     - 0.5503
    * - headroom_gyrator_v_code31
-     - 0.2752
-     - 0.5074
-     - 0.3063
-     - 0.3236
-     - 0.5531
-     - 0.2638
-     - 0.4949
+     - 0.3159
+     - 0.5525
+     - 0.2951
+     - 0.3162
+     - 0.5511
+     - 0.3008
+     - 0.5371
    * - headroom_input_v_code31
-     - 0.262
-     - 0.4943
-     - 0.2861
-     - 0.3045
-     - 0.5342
-     - 0.2499
-     - 0.4811
+     - 0.3027
+     - 0.5393
+     - 0.275
+     - 0.2971
+     - 0.5321
+     - 0.2869
+     - 0.5232
    * - gm_unit_us_code31
-     - 1.18
+     - 1.181
      - 1.186
      - 1.413
-     - 1.163
-     - 1.168
-     - 1.434
-     - 1.441
+     - 1.164
+     - 1.169
+     - 1.435
+     - 1.442
    * - gm_gyrator_us_code31
-     - 1.777
-     - 1.785
-     - 2.125
+     - 1.778
+     - 1.786
+     - 2.124
      - 1.755
-     - 1.762
-     - 2.149
-     - 2.159
+     - 1.763
+     - 2.15
+     - 2.16
    * - gm_input_us_code31
-     - 0.6284
-     - 0.6278
-     - 0.7561
-     - 0.6201
-     - 0.6184
-     - 0.7633
-     - 0.7619
+     - 0.628
+     - 0.628
+     - 0.7544
+     - 0.6197
+     - 0.6186
+     - 0.7622
+     - 0.762
    * - d_unit_code31
-     - 0.4241
-     - 0.4209
-     - 0.4253
-     - 0.4218
-     - 0.4186
-     - 0.4268
-     - 0.4234
+     - 0.4236
+     - 0.4206
+     - 0.4249
+     - 0.4216
+     - 0.4184
+     - 0.4263
+     - 0.4232
    * - d_gyrator_code31
-     - 0.4533
-     - 0.45
-     - 0.4579
-     - 0.451
-     - 0.447
-     - 0.4584
-     - 0.4544
+     - 0.4527
+     - 0.4497
+     - 0.4562
+     - 0.4503
+     - 0.4468
+     - 0.4573
+     - 0.4542
    * - d_input_code31
-     - 0.2292
-     - 0.2268
-     - 0.2326
-     - 0.2264
-     - 0.2239
-     - 0.2347
-     - 0.2319
+     - 0.2286
+     - 0.2265
+     - 0.2318
+     - 0.226
+     - 0.2238
+     - 0.2338
+     - 0.2317
    * - gout_unit_ns_code31
-     - 3.755
-     - 3.794
-     - 8.18
-     - 6.667
-     - 6.731
-     - 4.842
-     - 4.896
+     - 3.818
+     - 3.865
+     - 8.187
+     - 6.672
+     - 6.744
+     - 4.91
+     - 4.975
    * - gout_gyrator_ns_code31
-     - 6.228
-     - 6.302
-     - 13.05
-     - 10.68
-     - 10.85
-     - 8.019
-     - 8.128
+     - 6.295
+     - 6.375
+     - 13.2
+     - 10.74
+     - 10.88
+     - 8.1
+     - 8.21
    * - gout_input_ns_code31
-     - 2.726
-     - 2.741
-     - 4.732
-     - 3.872
-     - 3.882
-     - 3.382
-     - 3.401
+     - 2.764
+     - 2.787
+     - 4.717
+     - 3.867
+     - 3.886
+     - 3.418
+     - 3.447
    * - pm_unit_k1_deg
+     - 85.89
+     - 86.12
+     - 84.88
+     - 85.01
+     - 85.22
      - 85.75
-     - 85.93
-     - 84.96
-     - 85.1
-     - 85.29
-     - 85.6
-     - 85.8
+     - 86
    * - pm_unit_k3_deg
-     - 76.22
-     - 76.8
-     - 73.94
-     - 74.23
-     - 74.8
-     - 75.85
-     - 76.48
+     - 76.71
+     - 77.44
+     - 73.69
+     - 74.02
+     - 74.65
+     - 76.36
+     - 77.11
    * - pm_gyrator_k3_deg
-     - 75.06
      - 75.85
-     - 73.19
-     - 73.17
-     - 73.92
-     - 74.96
-     - 75.76
+     - 76.74
+     - 73.05
+     - 73.12
+     - 73.91
+     - 75.69
+     - 76.59
    * - stack_margin_unit_ut
-     - 1.713
-     - 1.721
-     - 1.467
-     - 1.292
-     - 1.302
-     - 1.878
-     - 1.887
+     - 1.681
+     - 1.688
+     - 1.475
+     - 1.299
+     - 1.306
+     - 1.848
+     - 1.855
    * - cascode_vds_unit_ut
-     - 10.82
-     - 11.12
-     - 9.532
-     - 9.578
-     - 9.812
-     - 10.75
-     - 11.07
+     - 9.492
+     - 9.668
+     - 9.774
+     - 9.79
+     - 9.93
+     - 9.511
+     - 9.701
    * - gm_over_gout_unit
-     - 412.6
-     - 411.1
-     - 183.9
-     - 175.7
+     - 407
+     - 404.9
+     - 183.8
      - 175.5
-     - 390.1
-     - 388.4
+     - 175.2
+     - 385.5
+     - 383.2
    * - stack_margin_gyrator_ut
-     - 1.997
-     - 2.006
-     - 1.81
-     - 1.599
-     - 1.61
-     - 2.195
-     - 2.205
+     - 1.964
+     - 1.971
+     - 1.818
+     - 1.606
+     - 1.615
+     - 2.164
+     - 2.172
    * - cascode_vds_gyrator_ut
-     - 9.325
-     - 9.618
-     - 8.092
-     - 8.242
-     - 8.475
-     - 9.155
-     - 9.476
+     - 7.99
+     - 8.165
+     - 8.338
+     - 8.457
+     - 8.595
+     - 7.917
+     - 8.106
    * - gm_over_gout_gyrator
-     - 373.1
-     - 371.5
-     - 173.6
-     - 168.1
-     - 167.7
-     - 349.6
-     - 347.8
+     - 369.7
+     - 367.8
+     - 173
+     - 167.5
+     - 167.1
+     - 346.9
+     - 344.8
    * - stack_margin_input_ut
-     - 3.567
-     - 3.578
-     - 1.612
-     - 2.119
-     - 2.376
-     - 3.392
-     - 3.749
+     - 2.535
+     - 2.742
+     - 1.874
+     - 2.34
+     - 2.498
+     - 2.168
+     - 2.391
    * - cascode_vds_input_ut
-     - 8.148
-     - 8.474
-     - 5.898
-     - 6.369
-     - 6.627
-     - 7.716
-     - 8.073
+     - 6.832
+     - 7.04
+     - 6.158
+     - 6.59
+     - 6.749
+     - 6.495
+     - 6.72
    * - gm_over_gout_input
-     - 229.5
-     - 227.9
-     - 160.1
+     - 227.2
+     - 225.3
+     - 159.9
      - 160.2
      - 159.2
-     - 224.9
-     - 223.1
+     - 223
+     - 221.1
    * - pm_unit_k1_deg_code0
-     - 86.13
-     - 86.27
-     - 85.24
-     - 85.44
-     - 85.58
-     - 85.95
-     - 86.09
+     - 86.23
+     - 86.39
+     - 85.18
+     - 85.38
+     - 85.53
+     - 86.04
+     - 86.22
    * - pm_unit_k3_deg_code0
-     - 77.73
-     - 78.13
-     - 75.05
-     - 75.59
-     - 75.99
-     - 77.19
-     - 77.65
+     - 78
+     - 78.52
+     - 74.88
+     - 75.45
+     - 75.89
+     - 77.49
+     - 78.03
    * - pm_gyrator_k3_deg_code0
-     - 76.42
-     - 77.01
-     - 73.89
-     - 74.2
-     - 74.79
-     - 76.03
-     - 76.64
+     - 76.89
+     - 77.55
+     - 73.78
+     - 74.15
+     - 74.77
+     - 76.47
+     - 77.2
    * - stack_margin_unit_ut_code0
-     - 1.387
-     - 1.394
-     - 1.091
-     - 0.9549
-     - 0.9636
-     - 1.516
-     - 1.524
+     - 1.363
+     - 1.368
+     - 1.098
+     - 0.961
+     - 0.9678
+     - 1.493
+     - 1.499
    * - cascode_vds_unit_ut_code0
-     - 11.16
-     - 11.42
-     - 10.32
-     - 10.25
-     - 10.46
-     - 11.2
-     - 11.49
-   * - gm_over_gout_unit_code0
-     - 500.6
-     - 499.4
-     - 161.6
-     - 141.7
-     - 142.3
-     - 478.2
-     - 476.8
-   * - stack_margin_gyrator_ut_code0
-     - 1.603
-     - 1.61
-     - 1.353
-     - 1.12
-     - 1.125
-     - 1.759
-     - 1.767
-   * - cascode_vds_gyrator_ut_code0
-     - 9.856
-     - 10.12
-     - 9.116
-     - 9.122
-     - 9.336
-     - 9.821
-     - 10.1
-   * - gm_over_gout_gyrator_code0
-     - 457.5
-     - 456.2
-     - 156
-     - 137.8
-     - 138.4
-     - 431.8
-     - 430.4
-   * - stack_margin_input_ut_code0
-     - 3.559
-     - 3.57
-     - 1.603
-     - 2.099
-     - 2.338
-     - 3.127
-     - 3.457
-   * - cascode_vds_input_ut_code0
-     - 7.859
-     - 8.161
-     - 5.888
-     - 6.349
-     - 6.589
-     - 7.451
-     - 7.782
-   * - gm_over_gout_input_code0
-     - 228.9
-     - 227.2
-     - 160.1
-     - 160.1
-     - 159.1
-     - 224.5
-     - 222.6
-   * - pm_unit_k1_deg_code31
-     - 85.47
-     - 85.69
-     - 84.97
-     - 84.99
-     - 85.24
-     - 85.42
-     - 85.65
-   * - pm_unit_k3_deg_code31
-     - 74.82
-     - 75.57
-     - 73.65
-     - 73.44
-     - 74.14
-     - 74.85
-     - 75.58
-   * - pm_gyrator_k3_deg_code31
-     - 74.02
-     - 74.96
-     - 73.58
-     - 72.93
-     - 73.74
-     - 74.42
-     - 75.26
-   * - stack_margin_unit_ut_code31
-     - 2.226
-     - 2.237
-     - 2.059
-     - 1.826
-     - 1.84
-     - 2.444
-     - 2.457
-   * - cascode_vds_unit_ut_code31
+     - 10.11
+     - 10.28
+     - 10.57
+     - 10.48
+     - 10.62
      - 10.22
-     - 10.59
-     - 8.053
-     - 8.36
-     - 8.673
-     - 9.93
-     - 10.35
-   * - gm_over_gout_unit_code31
-     - 314.3
-     - 312.5
-     - 172.8
-     - 174.5
-     - 173.6
-     - 296.2
-     - 294.3
-   * - stack_margin_gyrator_ut_code31
-     - 2.614
-     - 2.625
-     - 1.207
-     - 2.25
-     - 2.262
-     - 2.879
-     - 2.89
-   * - cascode_vds_gyrator_ut_code31
-     - 8.422
-     - 8.8
-     - 6.178
-     - 6.677
-     - 7.012
-     - 7.995
-     - 8.438
-   * - gm_over_gout_gyrator_code31
-     - 285.3
-     - 283.2
-     - 162.8
-     - 164.4
-     - 162.4
-     - 268
-     - 265.6
-   * - stack_margin_input_ut_code31
-     - 3.579
-     - 3.591
-     - 1.505
-     - 2.096
-     - 2.428
-     - 3.77
-     - 3.979
-   * - cascode_vds_input_ut_code31
-     - 8.597
-     - 8.988
-     - 5.791
-     - 6.347
-     - 6.679
-     - 8.093
-     - 8.54
-   * - gm_over_gout_input_code31
-     - 230.5
-     - 229.1
-     - 159.8
-     - 160.1
-     - 159.3
-     - 225.7
-     - 224
-   * - stack_margin_ut
-     - 1.387
-     - 1.394
-     - 1.091
-     - 0.9549
-     - 0.9636
-     - 1.516
-     - 1.524
-   * - cascode_vds_ut
-     - 7.859
-     - 8.161
-     - 5.791
-     - 6.347
-     - 6.589
-     - 7.451
-     - 7.782
-   * - gm_over_gout_min
-     - 228.9
-     - 227.2
-     - 156
+     - 10.4
+   * - gm_over_gout_unit_code0
+     - 494.7
+     - 493
+     - 161.4
+     - 141.4
+     - 141.9
+     - 473.2
+     - 471.2
+   * - stack_margin_gyrator_ut_code0
+     - 1.578
+     - 1.584
+     - 1.361
+     - 1.113
+     - 1.118
+     - 1.735
+     - 1.741
+   * - cascode_vds_gyrator_ut_code0
+     - 8.806
+     - 8.966
+     - 9.366
+     - 9.354
+     - 9.49
+     - 8.84
+     - 9.015
+   * - gm_over_gout_gyrator_code0
+     - 453.6
+     - 452.1
+     - 155.4
+     - 137.2
      - 137.8
-     - 138.4
-     - 224.5
-     - 222.6
+     - 428.6
+     - 426.8
+   * - stack_margin_input_ut_code0
+     - 2.535
+     - 2.741
+     - 1.872
+     - 2.338
+     - 2.496
+     - 2.167
+     - 2.391
+   * - cascode_vds_input_ut_code0
+     - 6.832
+     - 7.039
+     - 6.157
+     - 6.588
+     - 6.747
+     - 6.495
+     - 6.72
+   * - gm_over_gout_input_code0
+     - 227.2
+     - 225.3
+     - 159.9
+     - 160.2
+     - 159.2
+     - 223
+     - 221.1
+   * - pm_unit_k1_deg_code31
+     - 85.7
+     - 86
+     - 84.81
+     - 84.84
+     - 85.12
+     - 85.64
+     - 85.95
+   * - pm_unit_k3_deg_code31
+     - 75.69
+     - 76.65
+     - 73.07
+     - 73.02
+     - 73.9
+     - 75.64
+     - 76.6
+   * - pm_gyrator_k3_deg_code31
+     - 75.26
+     - 76.37
+     - 73
+     - 72.68
+     - 73.69
+     - 75.42
+     - 76.5
+   * - stack_margin_unit_ut_code31
+     - 2.181
+     - 2.19
+     - 2.07
+     - 1.834
+     - 1.844
+     - 2.402
+     - 2.413
+   * - cascode_vds_unit_ut_code31
+     - 8.454
+     - 8.644
+     - 8.416
+     - 8.602
+     - 8.743
+     - 8.329
+     - 8.533
+   * - gm_over_gout_unit_code31
+     - 309.3
+     - 306.9
+     - 172.6
+     - 174.4
+     - 173.3
+     - 292.2
+     - 289.8
+   * - stack_margin_gyrator_ut_code31
+     - 2.328
+     - 2.519
+     - 1.921
+     - 2.256
+     - 2.266
+     - 2.041
+     - 2.249
+   * - cascode_vds_gyrator_ut_code31
+     - 6.662
+     - 6.855
+     - 6.593
+     - 6.937
+     - 7.086
+     - 6.415
+     - 6.625
+   * - gm_over_gout_gyrator_code31
+     - 282.4
+     - 280.1
+     - 160.9
+     - 163.4
+     - 162
+     - 265.4
+     - 263.1
+   * - stack_margin_input_ut_code31
+     - 2.536
+     - 2.742
+     - 1.877
+     - 2.343
+     - 2.501
+     - 2.168
+     - 2.392
+   * - cascode_vds_input_ut_code31
+     - 6.833
+     - 7.04
+     - 6.161
+     - 6.593
+     - 6.752
+     - 6.496
+     - 6.721
+   * - gm_over_gout_input_code31
+     - 227.2
+     - 225.3
+     - 159.9
+     - 160.2
+     - 159.2
+     - 223
+     - 221.1
+   * - stack_margin_ut
+     - 1.363
+     - 1.368
+     - 1.098
+     - 0.961
+     - 0.9678
+     - 1.493
+     - 1.499
+   * - cascode_vds_ut
+     - 6.662
+     - 6.855
+     - 6.157
+     - 6.588
+     - 6.747
+     - 6.415
+     - 6.625
+   * - gm_over_gout_min
+     - 227.2
+     - 225.3
+     - 155.4
+     - 137.2
+     - 137.8
+     - 223
+     - 221.1
 
 cmfb
 ~~~~
@@ -1837,10 +1837,10 @@ cmfb
      - 104.8
      - 103.8
    * - pm_mid_deg
-     - 80.77
-     - 76.92
-     - 79.64
-     - 78.87
+     - 80.81
+     - 76.98
+     - 79.69
+     - 78.93
    * - pm_out_deg
      - 108.6
      - 107.9
@@ -1960,23 +1960,23 @@ startup
      - slow_cold_passives_bcs_tramp_1m
      - slow_cold_passives_bcs_tramp_1u
    * - idle_ua
-     - 6.926
-     - 6.926
-     - 12.21
-     - 12.21
-     - 9.971
-     - 9.971
-     - 8.633
-     - 8.633
+     - 6.928
+     - 6.928
+     - 12.22
+     - 12.22
+     - 9.975
+     - 9.975
+     - 8.635
+     - 8.635
    * - ramped
-     - -6.926e-06
-     - -6.926e-06
-     - -1.221e-05
-     - -1.221e-05
-     - -9.971e-06
-     - -9.971e-06
-     - -8.633e-06
-     - -8.633e-06
+     - -6.928e-06
+     - -6.928e-06
+     - -1.222e-05
+     - -1.222e-05
+     - -9.975e-06
+     - -9.975e-06
+     - -8.635e-06
+     - -8.635e-06
    * - kick_left
      - 1.045e-15
      - 1.045e-15
@@ -2026,20 +2026,20 @@ startup_enable
      - fast_hot_passives_wcs
      - slow_cold_passives_bcs
    * - idle_ua
-     - 6.926
-     - 12.21
-     - 9.971
-     - 8.633
+     - 6.928
+     - 12.22
+     - 9.975
+     - 8.635
    * - held
-     - -3.177e-10
-     - -3.759e-07
-     - -4.169e-07
-     - -3.179e-10
+     - -2.857e-10
+     - -3.762e-07
+     - -4.174e-07
+     - -2.86e-10
    * - enabled
-     - -6.926e-06
-     - -1.221e-05
-     - -9.971e-06
-     - -8.633e-06
+     - -6.928e-06
+     - -1.222e-05
+     - -9.975e-06
+     - -8.635e-06
    * - kick_left
      - 1.045e-15
      - 2.266e-11
@@ -2051,25 +2051,25 @@ startup_enable
      - 1.385e-07
      - 1.223e-07
    * - waited
-     - 4.02e-05
-     - 2.994e-05
-     - 2.662e-05
-     - 3.596e-05
+     - 4.082e-05
+     - 2.979e-05
+     - 2.646e-05
+     - 3.657e-05
    * - held_ua
-     - 0.0003177
-     - 0.3759
-     - 0.4169
-     - 0.0003179
+     - 0.0002857
+     - 0.3762
+     - 0.4174
+     - 0.000286
    * - bias_ratio
      - 1
      - 1
      - 1
      - 1
    * - t_on_us
-     - 40.2
-     - 29.94
-     - 26.62
-     - 35.96
+     - 40.82
+     - 29.79
+     - 26.46
+     - 36.57
    * - kick_residual_pct
      - 1.067e-06
      - 0.01318
@@ -2145,20 +2145,20 @@ trimmed
      - fast_hot_temp_85.0_vdd_1.08
      - fast_hot_temp_85.0_vdd_1.32
    * - ripple_db
-     - 0.6939
+     - 0.694
      - 0.6763
+     - 0.6831
      - 0.683
-     - 0.6829
-     - 0.6821
-     - 0.6833
+     - 0.6826
+     - 0.6834
+     - 0.6918
      - 0.6917
-     - 0.6917
-     - 0.6994
-     - 0.692
-     - 0.6778
-     - 0.6775
-     - 0.6764
-     - 0.677
+     - 0.6973
+     - 0.6921
+     - 0.6779
+     - 0.6777
+     - 0.6767
+     - 0.6772
    * - atten_db
      - 22.92
      - 22.96
@@ -2168,102 +2168,102 @@ trimmed
      - 22.93
      - 22.94
      - 22.95
-     - 22.95
+     - 22.94
      - 22.93
      - 22.97
      - 22.97
-     - 22.93
+     - 22.94
      - 22.94
    * - edge_khz
-     - 7.259
-     - 7.282
-     - 7.314
-     - 7.358
-     - 7.193
-     - 7.231
-     - 7.344
-     - 7.387
-     - 7.256
-     - 7.255
-     - 7.31
-     - 7.363
-     - 7.173
-     - 7.221
+     - 7.262
+     - 7.284
+     - 7.316
+     - 7.361
+     - 7.196
+     - 7.234
+     - 7.345
+     - 7.389
+     - 7.245
+     - 7.257
+     - 7.312
+     - 7.367
+     - 7.176
+     - 7.224
    * - mask_margin_db
-     - 0.3061
+     - 0.306
      - 0.3237
+     - 0.3169
      - 0.317
-     - 0.3171
-     - 0.3179
-     - 0.3167
+     - 0.3174
+     - 0.3166
+     - 0.3082
      - 0.3083
-     - 0.3083
-     - 0.3006
-     - 0.308
-     - 0.3222
-     - 0.3225
-     - 0.3236
-     - 0.323
+     - 0.3027
+     - 0.3079
+     - 0.3221
+     - 0.3223
+     - 0.3233
+     - 0.3228
    * - passband_db
      - -11.06
-     - -7.58
+     - -7.583
      - -9.367
-     - -9.412
-     - -9.146
-     - -9.431
+     - -9.413
+     - -9.267
+     - -9.432
      - -10.98
      - -11.03
-     - -10.4
-     - -11.04
+     - -10.67
+     - -11.05
      - -7.603
      - -7.657
-     - -7.541
-     - -7.687
+     - -7.585
+     - -7.688
    * - edge_trim_khz
-     - 7.33
-     - 7.265
-     - 7.283
-     - 7.283
-     - 7.283
-     - 7.283
-     - 7.311
-     - 7.311
-     - 7.311
-     - 7.311
-     - 7.274
-     - 7.274
-     - 7.274
-     - 7.274
+     - 7.332
+     - 7.267
+     - 7.286
+     - 7.286
+     - 7.286
+     - 7.286
+     - 7.313
+     - 7.313
+     - 7.313
+     - 7.313
+     - 7.277
+     - 7.277
+     - 7.277
+     - 7.277
    * - model_edge_khz
-     - 7.272
-     - 7.295
-     - 7.325
-     - 7.364
-     - 7.198
-     - 7.241
-     - 7.354
-     - 7.39
      - 7.275
-     - 7.268
-     - 7.32
+     - 7.296
+     - 7.327
      - 7.367
-     - 7.175
-     - 7.23
+     - 7.202
+     - 7.244
+     - 7.355
+     - 7.391
+     - 7.259
+     - 7.27
+     - 7.322
+     - 7.37
+     - 7.179
+     - 7.233
    * - model_error_pct
-     - 0.1805
-     - 0.1712
-     - 0.1477
-     - 0.0786
-     - 0.07739
-     - 0.1382
-     - 0.1321
-     - 0.03707
-     - 0.2579
-     - 0.1778
-     - 0.1388
-     - 0.05885
-     - 0.02581
-     - 0.1212
+     - 0.1813
+     - 0.1716
+     - 0.1474
+     - 0.07421
+     - 0.08415
+     - 0.1417
+     - 0.132
+     - 0.03374
+     - 0.1953
+     - 0.1801
+     - 0.1379
+     - 0.05225
+     - 0.03249
+     - 0.1241
    * - model_code
      - 27
      - 6
@@ -2325,32 +2325,32 @@ trimmed
      - 1.314
      - 1.314
    * - gm_step_max_pct
-     - 2.354
-     - 2.294
-     - 2.324
-     - 2.324
-     - 2.324
-     - 2.324
-     - 2.338
-     - 2.338
-     - 2.338
-     - 2.338
+     - 2.353
+     - 2.293
+     - 2.323
+     - 2.323
+     - 2.323
+     - 2.323
+     - 2.337
+     - 2.337
+     - 2.337
+     - 2.337
      - 2.311
      - 2.311
      - 2.311
      - 2.311
    * - edge_untrimmed_khz
-     - 5.868
-     - 8.784
-     - 7.168
-     - 7.201
-     - 7.063
-     - 7.103
-     - 5.954
-     - 5.982
-     - 5.826
-     - 5.873
-     - 8.822
-     - 8.886
-     - 8.613
-     - 8.666
+     - 5.871
+     - 8.786
+     - 7.169
+     - 7.203
+     - 7.069
+     - 7.105
+     - 5.956
+     - 5.983
+     - 5.831
+     - 5.875
+     - 8.825
+     - 8.89
+     - 8.617
+     - 8.67

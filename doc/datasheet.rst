@@ -87,11 +87,11 @@ Operation
 
 With en high the bias starts from the supply ramp, and every transconductor
 settles with its own common-mode feedback to vcm. When en rises with the
-supply already up, the supply current spends at most 70 us below 95% of its
+supply already up, the supply current spends at most 41 us below 95% of its
 final value at every corner. With en low every bias current stops, vcm falls
 to vss through its resistor and the outputs follow. The whole filter then
 draws 0.019 uA at tt, 0.0004 uA at slow_cold and 0.42 uA at fast_hot, vcm
-sits within 3 mV of vss and the output common mode at 3 to 93 mV (powerdown
+sits within 3 mV of vss and the output common mode at 3 to 67 mV (powerdown
 bench, sign-off run). The driver
 of inp and inn must take its common mode from vcm.
 
@@ -104,10 +104,10 @@ transconductor out of triode at 1.08 V. vcm has an output resistance near
 The output is the load termination, about 1 MOhm, so a sampling converter,
 which draws f_s C from each output, adds load conductance. With 2 pF sampled
 at f_s, taken as 1 / (f_s 2 pF) from each output to vcm beside the 2 pF, the
-mask margin at tt stays at or above 0.2 dB up to 387 kS/s (``make loading``
-on commit 9258c72, doc/records/output_loading.csv). It rises from 0.317 dB
+mask margin at tt stays at or above 0.2 dB up to 389 kS/s (``make loading``
+on commit f8004f8, doc/records/output_loading.csv). It rises from 0.317 dB
 unloaded to 0.439 dB at 96 kS/s, because the added conductance damps the
-passband, and falls to 0.205 dB at 384 kS/s and -0.233 dB at 768 kS/s.
+passband, and falls to 0.209 dB at 384 kS/s and -0.228 dB at 768 kS/s.
 
 The trim code is chosen once for each part, at 27 C and 1.2 V, by measuring
 the -1 dB edge and stepping the code toward 7.3 kHz, and the part keeps its
@@ -117,7 +117,7 @@ from the block figures of the corner's process and passives at 27 C and
 1.2 V, the code nearest 7.3 kHz among the proposal and its two neighbours on
 transistors is kept, and the filter is then judged at the corner's own
 temperature and supply with that code held. The held codes are
-17 (tt), 27 (slow_cold) and 6 (fast_hot). Held at their corners, the edges lie at 7.283, 7.344 and 7.221 kHz against 7.283, 7.311 and 7.274 kHz at the trim condition (sign-off run), and ``make crossings`` holds them at both ends of temperature and supply (Crossings).
+17 (tt), 27 (slow_cold) and 6 (fast_hot). Held at their corners, the edges lie at 7.286, 7.345 and 7.224 kHz against 7.286, 7.313 and 7.277 kHz at the trim condition (sign-off run), and ``make crossings`` holds them at both ends of temperature and supply (Crossings).
 
 trim4 and trim3 choose one of four segments, each with its own base current
 and LSB unit, and trim2 to trim0 add up to seven units. The unit grows from
@@ -138,8 +138,8 @@ below.
      - 0.740
    * - Gm at code 31 over Gm at code 16
      - 1.316
-     - 1.320
-     - 1.312
+     - 1.318
+     - 1.314
    * - largest Gm step between codes (%)
      - 2.32
      - 2.34
@@ -194,16 +194,16 @@ gyrator in its netlist is not the extraction.
      - extracted core
    * - -1 dB edge after trim
      - 7.081 to 7.519
-     - 7.283
-     - 7.344
-     - 7.221
+     - 7.286
+     - 7.345
+     - 7.224
      - kHz
      - extracted core
    * - -1 dB edge at code 16, before trim
      - reported
-     - 7.144
-     - 5.954
-     - 8.666
+     - 7.146
+     - 5.956
+     - 8.670
      - kHz
      - extracted core
    * - margin to the mask after trim
@@ -215,16 +215,16 @@ gyrator in its netlist is not the extraction.
      - extracted core
    * - margin to the mask at code 16, tt
      - at least 0
-     - 0.318
+     - 0.317
      -
      -
      - dB
      - extracted core
    * - input-referred noise, 100 Hz to 7 kHz
      - at most 150
-     - 87.1
-     - 97.0
-     - 80.2
+     - 86.7
+     - 96.7
+     - 79.7
      - uVrms
      - extracted core, .noise
    * - THD, 1 kHz, 100 mV peak
@@ -285,23 +285,23 @@ gyrator in its netlist is not the extraction.
      - extracted core
    * - spread of the gain of 100 mV tones at 1, 4, 6.5 and 7 kHz
      - at most 1.0
-     - 0.649
+     - 0.650
      - 0.685
-     - 0.976
+     - 0.967
      - dB
      - extracted core
    * - compression of a 100 mV tone at 7 kHz against the AC gain
      - reported
-     - 0.196
-     - 0.078
-     - 0.459
+     - 0.194
+     - 0.077
+     - 0.454
      - dB
      - extracted core
    * - least stack margin above vdss, every gm kind, 1.08 V and 1.32 V
      - at least 0
      - 1.18
      - 1.36
-     - 0.85
+     - 1.10
      - U_T
      - schematic
    * - supply current with en low
@@ -320,7 +320,7 @@ gyrator in its netlist is not the extraction.
      - model
    * - a-to-b Gm sigma of the gyrator cores
      - at most 1
-     - 0.547
+     - 0.524
      -
      -
      - %
@@ -353,16 +353,16 @@ and flicker noise current and the source resistor, lies on the transistors'
 curve at this scale. The curve is output noise over the passband gain at
 every frequency, so it falls above the band edge with the filter's response.
 
-The block benches give a white noise current of 185 to 258 fA/rtHz for each
-transconductor and flicker corners of 0.73 kHz to 2.34 kHz. The model's
+The block benches give a white noise current of 187 to 266 fA/rtHz for each
+transconductor and flicker corners of 0.71 kHz to 1.97 kHz. The model's
 figures are printed by the sign-off run's noise bench.
 
 =========  ==================  ===================  =======
 corner     model, uVrms        transistors, uVrms   ratio
 =========  ==================  ===================  =======
-tt         87.00               87.06                0.999
-slow_cold  96.96               97.00                1.000
-fast_hot   80.17               80.23                0.999
+tt         86.62               86.68                0.999
+slow_cold  96.63               96.67                1.000
+fast_hot   79.64               79.71                0.999
 =========  ==================  ===================  =======
 
 Linearity
@@ -381,40 +381,38 @@ its cmfb closed) at the same tone and code.
 =========  ===============  ====================
 corner     THD model, dBc   THD transistors, dBc
 =========  ===============  ====================
-tt         -52.36           -52.28
-slow_cold  -60.31           -60.28
-fast_hot   -46.45           -46.48
+tt         -52.37           -52.29
+slow_cold  -60.32           -60.29
+fast_hot   -46.47           -46.49
 =========  ===============  ====================
 
-The records below (``make large-signal``) were made on commit a3f95c4, before
-the vcm reference, the output-stack sizes and the swapped ladder plates, and
-were not run again on this design. They use the same model at fast_hot and the trimmed code 6
-over frequency and amplitude, and compares it with the transistor transients
-at 1 kHz and 7 kHz.
+The records below (``make large-signal`` on commit f8004f8) solve the same
+model at fast_hot and the held code 6 over frequency and amplitude, and
+compare it with the transistor transients at 1 kHz and 7 kHz.
 
 =========  ===========  =================  ==========  ================
 frequency  gain, model  gain, transistors  HD3, model  HD3, transistors
 =========  ===========  =================  ==========  ================
-1 kHz      -7.454 dB    -7.455 dB          -46.13 dBc  -46.23 dBc
-7 kHz      -8.429 dB    -8.379 dB          -41.79 dBc  -41.71 dBc
+1 kHz      -7.669 dB    -7.671 dB          -46.47 dBc  -46.49 dBc
+7 kHz      -8.684 dB    -8.638 dB          -42.19 dBc  -42.11 dBc
 =========  ===========  =================  ==========  ================
 
 .. image:: large_signal_frequency.png
 
 Gain and HD3 of a 100 mV peak tone from 100 Hz to 7 kHz at fast_hot. HD3 is
-worst near the band edge, where node mid peaks at 74 mV, and the gain drops
+worst near the band edge, where node mid peaks at 72 mV, and the gain drops
 0.49 dB below the model's AC response at 7 kHz. Up to 6 kHz the gain at this
-level lies 0.09 dB to 0.17 dB above the AC gain instead. The transistors show the
-same at 1 kHz, where the sign-off run's AC response gives -7.567 dB and the
-transient -7.455 dB. The transistor transient at
-7 kHz (``make edge-tone``) gives an AC gain of -7.93 dB, a large-signal gain
-of -8.38 dB, a compression of 0.45 dB and HD3 of -41.7 dBc.
+level lies 0.09 dB to 0.17 dB above the AC gain instead. The transistors show
+the same at 1 kHz, where the fullscale bench gives -7.780 dB in AC and
+-7.671 dB in the transient. The transistor transient at 7 kHz (edge_tone
+bench in the same record) gives an AC gain of -8.18 dB, a large-signal gain
+of -8.64 dB, a compression of 0.45 dB and HD3 of -42.1 dBc.
 
 .. image:: thd_amplitude.png
 
 THD of a 1 kHz tone from 10 mV to 300 mV peak at fast_hot, from the model
 (large-signal record).
-THD reaches 1% at 138 mV peak, which is a dynamic range of 62.4 dB against
+THD reaches 1% at 141 mV peak, which is a dynamic range of 61.9 dB against
 the input-referred noise of the same corner.
 
 Full-scale passband
@@ -427,18 +425,19 @@ gain with the AC gain at the same frequency (sign-off run).
 =========  =========  ==========  ============  ============  ======
 corner     1 kHz, dB  4 kHz, dB   6.5 kHz, dB   7 kHz, dB     spread
 =========  =========  ==========  ============  ============  ======
-tt         -9.434     -10.031     -9.382        -9.977        0.649
-slow_cold  -11.076    -11.679     -10.994       -11.373       0.685
-fast_hot   -7.670     -8.263      -7.738        -8.646        0.976
+tt         -9.435     -10.032     -9.382        -9.973        0.650
+slow_cold  -11.076    -11.680     -10.995       -11.372       0.685
+fast_hot   -7.671     -8.265      -7.737        -8.638        0.967
 =========  =========  ==========  ============  ============  ======
 
-The gain at 7 kHz falls 0.196 dB (tt), 0.078 dB (slow_cold) and 0.459 dB
+The gain at 7 kHz falls 0.194 dB (tt), 0.077 dB (slow_cold) and 0.454 dB
 (fast_hot) below the AC gain, because node mid compresses the gyrator pairs,
 and at fast_hot the gain at 1 kHz and 4 kHz lies about 0.1 dB above the AC
 gain. The spread meets the 1 dB row at every corner, but the plan's budgets
 of 0.15 dB of compression and 0.85 dB of spread are not met at fast_hot (and
 the compression not at tt). This stands in signoff/pending, and the design
-notes give the remedy that was studied.
+notes record the five attempts that were run and why lower D, which met the
+budget, was not kept.
 
 After a 1 kHz tone at 300 mV peak, three times full scale, for 2 ms, the
 tone steps to 100 mV at a zero crossing at code 16. THD over four periods from
@@ -448,9 +447,9 @@ without the overload, in the sign-off run's overload bench.
 =========  ===============  ===================  ==========
 corner     THD plain, dBc   THD recovered, dBc   excess, dB
 =========  ===============  ===================  ==========
-tt         -51.04           -51.04               -0.000
-slow_cold  -46.75           -46.75               -0.001
-fast_hot   -55.37           -55.37               -0.000
+tt         -51.05           -51.05               -0.000
+slow_cold  -46.76           -46.76               -0.001
+fast_hot   -55.38           -55.38               0.000
 =========  ===============  ===================  ==========
 
 No oscillation or latch is left after the overload.
@@ -459,25 +458,25 @@ Matching
 --------
 
 Ten fixed-seed mismatch samples at tt, each trimmed by the full search, from
-the sign-off run. The least mask margin is 0.291 dB and the trimmed edge lies
-between 7.228 kHz and 7.376 kHz. The transistor check kept the model's code
-in nine samples and moved it by one code in sample 4. The check runs in every
+the sign-off run. The least mask margin is 0.287 dB and the trimmed edge lies
+between 7.244 kHz and 7.369 kHz. The transistor check kept the model's code
+in eight samples and moved it by one code in samples 4 and 5. The check runs in every
 sample, because the block benches draw their own mismatch and not the
 filter's.
 
 ======  ==========  ====  =========  ===============
 sample  model code  code  edge, kHz  model error, %
 ======  ==========  ====  =========  ===============
-1       18          18    7.341      0.17
-2       17          17    7.328      0.06
-3       17          17    7.355      0.34
-4       17          18    7.376      0.09
-5       17          17    7.228      0.03
-6       17          17    7.298      0.30
-7       16          16    7.252      0.41
-8       17          17    7.242      0.30
-9       17          17    7.366      0.44
-10      17          17    7.287      0.88
+1       18          18    7.342      0.21
+2       17          17    7.324      0.03
+3       17          17    7.340      0.52
+4       17          18    7.359      0.30
+5       17          18    7.369      0.15
+6       17          17    7.279      0.54
+7       16          16    7.267      0.19
+8       17          17    7.244      0.28
+9       17          17    7.360      0.28
+10      17          17    7.304      0.61
 ======  ==========  ====  =========  ===============
 
 The mismatch bench places 20 bias and trim sets, 140 transconductors each
@@ -487,29 +486,32 @@ mismatch. Two samples at tt in the sign-off run give these sigmas.
 =============================================  ==============
 figure                                         sigma, %
 =============================================  ==============
-Gm, unit transconductor                        1.21 to 1.36
-Gm, gyrator transconductor                     1.23 to 1.36
-Gm, input transconductor                       0.39 to 0.46
-output conductance, unit transconductor        2.41 to 2.52
-output conductance, gyrator transconductor     2.78 to 2.80
-output conductance, input transconductor       1.51 to 2.01
-a-to-b Gm, gyrator cores                       0.533 to 0.547
+Gm, unit transconductor                        1.21 to 1.35
+Gm, gyrator transconductor                     1.22 to 1.36
+Gm, input transconductor                       0.39 to 0.45
+output conductance, unit transconductor        2.40 to 2.50
+output conductance, gyrator transconductor     2.75 to 2.77
+output conductance, input transconductor       1.51 to 1.95
+a-to-b Gm, gyrator cores                       0.506 to 0.524
 =============================================  ==============
 
 ``make montecarlo`` trimmed 1000 model samples at each corner with the sigmas
-of commit a3f95c4, before the present vcm reference and stack, and was not
-run again on this design. Every sample met the specification's limits.
+of the mismatch bench (commit f8004f8). Every sample met the specification's
+limits.
 
 =========  ==============  ===============  ================  ==========  =======
 corner     edge mean, kHz  edge sigma, Hz   least margin, dB  codes       yield
 =========  ==============  ===============  ================  ==========  =======
-tt         7.299           44               0.292             14 to 19    100%
-slow_cold  7.300           41               0.284             25 to 29    100%
-fast_hot   7.299           37               0.300             4 to 9      100%
+tt         7.299           45               0.280             15 to 19    100%
+slow_cold  7.300           40               0.272             25 to 29    100%
+fast_hot   7.299           37               0.285             4 to 8      100%
 =========  ==============  ===============  ================  ==========  =======
 
-On that commit the ten transistor samples at tt gave an edge sigma of 41 Hz
-and a least margin of 0.306 dB, against 44 Hz and 0.292 dB from the model.
+The ten transistor samples at tt of the sign-off run gave an edge sigma of
+44 Hz and a least margin of 0.287 dB, against 45 Hz and 0.280 dB from the
+model. The least margin at fast_hot is 0.038 dB under the nominal filter's,
+slightly more than the 0.033 dB left between the full-scale spread at
+fast_hot and its 1 dB row (Full-scale passband).
 
 .. image:: montecarlo.png
 
@@ -571,22 +573,22 @@ least over the three kinds and the three codes, the others are at code 16.
      - 0.233
      -
    * - least G over output conductance, every kind and code
-     - 198
+     - 197
      - 227
-     - 156
-     - 156
+     - 155
+     - 155
      -
    * - least cascode vds at full-scale swing, over U_T
      - 6.7
      - 6.7
      - 6.3
-     - 6.1
+     - 6.2
      -
    * - least vds over vdss in every output stack, at that swing
      - 1.18
      - 1.36
      - 1.10
-     - 0.85
+     - 1.10
      - U_T
    * - tail headroom, unit
      - 0.345
@@ -671,7 +673,7 @@ Stability and start-up
 Each ladder node's common-mode loops are broken at once at every sense input
 that closes them, at codes 0, 16 and 31, and the characteristics give the
 worst margin. The gyrator core alone, biased at code 16 with its ports loaded
-by capacitors only, keeps 84.6 deg (tt), 85.2 deg (slow_cold) and 84.0 deg
+by capacitors only, keeps 84.7 deg (tt), 85.2 deg (slow_cold) and 84.0 deg
 (fast_hot) in the worse of its two loops, from the core sign-off run.
 
 The filter starts in two ways, and both are rows. The startup bench ramps the
@@ -679,7 +681,7 @@ supply from zero in 1 us and in 1 ms with en high. The startup_enable bench
 holds en low for 1 ms with the supply up, which keeps the supply current
 below 0.5 uA, and then raises en. Each compares the supply current a few
 milliseconds later with its operating-state value. After en rises, the
-supply current spends 40 us (tt), 68 us (slow_cold) and 37 us (fast_hot)
+supply current spends 32 us (tt), 41 us (slow_cold) and 26 us (fast_hot)
 below 95% of its final value.
 
 The start-up circuit pulls the PMOS gate of the constant-gm core low until
@@ -697,8 +699,8 @@ the netlist that ``layout/gyrator_lvs.py`` types out, and the planted layout
 fault caught by LVS.
 
 ==================================  ==========================================
-area                                35,010 um2, 247.3 um by 141.6 um
-extracted wiring capacitance        1,262 fF
+area                                35,205 um2, 247.3 um by 142.4 um
+extracted wiring capacitance        1,292 fF
 devices                             134, with 40 rppd segments and 16 MIM units
 worst LU.b distance (own check)     4.44 um, limit 20 um
 ==================================  ==========================================
@@ -741,13 +743,12 @@ Each block's shortest bench was run once outside CI at the crossings of the
 specified ranges: slow_cold, fast_hot at 1.08 V, and rppd and MIM at the
 opposite corner to the transistors. The trimmed bench also ran with its code
 held at both ends of temperature and supply for each process. All 38 runs
-passed (``make crossings`` on commit 9258c72). With the held code the edge
-lies from 7.173 kHz (fast_hot process, 85 C, 1.08 V) to 7.387 kHz (slow_cold process, -20 C,
-1.32 V), ripple stays at or below 0.699 dB and the mask margin at or above
-0.301 dB. At ff with wcs passives G / g_out is 138, just under the plan's
-150. The gm_block runs of the record were made before the bench held its
-outputs on a buffered copy of vcm, so their stack margins read vcm up to
-36 mV high and are superseded by the Blocks figures. The Crossings record gives every
+passed (``make crossings`` on commit f8004f8). With the held code the edge
+lies from 7.176 kHz (fast_hot process, 85 C, 1.08 V) to 7.389 kHz (slow_cold
+process, -20 C, 1.32 V), ripple stays at or below 0.697 dB and the mask
+margin at or above 0.303 dB. At ff with wcs passives the gyrator pair at
+code 0 sits 0.96 U_T above vdss and G / g_out is 137, under the plan's 1 U_T
+and 150, with a ripple of 0.694 dB there. The Crossings record gives every
 figure and command, with the startup_enable bench at every crossing.
 
 Sign-off
@@ -755,9 +756,7 @@ Sign-off
 
 ``signoff`` is the sign-off command of this machine. Only SIGNOFF PASS, the
 last line of ``signoff run``, is signed off. The figures on this page come
-from the runs below, each made on the commit in its row. The records of
-the Monte Carlo and the large signal were made on an earlier design and are
-named as such where they appear.
+from the runs below, each made on the commit in its row.
 
 .. list-table::
    :header-rows: 1
@@ -772,36 +771,36 @@ named as such where they appear.
      - characteristics, start-up, overload, full scale, power-down, stack,
        matching samples and sigmas, trim law, planted circuit faults, response,
        noise, THD spectrum and trim-law plots
-     - 9258c72
+     - f8004f8
    * - core run
      - ``signoff run signoff/gyrator.toml``
      - DRC, LVS, core phase margin, area, planted layout fault
-     - f77c410
+     - f6e4b8e
    * - crossings
      - ``make -j4 crossings``
      - the Crossings record
-     - 9258c72
+     - f8004f8
    * - block runs
      - ``make blocks CORNER=tt`` (and slow_cold, fast_hot)
      - blocks
-     - 9258c72
+     - f8004f8
    * - output loading
      - ``make loading``
      - ``doc/records/output_loading.csv``
-     - 9258c72
+     - f8004f8
    * - Monte Carlo record
      - ``make montecarlo``
      - ``doc/records/montecarlo.csv``, montecarlo.png
-     - a3f95c4
+     - f8004f8
    * - large-signal record
      - ``make large-signal``
      - ``doc/records/large_signal_frequency.csv``,
        ``doc/records/thd_amplitude.csv`` and their plots
-     - a3f95c4
+     - f8004f8
 
 The response, noise, THD spectrum and trim-law plots were drawn from the
 sign-off run's folder by ``python3 scripts/plot_datasheet.py build/signoff/patgyr doc``.
-The sign-off run took 13 min 52 s on 8 cores, faults included.
+The sign-off run took 11 min 59 s on 8 cores, faults included.
 
 The last lines of the runs:
 

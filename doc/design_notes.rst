@@ -413,27 +413,33 @@ sat 0.24 U_T below vdss. The loads are now 2 um wide (with the cmfb diode
 that they mirror), the tails 14 um long and the cascode replica 13 um long.
 gin, at twice the current, has its own lengths (pair 8 um, tails 10 um,
 replica 20 um), because its pair's drain conductance had set its G / g_out.
-gm_block with vdd at 1.08 V and 1.32 V gives:
+At fast_hot and 1.08 V that left the gyrator tail at code 31 only 26 mV
+(0.85 U_T) above vdss, under the plan's 1 U_T. The gm_block figure had first
+read 1.09 U_T there, because the bench's output holds drew dc current from
+the reference, which has about 1 Mohm of output resistance, and pulled vcm
+up by as much as 36 mV. The holds now sit on a buffered copy of vcm. The
+tails are now 3 um wide at 14 um, which takes that tail to 59 mV above vdss
+and leaves the input noise of a unit cell and G / g_out as they were
+(gm_block, 2 um against 3 um tails). gm_block with vdd at 1.08 V and
+1.32 V gives (sign-off run on f8004f8):
 
 ==================  ===============  ==============  =========
 corner and supply   least margin     least cascode   least
                     above vdss, U_T  vds, U_T        G / g_out
 ==================  ===============  ==============  =========
-tt, 1.08 V          1.18             6.65            198
-tt, 1.32 V          1.18             6.83            196
+tt, 1.08 V          1.18             6.66            197
+tt, 1.32 V          1.18             6.84            196
 slow_cold, 1.08 V   1.36             6.66            227
-slow_cold, 1.32 V   1.37             6.85            225
-fast_hot, 1.08 V    0.85             6.12            156
-fast_hot, 1.32 V    1.10             6.32            156
+slow_cold, 1.32 V   1.37             6.86            225
+fast_hot, 1.08 V    1.10             6.16            155
+fast_hot, 1.32 V    1.10             6.33            155
 ==================  ===============  ==============  =========
 
 The tail headroom at slow_cold and 1.08 V is 0.30 V in gin and 0.35 V in the
-unit gm. The core was redrawn with the new sizes. At fast_hot and 1.08 V the
-least margin, 0.85 U_T, stays under the plan's 1 U_T. The row holds it at or
-above 0. The figures above are from the bench with its output holds on a
-buffered copy of vcm. Without the buffer the holds' dc currents pulled the
-reference, which has about 1 Mohm of output resistance, by up to 36 mV, and the
-bench had read 1.09 U_T there.
+unit gm. The core was redrawn with the wider tails, its two halves 1 um
+further apart. At ff with wcs passives, a crossing, the gyrator pair at
+code 0 sits 0.96 U_T above vdss and its G / g_out is 137, under the plan's
+150, while the ripple there is 0.694 dB (make crossings).
 
 cmfb diode and the core's rows
 ------------------------------
@@ -485,19 +491,79 @@ Full-scale compression
 ----------------------
 
 The fullscale bench, 100 mV peak tones at 1, 4, 6.5 and 7 kHz at the held
-code, gives a spread of 0.649, 0.685 and 0.976 dB (tt, slow_cold, fast_hot),
-within the 1 dB row, with the tone at 7 kHz 0.196, 0.078 and 0.459 dB below
-the AC gain (sign-off run on 9258c72). Before the stack change the figures
-were 0.648, 0.688 and 0.924 dB of spread and 0.215, 0.085 and 0.454 dB at
-7 kHz. The plan's budgets of 0.85 dB of spread and 0.15 dB of compression
-are not met at fast_hot, where the held code runs the lowest current and
-the degeneration factor D is largest, since compression of a degenerated
-weak-inversion pair grows as D cubed. A study on the schematic core raised
-the current of every trimmed gm 1.5 times with R_D 1.55 times longer (D 0.56
-to 0.36 at code 16), which took the fast_hot compression at 7 kHz to 0.14 dB
-and the spread to 0.65 dB (fullscale bench, fast_hot, schematic core). With
-a trim array redone for the wider current range the trimmed bench then
-reached only 0.77 to 1.26 of the code-16 Gm and the held edge at slow_cold
-came to 7.597 kHz, outside the window, because the pairs leave weak
-inversion at the upper codes. The remedy therefore also needs wider pairs and
-a redrawn core. It is not built, and the budget stands in signoff/pending.
+code, gives a spread of 0.650, 0.685 and 0.967 dB (tt, slow_cold, fast_hot),
+within the 1 dB row, with the tone at 7 kHz 0.194, 0.077 and 0.454 dB below
+the AC gain (sign-off run on f8004f8). The plan's budgets of 0.85 dB of
+spread and 0.15 dB of compression are not met at fast_hot, where the held
+code runs the lowest current and the degeneration factor D is largest, and
+the compression is not met at tt. Five attempts were run, each recorded
+below with the bench that gave its figures.
+
+1. Every trimmed gm at 1.5 times the current with R_D 1.55 times longer
+   (D 0.56 to 0.36 at code 16), schematic core: the 7 kHz compression at
+   fast_hot fell to 0.14 dB and the spread to 0.65 dB (fullscale bench). With
+   the four-segment trim array rescaled, the trim reached only 0.77 to 1.26
+   of the code-16 Gm and the held edge at slow_cold came to 7.597 kHz,
+   outside the window.
+2. The same currents with D 0.37 (unit) and 0.39 (gyrator), a trim array of
+   eight four-code segments decoded from trim4 to trim2 (steps 2.13% to
+   2.15%), tails 8 um by 20 um, loads and cmfb diode 4 um wide and gin at
+   3 I_B, on the schematic core of the stack with vcm at vdd / 3. The
+   largest compression was 0.038, 0.018 and 0.092 dB and the spread 0.666,
+   0.666 and 0.635 dB, THD at 1 kHz -64.1, -69.8 and -54.2 dBc. The supply
+   rose from 8.7 uA to 14.0 uA at tt and the input noise from 81.0 to
+   96.7 uVrms at tt and from 90.5 to 121.2 uVrms at slow_cold, over the
+   plan's 100 uVrms (trimmed, fullscale, thd and noise benches).
+3. Wider pairs at the currents of attempt 2: the 7 kHz compression at
+   fast_hot, at a held edge near 7.24 kHz, read 0.160 dB with two 10 um
+   fingers a side, 0.172 dB with four and 0.201 dB with six.
+4. The sizes of attempt 2 on the present vcm reference and stack (gm_block
+   at every corner, 1.08 V and 1.32 V). At code 31, fast_hot and 1.08 V the
+   gyrator tail sat 40 mV (1.30 U_T) below vdss, so the stack_margin row
+   would fail, and the least G / g_out fell to 106 at fast_hot and 127 at
+   tt. Tails of 16 um by 10 um with pairs of 40 um kept that tail 94 mV
+   above vdss but left the pair 28 mV above vdss at code 0 and G / g_out
+   at 84.
+5. Pairs 6, 8 and 10 um long in place of 4 um, on the present design with
+   the schematic core. The 7 kHz compression at fast_hot read 0.267, 0.133
+   and -0.076 dB (fullscale bench), at held codes 7, 8 and 10 against 6.
+   With the 8 um pair the trimmed bench put the transistors' edge 7.2%
+   (fast_hot) and 7.7% (tt) above the model's, the held edges at 7.569 and
+   7.808 kHz, outside the window, and slow_cold out of trim range at
+   code 31. The compression fell with the edge moving up and was not a gain
+   in linearity at a centred edge, and the longer pair was not kept. The
+   edge of the 6 um and 10 um pairs was not run.
+
+Two limits meet here. A degenerated pair has Gm = (1 - D) 2 / R_D, and its
+compression and HD3 grow as D cubed times the square of the swing. Taking
+the fast_hot compression from 0.45 dB to 0.15 dB at the present swing needs
+D near 0.39, so R_D Gm rises from 0.88 to about 1.22 at the same Gm and the
+R_D noise referred to the input rises with it, which attempt 2 measured as
+20% to 34% more input noise. The capacitors, and with them the area, would
+have to grow about 1.4 times to bring the noise back under the plan's
+100 uVrms. Second, the Gm of a degenerated pair moves with its current as
+dGm / Gm = D dI / I, so at D 0.37 the trim needs a current range near 7
+from code 0 to code 31, against 3.2 today. At code 31 the tails then need
+more vdss than 1.08 V leaves them at fast_hot, where vcm is 0.537 V and
+the pair's V_SG is fixed by input and output both sitting at vcm
+(attempt 4). The other remedy of the plan, g / G raised from 1.5 to 2,
+lowers the mid swing to 0.75 times, which by the same square law takes the
+fast_hot compression to about 0.26 dB (scaled, not simulated), at 1.8
+times C_mid. The budget therefore stands in signoff/pending with these
+figures. The fullscale_spread row, which is the specification's 1 dB, is
+met at every corner, with 0.033 dB to spare at fast_hot. The fullscale
+bench runs without mismatch. In the Monte Carlo record the worst of 1000
+model samples at fast_hot loses 0.038 dB of mask margin against the
+nominal filter, so if mismatch moved the full-scale spread by as much, the
+worst such sample would reach about 1.005 dB. That is an estimate, not a
+run, and it is written into the pending item.
+
+Start-up from en at slow_cold
+-----------------------------
+
+With the 3 um tails the startup_enable bench stopped at slow_cold 3.3 us
+after en began to rise, with a time step of 6e-18 s on node en, as the
+core turned on. The deck already used gear integration and tight
+tolerances. Its transient now caps the step at 1 us, and the bench passes
+at every corner with the supply current 32 to 41 us below 95% of its final
+value after en.

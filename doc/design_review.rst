@@ -296,8 +296,8 @@ that the testbenches could not see.
        no bench, and its cascode had 0.082 V across it against a vdss of
        0.133 V. The crossing record read PASS because gm_block had no row.
      - high
-     - vcm is four unit currents into 1.5 R_B, about 0.44 V at 27 C and following U_T, not vdd / 3. The loads are 2 um wide with the cmfb diode, the tails 14 um and the cascode replica 13 um long, and gin has its own pair, tail and replica lengths. The core was redrawn.
-     - Row stack_margin (gm_block.stack_margin_ut over the unit, gyrator and input gm at codes 0, 16 and 31, node swings of 37 mV and 18 mV a side) with vdd at 1.08 V and 1.32 V at every corner: 0.85 U_T at the worst (fast_hot, 1.08 V), under the plan's 1 U_T. ``tests/test_gm_block.py``.
+     - vcm is four unit currents into 1.5 R_B, about 0.44 V at 27 C and following U_T, not vdd / 3. The loads are 2 um wide with the cmfb diode, the tails 3 um by 14 um and the cascode replica 13 um long, and gin has its own pair, tail and replica lengths. The core was redrawn.
+     - Row stack_margin (gm_block.stack_margin_ut over the unit, gyrator and input gm at codes 0, 16 and 31, node swings of 37 mV and 18 mV a side) with vdd at 1.08 V and 1.32 V at every corner: 1.10 U_T at the worst (fast_hot, 1.08 V), over the plan's 1 U_T (sign-off run on f8004f8). ``tests/test_gm_block.py``.
    * - L2
      - At fast_hot a 100 mV tone at 7 kHz came out 0.45 dB below the AC gain
        and the gain expanded by about 0.1 dB at 1 kHz, so the passband at
@@ -307,10 +307,13 @@ that the testbenches could not see.
      - A testbench of 100 mV tones at 1, 4, 6.5 and 7 kHz in one transient at
        the held code. The spread meets the 1 dB row at every corner. The
        plan's budgets of 0.15 dB of compression and 0.85 dB of spread are not
-       met at fast_hot, and the remedy that keeps one D in every trimmed gm
-       is studied, not built (design notes, Full-scale compression).
-     - Row fullscale_spread at every corner, compression printed per tone.
-       The budget stands in signoff/pending.
+       met at fast_hot. Five attempts were run. Lower D in every trimmed gm
+       met the budgets but failed the stack_margin row at fast_hot and 1.08 V
+       and the noise budget, and longer or wider pairs did not help at a
+       centred edge (design notes, Full-scale compression).
+     - Row fullscale_spread at every corner: 0.967 dB at fast_hot (sign-off
+       run on f8004f8), compression printed per tone. The budget stands in
+       signoff/pending with its best figures and attempts.
    * - L3
      - The testbenches searched the trim code at each corner's own temperature
        and supply, where a chip is trimmed once and keeps its code.

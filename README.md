@@ -24,31 +24,31 @@ From the sign-off runs `signoff run signoff/patgyr.toml` and `signoff run signof
 |---|---|---|---|---|---|
 | ripple after trim (dB) | at most 1.0 | 0.683 | 0.692 | 0.677 | extracted core |
 | attenuation from 11 kHz after trim (dB) | at least 20 | 22.94 | 22.94 | 22.94 | extracted core |
-| -1 dB edge after trim, held code (kHz) | 7.081 to 7.519 | 7.283 | 7.344 | 7.221 | extracted core |
-| -1 dB edge at the trim condition, 27 C and 1.2 V (kHz) | | 7.283 | 7.311 | 7.274 | extracted core |
-| -1 dB edge at code 16, before trim (kHz) | reported | 7.144 | 5.954 | 8.666 | extracted core |
+| -1 dB edge after trim, held code (kHz) | 7.081 to 7.519 | 7.286 | 7.345 | 7.224 | extracted core |
+| -1 dB edge at the trim condition, 27 C and 1.2 V (kHz) | | 7.286 | 7.313 | 7.277 | extracted core |
+| -1 dB edge at code 16, before trim (kHz) | reported | 7.146 | 5.956 | 8.670 | extracted core |
 | held trim code | | 17 | 27 | 6 | extracted core |
 | margin to the mask after trim (dB) | at least 0 | 0.317 | 0.308 | 0.323 | extracted core |
-| input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 87.1 | 97.0 | 80.2 | extracted core, .noise |
+| input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 86.7 | 96.7 | 79.7 | extracted core, .noise |
 | THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -52.3 | -60.3 | -46.5 | extracted core |
-| spread of 100 mV tones from 1 kHz to 7 kHz (dB) | at most 1.0 | 0.649 | 0.685 | 0.976 | extracted core |
+| spread of 100 mV tones from 1 kHz to 7 kHz (dB) | at most 1.0 | 0.650 | 0.685 | 0.967 | extracted core |
 | supply current (uA) | at most 50 at tt | 9.21 | | | extracted core |
 | supply current with en low (uA) | at most 1 | 0.019 | 0.0004 | 0.417 | extracted core |
-| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.18 | 1.36 | 0.85 | schematic |
+| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.18 | 1.36 | 1.10 | schematic |
 | common-mode phase margin, worst node (deg) | at least 45 | 79.4 | 80.8 | 77.6 | extracted core |
-| common-mode phase margin, core alone (deg) | at least 45 | 84.6 | 85.2 | 84.0 | extracted core |
+| common-mode phase margin, core alone (deg) | at least 45 | 84.7 | 85.2 | 84.0 | extracted core |
 | bias after a supply ramp, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
 | bias after en rises with the supply up, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
 | THD excess 1 ms after overload (dB) | within 1 | -0.000 | -0.001 | -0.000 | extracted core |
 | model edge against transistors (%) | at most 2 | 0.16 | 0.13 | 0.12 | model against extracted core |
-| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.547 | | | schematic, two mismatch samples |
+| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.524 | | | schematic, two mismatch samples |
 
-Over ten mismatch samples at tt the least mask margin is 0.291 dB and the trimmed edge lies from 7.228 kHz to 7.376 kHz. The full-scale spread meets its row, but the plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.46 dB at 7 kHz) and tt (0.20 dB); it stands in `signoff/pending`. A converter sampling up to 387 kS/s on the outputs keeps 0.2 dB of mask margin at tt (`make loading`).
+Over ten mismatch samples at tt the least mask margin is 0.287 dB and the trimmed edge lies from 7.244 kHz to 7.369 kHz. The full-scale spread meets its row, but the plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.45 dB at 7 kHz) and tt (0.19 dB); it stands in `signoff/pending` with the attempts that the design notes record. A converter sampling up to 389 kS/s on the outputs keeps 0.2 dB of mask margin at tt (`make loading`).
 
 | gyrator core | value |
 |---|---|
-| area | 35,010 um2 (247.3 um by 141.6 um) |
-| extracted wiring capacitance | 1,262 fF |
+| area | 35,205 um2 (247.3 um by 142.4 um) |
+| extracted wiring capacitance | 1,292 fF |
 | DRC errors, LVS | 0, match |
 
 Area, DRC and LVS come from the core sign-off run. The wiring capacitance is summed over the gyrator in the extracted netlist that the sign-off run of the filter simulates.
