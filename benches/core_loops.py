@@ -1,7 +1,7 @@
 from corner import ROOT, Corner, report, simulate
 from wholefilter import MID_CODE, trim_pins
 from loops import BREAK_OPTIONS, break_lines
-from netlists import require_extracted_core
+from netlists import gm_bias_diode, require_extracted_core
 from model import measure, spice
 
 # loops of the core by the pins that sense them and the port pair they drive
@@ -37,7 +37,7 @@ xdut in_p in_n mid_p mid_n {pins['smid_p']} {pins['smid_n']} {pins['sin_p']} {pi
 
 * idle bias legs into diodes, as a transconductor's bias mirror would take them
 .subckt spare port vdd
-xd port port vdd vdd sg13_lv_pmos w=3u l=14u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xd port port vdd vdd {gm_bias_diode()}
 .ends spare
 {chr(10).join(f'xspare_{net} {net} vdd spare' for net in ('g_in', 'c_in', 'g_src', 'g_load', 'g_b1', 'g_b2', 'c_src', 'c_load', 'c_b1', 'c_b2'))}
 {PORT_LOADS}

@@ -2,7 +2,7 @@ import math
 import re
 
 from corner import Corner, simulate
-from netlists import gm_lengths
+from netlists import gm_bias_diode, gm_lengths
 from model import measure, spice
 
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -65,7 +65,7 @@ xtrim2 t0 t1 t2 t3 t4 iref2 gs2 gl2 ga3 ga4 gb3 gb4 cs2 cl2 ca3 ca4 cb3 cb4 vdd 
 * idle bias legs, each into a diode as a gm bias mirror would take it
 """
     for leg in ("gb1", "gb2", "cb1", "cb2", "ga4", "gb3", "gb4", "ca4", "cb3", "cb4"):
-        text += f"xspare_{leg} {leg} {leg} vdd vdd sg13_lv_pmos w=3u l=14u as=1.02p ad=1.02p ps=6.68u pd=6.68u\n"
+        text += f"xspare_{leg} {leg} {leg} vdd vdd {gm_bias_diode()}\n"
 
     text += f"""
 * the output holds sit on a buffered copy of vcm, because their dc currents would pull the reference, which has

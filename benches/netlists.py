@@ -67,6 +67,31 @@ def subckt_body(cell):
     return subckt((ROOT / where).read_text(), cell, where)
 
 
+def gm_bias_diode(text=None):
+    """Model and sizes of the gm cell's bias mirror diode (xbias), with the cell's default parameters filled in.
+
+    Benches end each idle trim leg in this device, so the stand-in keeps the
+    size of the mirror that it replaces.
+    """
+    where = "cells/gm.spice"
+    text = (ROOT / where).read_text() if text is None else text
+    heads = [line.split() for line in statements(text) if line.lower().startswith(".subckt gm ")]
+    if len(heads) != 1:
+        raise RuntimeError(f"{where} holds {len(heads)} subcircuits named gm, expected one")
+    defaults = dict(field.split("=", 1) for field in heads[0] if "=" in field)
+    _, body = subckt(text, "gm", where)
+    found = [line.split() for line in body if line.split()[0].lower() == "xbias"]
+    if len(found) != 1 or len(found[0]) < 6 or found[0][1] != found[0][2]:
+        raise RuntimeError(f"{where}: gm holds no single diode-connected xbias")
+
+    def default(match):
+        if match.group(1) not in defaults:
+            raise RuntimeError(f"{where}: xbias uses {{{match.group(1)}}}, which gm gives no default")
+        return defaults[match.group(1)]
+
+    return re.sub(r"\{(\w+)\}", default, " ".join(found[0][5:]))
+
+
 # core views
 
 def core_view(ports, body, where):

@@ -420,7 +420,7 @@ the reference, which has about 1 Mohm of output resistance, and pulled vcm
 up by as much as 36 mV. The holds now sit on a buffered copy of vcm. The
 tails are now 3 um wide at 14 um, which takes that tail to 59 mV above vdss
 and leaves the input noise of a unit cell and G / g_out as they were
-(gm_block, 2 um against 3 um tails). gm_block with vdd at 1.08 V and
+(gm_block on 0bb4484 with 2 um tails and on f8004f8 with 3 um). gm_block with vdd at 1.08 V and
 1.32 V gives (sign-off run on f8004f8):
 
 ==================  ===============  ==============  =========
@@ -497,7 +497,10 @@ the AC gain (sign-off run on f8004f8). The plan's budgets of 0.85 dB of
 spread and 0.15 dB of compression are not met at fast_hot, where the held
 code runs the lowest current and the degeneration factor D is largest, and
 the compression is not met at tt. Five attempts were run, each recorded
-below with the bench that gave its figures.
+below with the bench that gave its figures. Attempts 1 to 3 ran on a study
+branch of the schematic core, and attempts 4 and 5 on scratch copies of
+0bb4484 and f6e4b8e with the sizes changed. None of their circuits is on
+main, so their figures cannot be rerun from a commit of this repository.
 
 1. Every trimmed gm at 1.5 times the current with R_D 1.55 times longer
    (D 0.56 to 0.36 at code 16), schematic core: the 7 kHz compression at

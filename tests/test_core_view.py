@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -133,3 +134,30 @@ def test_floating_body_nets_are_counted_and_an_open_device_fails():
     with pytest.raises(RuntimeError, match="floats but is a terminal of X2"):
         netlists.floating_nets(body + ["X2 body c vss rppd l=27.5u w=0.5u"], "case")
     assert netlists.floating_nets(["X1 a b vss rppd l=27.5u w=0.5u", "R1 a 0 10k"], "case") == []
+
+
+def test_gm_bias_diode_fills_the_default_length():
+    text = """.subckt gm inp inn outp outn cmc ibias vdd vss lrd=875u ltail=14u
+xbias ibias ibias vdd vdd sg13_lv_pmos w=3u l={ltail} as=1.02p ; comment
+xtailp srcp ibias vdd vdd sg13_lv_pmos w=3u l={ltail}
+.ends
+"""
+    assert netlists.gm_bias_diode(text) == "sg13_lv_pmos w=3u l=14u as=1.02p"
+
+
+def test_gm_bias_diode_matches_the_cell():
+    device = netlists.gm_bias_diode()
+    cell = (ROOT / "cells" / "gm.spice").read_text()
+    width = re.search(r"^xbias ibias ibias vdd vdd sg13_lv_pmos w=(\S+) ", cell, re.MULTILINE).group(1)
+    length = re.search(r"^\.subckt gm .* ltail=(\S+)", cell, re.MULTILINE).group(1)
+    assert device.startswith(f"sg13_lv_pmos w={width} l={length} ")
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt gm a b lrd=1u\nxtailp srcp ibias vdd vdd sg13_lv_pmos w=3u l=14u\n.ends\n",
+    ".subckt gm a b lrd=1u\nxbias ibias other vdd vdd sg13_lv_pmos w=3u l=14u\n.ends\n",
+    ".subckt gm a b lrd=1u\nxbias ibias ibias vdd vdd sg13_lv_pmos w=3u l={ltail}\n.ends\n",
+])
+def test_gm_bias_diode_refuses_a_missing_or_garbled_mirror(text):
+    with pytest.raises(RuntimeError):
+        netlists.gm_bias_diode(text)
