@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from corner import simulate
-from netlists import gm_lengths, mim_instances, mim_sizes, wire_instances
+from netlists import BAND_LINES, band_bits, band_sources, gm_lengths, mim_instances, mim_sizes, wire_instances
 from wholefilter import CODES, LOAD_FARADS, MID_CODE
 
 from model import ladder, spice
@@ -36,7 +36,7 @@ def sizing(instance):
     return "input" if instance == "gm_in" else "gyrator" if instance.startswith("gyr") else "unit"
 
 
-def block_netlist(copies=1):
+def block_netlist(copies=1, band=0):
     """Every gm of the filter with its cmfb on its own bias or trim leg, in copies sets.
 
     Each set has its own bias and trim cell, as one filter has. Inputs sit at
@@ -48,7 +48,8 @@ def block_netlist(copies=1):
     lrd = gm_lengths()
     lrd["input"] = lrd.pop("in")
     lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", "ecm cm 0 vcm 0 1",
-             ".param ain=1 aout=0 code=16",
+             f".param ain=1 aout=0 code=16 band={band}",
+             band_sources(),
              "vdiff diff 0 dc 0",
              "ehalfp halfp cm diff 0 0.5",
              "ehalfn halfn cm diff 0 -0.5"]
@@ -67,16 +68,16 @@ def block_netlist(copies=1):
                   f"xtrim{tag} tr0 tr1 tr2 tr3 tr4 {leg('iref')} "
                   + " ".join(leg(name) for name in ("g_src", "g_load", "g_a1", "g_a2", "g_b1", "g_b2",
                                                      "c_src", "c_load", "c_a1", "c_a2", "c_b1", "c_b2"))
-                  + " vdd vss trim"]
+                  + f" band0 band1 {leg('trim_band0_n')} {leg('trim_band1_n')} vdd vss trim"]
         for instance, gm_bias, cm_bias, _ in INSTANCES:
             key = f"{instance}{tag}"
             keys.append(key)
             lines += [
                 f"vip_{key} ip_{key} halfp dc 0 ac {{ain/2}}",
                 f"vin_{key} in_{key} halfn dc 0 ac {{-ain/2}}",
-                f"xg_{key} ip_{key} in_{key} op_{key} on_{key} cmc_{key} {leg(gm_bias)} vdd vss gm"
+                f"xg_{key} ip_{key} in_{key} op_{key} on_{key} cmc_{key} {leg(gm_bias)} vcm {BAND_LINES} vdd vss gm"
                 f" {lrd[sizing(instance)]}",
-                f"xc_{key} op_{key} on_{key} vcm cmc_{key} {leg(cm_bias)} vdd vss cmfb",
+                f"xc_{key} op_{key} on_{key} vcm cmc_{key} {leg(cm_bias)} {BAND_LINES} vdd vss cmfb",
                 f"vo_{key} op_{key} on_{key} dc 0 ac {{aout}}",
             ]
     return lines, keys
@@ -86,14 +87,15 @@ def code_steps(code):
     return [f"alterparam code={code}", "reset"]
 
 
-def characterise(corner, codes, name="block"):
+def characterise(corner, codes, name="block", band=0):
     """Per-instance transconductance, output admittance and input admittance at 1 kHz for each code.
 
     The input run drives every gm input with 1 V differential against a short
     at the outputs; the output run drives every output pair with 1 V against
     inputs held at vcm. MIMs are measured beside them at the same corner.
     """
-    lines, keys = block_netlist()
+    band_bits(band)
+    lines, keys = block_netlist(band=band)
     for index, (width, length) in enumerate(mim_sizes()):
         lines += [f"vmim{index} mim{index} 0 dc 0 ac {{aout}}", f"xmim{index} mim{index} 0 cap_cmim w={width}u l={length}u"]
 
@@ -106,7 +108,8 @@ def characterise(corner, codes, name="block"):
             control += [f"alterparam code={code}", f"alterparam ain={ain}", f"alterparam aout={aout}", "reset",
                         "ac lin 1 1k 1k", f"wrdata {name}_{run}_{code}.dat {' '.join(vectors)}"]
     control.append(".endc")
-    simulate(corner, name, "patgyr block characterisation", "\n".join(lines + control), filter_cells=False)
+    simulate(corner, name, f"patgyr block characterisation, band code {band}", "\n".join(lines + control),
+             filter_cells=False)
 
     omega = 2 * math.pi * 1e3
     mims = {}
@@ -133,13 +136,13 @@ def admittances(keys, gm_run, out_run, omega):
     return entry
 
 
-def noise_currents(corner, code, name="block_noise"):
+def noise_currents(corner, code, name="block_noise", band=0):
     """White and flicker parts of each gm's differential output noise current at one code.
 
     A current-controlled source turns the current in vo_* into 1 V per uA, so
     .noise reads the output current density of every instance in turn.
     """
-    lines, keys = block_netlist()
+    lines, keys = block_netlist(band=band)
     lines += [f"hnoise_{key} noise_{key} 0 vo_{key} 1meg" for key in keys]
     control = [".control", *code_steps(code)]
     for key in keys:
@@ -171,9 +174,9 @@ def noise_fit(f, psd, key):
     return {"white": float(white), "flicker": float(flicker), "fit_error": error}
 
 
-def transfer_curves(corner, code, name="block_curves", span_v=0.6, step_v=0.005):
+def transfer_curves(corner, code, name="block_curves", span_v=0.6, step_v=0.005, band=0):
     """DC output current of each gm against its differential input, cmfb closed, at one code."""
-    lines, keys = block_netlist()
+    lines, keys = block_netlist(band=band)
     vectors = [f"i(vo_{key})" for key in keys]
     control = [".control", *code_steps(code), f"dc vdiff {-span_v:g} {span_v:g} {step_v:g}",
                f"wrdata {name}.dat {' '.join(vectors)}", ".endc"]
@@ -272,10 +275,10 @@ def trim_law(table):
     return {"gm_code0_ratio": max(low), "gm_code31_ratio": min(high), "gm_step_max_pct": max(step)}
 
 
-def large_signal_inputs(corner, code, table, mims, core):
+def large_signal_inputs(corner, code, table, mims, core, band=0):
     """Element set and DC transfer curves at one code, also kept as curves.json for the model's records."""
     elements = ladder.measured_elements(model_elements(table[code], mims, core))
-    measured = transfer_curves(corner, code)
+    measured = transfer_curves(corner, code, band=band)
     curves = {element: {"v": measured[instance][0].tolist(), "i": measured[instance][1].tolist()}
               for instance, _, _, element in INSTANCES}
     kept = {"corner": corner.name, "code": code, "elements": elements, "curves": curves}

@@ -1,23 +1,27 @@
 from corner import Corner, report, simulate
-from netlists import require_extracted_core
+from netlists import band_pins, require_extracted_core
 from wholefilter import LOAD_FARADS, SOURCE_OHMS, trim_pins
 from loops import broken_filter
 from model import measure, spice
 
 NODES = {"in": ("n1p", "n1n"), "mid": ("n2p", "n2n"), "out": ("outp", "outn")}
 CODES = (0, 16, 31)
+# band code 0 for the locked rows, 3 for the band's own
+BANDS = {0: "", 3: "_band3"}
 
 corner = Corner()
 require_extracted_core(corner)
 figures = {}
-for node, nets in NODES.items():
-    ports, lines, loops = broken_filter(nets)
-    margins = []
-    for code in CODES:
-        pins = dict(zip(ports, ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vdd", *trim_pins(code).split()]))
-        netlist = "\n".join(" ".join(pins.get(net, net) for net in line.split()) for line in lines)
-        name = f"cm_{node}_{code}"
-        body = f"""
+for band, suffix in BANDS.items():
+    for node, nets in NODES.items():
+        ports, lines, loops = broken_filter(nets)
+        margins = []
+        for code in CODES:
+            pins = dict(zip(ports, ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vdd", *trim_pins(code).split(),
+                                    *band_pins(band).split()]))
+            netlist = "\n".join(" ".join(pins.get(net, net) for net in line.split()) for line in lines)
+            name = f"cm_{node}_{code}{suffix}"
+            body = f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ecm cm 0 vcm 0 1
@@ -33,8 +37,9 @@ let loop = -(v({nets[0]}) + v({nets[1]})) / 2
 wrdata {name}.dat loop
 .endc
 """
-        simulate(corner, name, f"patgyr common-mode loops at node {node}, code {code}, {loops} loops broken", body)
-        data = spice.read_wrdata(corner.folder / f"{name}.dat", ["loop"])
-        margins.append(measure.phase_margin_deg(data["frequency"], data["loop"]))
-    figures[f"pm_{node}_deg"] = measure.worst(margins)
+            simulate(corner, name, f"patgyr common-mode loops at node {node}, code {code}, band code {band}, "
+                     f"{loops} loops broken", body)
+            data = spice.read_wrdata(corner.folder / f"{name}.dat", ["loop"])
+            margins.append(measure.phase_margin_deg(data["frequency"], data["loop"]))
+        figures[f"pm_{node}{suffix}_deg"] = measure.worst(margins)
 report(figures)

@@ -2,7 +2,7 @@ import math
 import re
 
 from corner import Corner, simulate
-from netlists import gm_bias_diode, gm_lengths
+from netlists import BAND_LINES, band_sources, gm_bias_diode, gm_lengths
 from model import measure, spice
 
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -50,13 +50,14 @@ def least(figures, pattern):
 def netlist_text(lrd):
     text = f"""
 vsup vdd 0 {{vdd}}
-.param code=16
+.param code=16 band=0
+{band_sources()}
 
 * two bias and trim sets, because one trim cell has only two unit legs of each kind
 xbias1 vdd vcm iref1 g_in c_in vdd 0 bias
-xtrim1 t0 t1 t2 t3 t4 iref1 gs1 gl1 ga1 ga2 gb1 gb2 cs1 cl1 ca1 ca2 cb1 cb2 vdd 0 trim
+xtrim1 t0 t1 t2 t3 t4 iref1 gs1 gl1 ga1 ga2 gb1 gb2 cs1 cl1 ca1 ca2 cb1 cb2 band0 band1 trimb0n1 trimb1n1 vdd 0 trim
 xbias2 vdd vcm2 iref2 g_in2 c_in2 vdd 0 bias
-xtrim2 t0 t1 t2 t3 t4 iref2 gs2 gl2 ga3 ga4 gb3 gb4 cs2 cl2 ca3 ca4 cb3 cb4 vdd 0 trim
+xtrim2 t0 t1 t2 t3 t4 iref2 gs2 gl2 ga3 ga4 gb3 gb4 cs2 cl2 ca3 ca4 cb3 cb4 band0 band1 trimb0n2 trimb1n2 vdd 0 trim
 """
     for bit in range(5):
         text += f"vt{bit} t{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n"
@@ -78,8 +79,8 @@ einpu inpu vcm diffu 0 0.5
 einnu innu vcm diffu 0 -0.5
 vddgu vddgu 0 {{vdd}}
 vddcu vddcu 0 {{vdd}}
-xgu inpu innu outpu outnu cmcu gs1 vddgu 0 gm {lrd['unit']}
-xcu outpu outnu vcm cmcu cs1 vddcu 0 cmfb
+xgu inpu innu outpu outnu cmcu gs1 vcm {BAND_LINES} vddgu 0 gm {lrd['unit']}
+xcu outpu outnu vcm cmcu cs1 {BAND_LINES} vddcu 0 cmfb
 vopu outpu vcmo 0
 vonu outnu vcmo 0
 * noiseless transresistance of 1 megohm on the differential output current
@@ -89,8 +90,8 @@ hnoise noutu 0 poly(2) vopu vonu 0 0.5meg -0.5meg
 ving diffg 0 dc 0 ac 1
 einpg inpg vcm diffg 0 0.5
 einng inng vcm diffg 0 -0.5
-xgg inpg inng outpg outng cmcg ga1 vdd 0 gm {lrd['gyrator']}
-xcg outpg outng vcm cmcg ca1 vdd 0 cmfb
+xgg inpg inng outpg outng cmcg ga1 vcm {BAND_LINES} vdd 0 gm {lrd['gyrator']}
+xcg outpg outng vcm cmcg ca1 {BAND_LINES} vdd 0 cmfb
 vopg outpg vcmo 0
 vong outng vcmo 0
 
@@ -98,8 +99,8 @@ vong outng vcmo 0
 vini diffi 0 dc 0 ac 1
 einpi inpi vcm diffi 0 0.5
 einni inni vcm diffi 0 -0.5
-xgi inpi inni outpi outni cmci g_in vdd 0 gm {lrd['in']}
-xci outpi outni vcm cmci c_in vdd 0 cmfb
+xgi inpi inni outpi outni cmci g_in vcm {BAND_LINES} vdd 0 gm {lrd['in']}
+xci outpi outni vcm cmci c_in {BAND_LINES} vdd 0 cmfb
 vopi outpi vcmo 0
 voni outni vcmo 0
 
@@ -109,8 +110,8 @@ voni outni vcmo 0
     for kind, (sizing, gm_leg, cm_leg, swing) in KINDS.items():
         text += f"""
 vsw_{kind} sw_{kind} 0 dc {2 * swing} ac 1
-xgs_{kind} vcm vcm outp_{kind} outn_{kind} cmc_{kind} {gm_leg} vdd 0 gm {lrd[sizing]}
-xcs_{kind} outp_{kind} outn_{kind} vcm cmc_{kind} {cm_leg} vdd 0 cmfb
+xgs_{kind} vcm vcm outp_{kind} outn_{kind} cmc_{kind} {gm_leg} vcm {BAND_LINES} vdd 0 gm {lrd[sizing]}
+xcs_{kind} outp_{kind} outn_{kind} vcm cmc_{kind} {cm_leg} {BAND_LINES} vdd 0 cmfb
 esp_{kind} outp_{kind} mid_{kind} sw_{kind} 0 0.5
 esn_{kind} mid_{kind} outn_{kind} sw_{kind} 0 0.5
 """
@@ -124,8 +125,8 @@ esn_{kind} mid_{kind} outn_{kind} sw_{kind} 0 0.5
                                                  ("l3", "gl2", "cl2", "unit", "1p"),
                                                  ("y3", "ga3", "ca3", "gyrator", "1p")):
         text += f"""
-xg{suffix} vcm vcm outp{suffix} outn{suffix} cmc{suffix} {gm_leg} vdd 0 gm {lrd[sizing]}
-xc{suffix} senp{suffix} senn{suffix} vcm cmc{suffix} {cm_leg} vdd 0 cmfb
+xg{suffix} vcm vcm outp{suffix} outn{suffix} cmc{suffix} {gm_leg} vcm {BAND_LINES} vdd 0 gm {lrd[sizing]}
+xc{suffix} senp{suffix} senn{suffix} vcm cmc{suffix} {cm_leg} {BAND_LINES} vdd 0 cmfb
 vip{suffix} senp{suffix} outp{suffix} dc 0 ac 1
 vin{suffix} senn{suffix} outn{suffix} dc 0 ac 1
 cp{suffix} outp{suffix} 0 {load}

@@ -92,6 +92,32 @@ def gm_bias_diode(text=None):
     return re.sub(r"\{(\w+)\}", default, " ".join(found[0][5:]))
 
 
+# band code
+
+BANDS = 4
+BAND_LINES = "band0 band0_n band1 band1_n"
+
+
+def band_bits(band):
+    """band0 and band1 of a band code."""
+    if band not in range(BANDS):
+        raise ValueError(f"band code {band!r} outside 0..{BANDS - 1}")
+    return band & 1, band >> 1
+
+
+def band_pins(band):
+    """patgyr's band0 and band1 pins tied to vdd or vss."""
+    return " ".join("vdd" if bit else "vss" for bit in band_bits(band))
+
+
+def band_sources(param="band"):
+    """Sources for the band lines and their complements of a block bench, set by a parameter."""
+    bit0 = f"({param}-2*floor({param}/2))"
+    bit1 = f"floor({param}/2)"
+    return "\n".join([f"vband0 band0 0 {{vdd*{bit0}}}", f"vband0_n band0_n 0 {{vdd*(1-{bit0})}}",
+                      f"vband1 band1 0 {{vdd*{bit1}}}", f"vband1_n band1_n 0 {{vdd*(1-{bit1})}}"])
+
+
 # core views
 
 def core_view(ports, body, where):

@@ -6,7 +6,7 @@ patgyr recovery from a 1 kHz tone at three times full scale
 * supply ramp and tone start together, so start-up is part of the run
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
-xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd patgyr
+xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd vss vss patgyr
 
 * tone envelope per side, 300 mV peak differential for 2 ms, then 100 mV
 * the step ends at a zero crossing of the tone, so the input stays continuous

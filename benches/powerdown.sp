@@ -5,7 +5,7 @@ patgyr supply current with en low
 * the supply ramps from zero with en held low, so nothing but leakage may flow
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
-xdut vdd vss inp inn outp outn vcm vss vss vss vss vss vdd patgyr
+xdut vdd vss inp inn outp outn vcm vss vss vss vss vss vdd vss vss patgyr
 
 ecm cm 0 vcm 0 1
 rsp cm inp 5k

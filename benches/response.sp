@@ -4,7 +4,7 @@ patgyr response at the mid trim code
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd patgyr
+xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd vss vss patgyr
 
 * 10 kohm differential source at vcm
 ecm cm 0 vcm 0 1

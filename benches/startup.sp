@@ -5,7 +5,7 @@ patgyr bias start-up from a supply ramp
 
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vss vss 0 0
-xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd patgyr
+xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd vss vss patgyr
 
 ecm cm 0 vcm 0 1
 rsp cm inp 5k

@@ -7,7 +7,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vss vss 0 0
 ven en_drive 0 dc {vdd} pwl(0 0 1m 0 1.01m {vdd})
 ren en_drive en 1k
-xdut vdd vss inp inn outp outn vcm en vss vss vss vss vdd patgyr
+xdut vdd vss inp inn outp outn vcm en vss vss vss vss vdd vss vss patgyr
 
 ecm cm 0 vcm 0 1
 rsp cm inp 5k

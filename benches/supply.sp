@@ -5,7 +5,7 @@ patgyr supply current after start-up
 * the supply ramps from zero, so the idle state is reached by start-up and not by a dc solution
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
-xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd patgyr
+xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd vss vss patgyr
 
 ecm cm 0 vcm 0 1
 rsp cm inp 5k

@@ -20,7 +20,7 @@ xref vdd vcm iref g_in c_in vdd 0 bias
 xlg_in g_in g_in vddl vddl sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlc_in c_in c_in vddl vddl sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xdut trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 vdd 0 trim
+xdut trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 0 0 band0_n band1_n vdd 0 trim
 
 * consumer diodes, with series sources to read the currents
 .subckt load_unit port vddl

@@ -1,6 +1,7 @@
 import math
 
 from corner import simulate
+from netlists import band_pins
 from model import measure, spice, trim
 
 CODES = trim.CODES
@@ -17,7 +18,7 @@ def trim_pins(code):
     return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(5))
 
 
-def filter_top(code, plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180", supply="dc {vdd}", drive=None):
+def filter_top(code, plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180", supply="dc {vdd}", drive=None, band=0):
     """Whole filter from a 10 kohm differential source at vcm, 2 pF per output.
 
     drive replaces the two source lines from cm to sp and sn when given.
@@ -28,7 +29,7 @@ def filter_top(code, plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180", supply="dc {vd
     return f"""
 vdd vdd 0 {supply}
 vss vss 0 0
-xdut vdd vss inp inn outp outn vcm vdd {trim_pins(code)} patgyr
+xdut vdd vss inp inn outp outn vcm vdd {trim_pins(code)} {band_pins(band)} patgyr
 ecm cm 0 vcm 0 1
 {drive}
 rsp sp inp {half:g}
@@ -38,16 +39,16 @@ cln outn 0 {LOAD_FARADS:g}
 """
 
 
-def filter_response(corner, code, name, extra=""):
+def filter_response(corner, code, name, extra="", band=0):
     """AC response of the whole filter at one code: frequency and gain in dB. extra adds lines to the top."""
-    body = filter_top(code) + extra + f"""
+    body = filter_top(code, band=band) + extra + f"""
 .control
 {SWEEP}
 let gain = db(v(outp) - v(outn))
 wrdata {name}.dat gain
 .endc
 """
-    simulate(corner, name, f"patgyr response at code {code}", body)
+    simulate(corner, name, f"patgyr response at code {code}, band code {band}", body)
     data = spice.read_wrdata(corner.folder / f"{name}.dat", ["gain"])
     return data["frequency"], data["gain"]
 
@@ -67,13 +68,13 @@ wrdata {name}.dat vout vin
     return data["time"], data["vout"], data["vin"]
 
 
-def tone_response(corner, code, name, tone_hz, peak_v, stop_s, step_s, ramp_s=10e-6):
+def tone_response(corner, code, name, tone_hz, peak_v, stop_s, step_s, ramp_s=10e-6, band=0):
     """Transient of the whole filter with a differential tone, from the supply ramp: time, output, input."""
     # supply ramp and tone start together, so start-up is part of the run
     half = peak_v / 2
     top = filter_top(code, plus=f"sin(0 {half:g} {tone_hz:g})", minus=f"sin(0 {-half:g} {tone_hz:g})",
-                     supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
-    title = f"patgyr tone at {tone_hz / 1e3:g} kHz, {peak_v * 1e3:g} mV, code {code}"
+                     supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})", band=band)
+    title = f"patgyr tone at {tone_hz / 1e3:g} kHz, {peak_v * 1e3:g} mV, code {code}, band code {band}"
     return transient(corner, name, title, top, step_s, stop_s)
 
 

@@ -1,5 +1,5 @@
 * cmfb
-.subckt cmfb outp outn vcm cmc ibias vdd vss
+.subckt cmfb outp outn vcm cmc ibias band0 band0_n band1 band1_n vdd vss
 
 * bias mirror, unit of ibias / 4
 xbias1 ibias ibias vdd vdd sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,9 +31,30 @@ xdegn sensen vss refn vdd sg13_lv_pmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u p
 
 * cmc diode
 xdiode cmc cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sized as the gm loads, which mirror it 1:1
+
+* band sections
+* each adds a diode leg as wide as its gm section's loads and a fixed leg carrying their whole current, while
+* the sense pairs stay, so loop gain, crossover and the cmc pole are those of band code 0. scaling only the band-0
+* fixed share by band code + 1 would leave the loads short of the tails' current.
+xfixon_a fixed_a band0_n ibias vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfixoff_a fixed_a band0 vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfixed_a cmc fixed_a vdd vdd sg13_lv_pmos w=4u l=20u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; four units, one ibias
+xdiodeon_a diode_a band0 cmc vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long against leakage from cmc
+xdiodeoff_a diode_a band0_n vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdiode_a cmc diode_a vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfixon_b fixed_b band1_n ibias vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfixoff_b fixed_b band1 vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfixed_b cmc fixed_b vdd vdd sg13_lv_pmos w=8u l=20u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; eight units, two ibias
+xdiodeon_b diode_b band1 cmc vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdiodeoff_b diode_b band1_n vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdiode_b cmc diode_b vss vss sg13_lv_nmos w=4u l=20u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * estimated wire loads, about 0.1 fF per um of route
 cw_sensep sensep vss 2f
 cw_refp refp vss 2f
 cw_sensen sensen vss 2f
 cw_refn refn vss 2f
+cw_fixed_a fixed_a vss 2f
+cw_fixed_b fixed_b vss 2f
+cw_diode_a diode_a vss 1f
+cw_diode_b diode_b vss 1f
 .ends

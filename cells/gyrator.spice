@@ -1,13 +1,14 @@
 * gyrator
-.subckt gyrator in_p in_n mid_p mid_n smid_p smid_n sin_p sin_n vcm ib_fwd ib_back cb_fwd cb_back vdd vss
+.subckt gyrator in_p in_n mid_p mid_n smid_p smid_n sin_p sin_n vcm ib_fwd ib_back cb_fwd cb_back
++ band0 band0_n band1 band1_n vdd vss
 
 * forward, in to mid
-xgm_fwd in_p in_n mid_p mid_n cmc_fwd ib_fwd vdd vss gm lrd=550u
-xcm_fwd smid_p smid_n vcm cmc_fwd cb_fwd vdd vss cmfb
+xgm_fwd in_p in_n mid_p mid_n cmc_fwd ib_fwd vcm band0 band0_n band1 band1_n vdd vss gm lrd=550u
+xcm_fwd smid_p smid_n vcm cmc_fwd cb_fwd band0 band0_n band1 band1_n vdd vss cmfb
 
 * backward, mid to in with the polarity crossed
-xgm_back mid_n mid_p in_p in_n cmc_back ib_back vdd vss gm lrd=550u
-xcm_back sin_p sin_n vcm cmc_back cb_back vdd vss cmfb
+xgm_back mid_n mid_p in_p in_n cmc_back ib_back vcm band0 band0_n band1 band1_n vdd vss gm lrd=550u
+xcm_back sin_p sin_n vcm cmc_back cb_back band0 band0_n band1 band1_n vdd vss cmfb
 
 * the sense inputs are pins, joined to mid and in one level up, so a bench can open either loop outside the core
 

@@ -1,26 +1,26 @@
 * patgyr
-.subckt patgyr vdd vss inp inn outp outn vcm en trim0 trim1 trim2 trim3 trim4
+.subckt patgyr vdd vss inp inn outp outn vcm en trim0 trim1 trim2 trim3 trim4 band0 band1
 
 * reference and trim
 xbias en vcm iref g_in c_in vdd vss bias
 xtrim trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2
-+ c_src c_load c_a1 c_a2 c_b1 c_b2 vdd vss trim
++ c_src c_load c_a1 c_a2 c_b1 c_b2 band0 band1 band0_n band1_n vdd vss trim
 
 * input conversion, untrimmed
-xgm_in inp inn n1p n1n cmc_in g_in vdd vss gm lrd=2219u lpair=8u ltail=10u lref=20u ; at 2 i_b: short tails for headroom, long pair for g_out, long replica to lift the load drains
-xcm_in n1p n1n vcm cmc_in c_in vdd vss cmfb
+xgm_in inp inn n1p n1n cmc_in g_in vcm band0 band0_n band1 band1_n vdd vss gm lrd=2219u lpair=8u ltail=10u lref=20u ; at 2 i_b: short tails for headroom, long pair for g_out, long replica to lift the load drains
+xcm_in n1p n1n vcm cmc_in c_in band0 band0_n band1 band1_n vdd vss cmfb
 
 * source termination
-xgm_src n1n n1p n1p n1n cmc_src g_src vdd vss gm lrd=875u
-xcm_src n1p n1n vcm cmc_src c_src vdd vss cmfb
+xgm_src n1n n1p n1p n1n cmc_src g_src vcm band0 band0_n band1 band1_n vdd vss gm lrd=875u
+xcm_src n1p n1n vcm cmc_src c_src band0 band0_n band1 band1_n vdd vss cmfb
 
 * simulated inductor: in to mid, then mid to out with one port crossed
-xgyr_a n1p n1n n2p n2n n2p n2n n1p n1n vcm g_a2 g_a1 c_a2 c_a1 vdd vss gyrator
-xgyr_b outn outp n2p n2n n2p n2n outn outp vcm g_b2 g_b1 c_b2 c_b1 vdd vss gyrator
+xgyr_a n1p n1n n2p n2n n2p n2n n1p n1n vcm g_a2 g_a1 c_a2 c_a1 band0 band0_n band1 band1_n vdd vss gyrator
+xgyr_b outn outp n2p n2n n2p n2n outn outp vcm g_b2 g_b1 c_b2 c_b1 band0 band0_n band1 band1_n vdd vss gyrator
 
 * load termination
-xgm_load outn outp outp outn cmc_load g_load vdd vss gm lrd=875u
-xcm_load outp outn vcm cmc_load c_load vdd vss cmfb
+xgm_load outn outp outp outn cmc_load g_load vcm band0 band0_n band1 band1_n vdd vss gm lrd=875u
+xcm_load outp outn vcm cmc_load c_load band0 band0_n band1 band1_n vdd vss cmfb
 
 * ladder capacitors and the common-mode pole of in and out, in mim units
 xcaps n1p n1n outp outn vss ladder_caps
@@ -48,6 +48,10 @@ cw_c_a1 c_a1 vss 30f
 cw_c_a2 c_a2 vss 30f
 cw_c_b1 c_b1 vss 30f
 cw_c_b2 c_b2 vss 30f
+cw_band0 band0 vss 60f ; band lines run to every gm and cmfb
+cw_band0_n band0_n vss 60f
+cw_band1 band1 vss 60f
+cw_band1_n band1_n vss 60f
 cw_cmc_in cmc_in vss 3f
 cw_cmc_src cmc_src vss 3f
 cw_cmc_load cmc_load vss 3f

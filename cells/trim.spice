@@ -1,5 +1,5 @@
 * trim
-.subckt trim trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 vdd vss
+.subckt trim trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2 c_src c_load c_a1 c_a2 c_b1 c_b2 band0 band1 band0_n band1_n vdd vss
 
 * segment decode
 xmnor_p1 nor1 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; seg1_n = nor(trim3, trim4)
@@ -24,6 +24,12 @@ xminvb1_p trim1_n trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 xminvb1_n trim1_n trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim1 inverter
 xminvb2_p trim2_n trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim2 inverter
 xminvb2_n trim2_n trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trim2 inverter
+
+* band lines
+xminvband0_p band0_n band0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; band0 inverter
+xminvband0_n band0_n band0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; band0 inverter
+xminvband1_p band1_n band1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; band1 inverter
+xminvband1_n band1_n band1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; band1 inverter
 
 * reference input
 xmref iref iref vdd vdd sg13_lv_pmos w=112u l=8u ng=112 as=21.58p ad=21.28p ps=157.2u pd=154.6u ; 112 fingers carry iref
