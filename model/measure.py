@@ -259,3 +259,62 @@ def highest_rate_hz(rates, margins_db, floor_db):
     low = high - 1
     share = (margins_db[low] - floor_db) / (margins_db[low] - margins_db[high])
     return float(np.exp(np.log(rates[low]) + share * (np.log(rates[high]) - np.log(rates[low]))))
+
+
+def settling(t, v, edges, f0, periods, tolerance):
+    """Recovery and step at each edge of a record, as (seconds, settled after less settled before) pairs.
+
+    The recovery runs from the edge until v stays within tolerance of its
+    settled value up to the next edge. The settled value of an interval is
+    the mean of v over its last whole periods of f0, so a tone riding on v
+    drops out. A record that is not settled over that window, before the
+    first edge as after every other, raises ValueError.
+    """
+    t, v = _sweep(t, v, "settling", positive=False)
+    try:
+        edges = np.asarray(list(edges), dtype=float)
+        f0, tolerance = float(f0), float(tolerance)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"settling: edges, tone or tolerance not numeric ({error})") from None
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"settling: needs one or more finite edge times, got {edges.tolist()}")
+    if not (math.isfinite(f0) and f0 > 0.0 and math.isfinite(tolerance) and tolerance > 0.0):
+        raise ValueError(f"settling: tone {f0} Hz and tolerance {tolerance} must be positive")
+    if not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError(f"settling: periods must be a positive whole number, got {periods}")
+
+    window = periods / f0
+    bounds = np.concatenate([[t[0]], edges, [t[-1]]])
+    if np.any(np.diff(bounds) <= window):
+        raise ValueError(f"settling: edges at {edges.tolist()} leave an interval of the record from "
+                         f"{t[0]:g} to {t[-1]:g} s no longer than the {window:g} s window")
+
+    found, settled = [], []
+    for index, (start, end) in enumerate(zip(bounds[:-1], bounds[1:])):
+        inside = (t > start) & (t < end)
+        times = np.concatenate([[start], t[inside], [end]])
+        values = np.interp(times, t, v)
+
+        # mean over the window by the trapezoid rule, from its start interpolated
+        span = np.concatenate([[end - window], times[times >= end - window]])
+        level = np.interp(span, t, v)
+        settled.append(float(np.sum((level[1:] + level[:-1]) * np.diff(span)) / (2.0 * window)))
+
+        # last exit from the tolerance band, interpolated
+        error = np.abs(values - settled[-1])
+        away = np.flatnonzero(error > tolerance)
+        if away.size == 0:
+            recovery = 0.0
+        elif away[-1] == times.size - 1:
+            raise ValueError(f"settling: {error[-1]:.4g} from the settled value at {end:g} s, "
+                             f"never within {tolerance:g} after {start:g} s")
+        else:
+            last = int(away[-1])
+            share = (error[last] - tolerance) / (error[last] - error[last + 1])
+            recovery = times[last] + share * (times[last + 1] - times[last]) - start
+        if recovery > end - window - start:
+            raise ValueError(f"settling: within {tolerance:g} only {recovery:g} s after {start:g} s, "
+                             f"inside the {window:g} s window of its settled value")
+        if index > 0:
+            found.append((recovery, settled[index] - settled[index - 1]))
+    return found

@@ -312,3 +312,115 @@ def test_gain_at_rejects_bad_input():
         measure.gain_at_db(SWEEP[::-1], g, 7e3)
     with pytest.raises(ValueError):
         measure.gain_at_db(SWEEP, np.where(SWEEP > 2e3, np.nan, g), 7e3)
+
+
+# settling after edges
+
+SETTLE_TONE_HZ = 1e3
+SETTLE_TOLERANCE = 5e-3
+
+
+def settling_record(edges, kicks, taus, steps, stop, ripple=1e-3, seed=5):
+    """0.45 V with a 1 kHz ripple; each edge steps the level and adds a kick that decays with its own tau."""
+    rng = np.random.default_rng(seed)
+    t = np.unique(np.concatenate([[0.0, stop], edges, rng.uniform(0.0, stop, 40000)]))
+    v = 0.45 + ripple * np.sin(2 * math.pi * SETTLE_TONE_HZ * t)
+    for edge, kick, tau, step in zip(edges, kicks, taus, steps):
+        after = t > edge
+        v[after] += step + kick * np.exp(-(t[after] - edge) / tau)
+    return t, v
+
+
+def crossing(edge, kick, tau, ripple=1e-3):
+    """Time after an edge at which the kick and the ripple leave the 5 mV band for the last time."""
+    def excess(x):
+        return abs(kick * math.exp(-x / tau) + ripple * math.sin(2 * math.pi * SETTLE_TONE_HZ * (edge + x))) \
+            - SETTLE_TOLERANCE
+
+    return brentq(excess, tau * math.log(abs(kick) / (SETTLE_TOLERANCE + 2 * ripple)),
+                  tau * math.log(abs(kick) / (SETTLE_TOLERANCE - 2 * ripple)), xtol=1e-12)
+
+
+def test_settling_of_known_exponential():
+    edges, kicks, taus, steps = [2e-3], [0.04], [20e-6], [0.01]
+    t, v = settling_record(edges, kicks, taus, steps, 4e-3)
+    ((recovery, step),) = measure.settling(t, v, edges, SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+    assert crossing(2e-3, 0.04, 20e-6) == pytest.approx(20e-6 * math.log(8.0), rel=0.05)
+    assert recovery == pytest.approx(crossing(2e-3, 0.04, 20e-6), rel=2e-3)
+    assert step == pytest.approx(0.01, abs=1e-6)
+
+
+def test_settling_step_keeps_its_sign():
+    edges = [2e-3]
+    t, v = settling_record(edges, [0.03], [10e-6], [-0.02], 4e-3)
+    ((recovery, step),) = measure.settling(t, v, edges, SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+    assert step == pytest.approx(-0.02, abs=1e-6)
+    assert recovery == pytest.approx(crossing(2e-3, 0.03, 10e-6), rel=2e-3)
+
+
+def test_settling_inside_the_band_is_zero():
+    edges = [2e-3]
+    t, v = settling_record(edges, [0.002], [10e-6], [0.003], 4e-3)
+    ((recovery, step),) = measure.settling(t, v, edges, SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+    assert recovery == 0.0
+    assert step == pytest.approx(0.003, abs=1e-6)
+
+
+@pytest.mark.parametrize("taus", [(10e-6, 40e-6, 20e-6), (40e-6, 20e-6, 10e-6)])
+def test_settling_keeps_each_edge_apart(taus):
+    edges, kicks = [2e-3, 4e-3, 6e-3], [0.05, -0.08, 0.03]
+    t, v = settling_record(edges, kicks, taus, [0.01, -0.02, 0.005], 8e-3)
+    found = measure.settling(t, v, edges, SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+    expected = [crossing(edge, kick, tau) for edge, kick, tau in zip(edges, kicks, taus)]
+    assert [recovery for recovery, _ in found] == pytest.approx(expected, rel=2e-3)
+    assert [step for _, step in found] == pytest.approx([0.01, -0.02, 0.005], abs=1e-6)
+
+
+def test_settling_that_never_ends_fails():
+    edges = [2e-3]
+    t, v = settling_record(edges, [0.04], [20e-6], [0.01], 4e-3)
+    ringing = v + 0.01 * np.cos(2 * math.pi * 3e3 * t) * (t > 2e-3)
+    with pytest.raises(ValueError, match="never within"):
+        measure.settling(t, ringing, edges, SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+    drifting = v + 0.04 * (t - 2e-3) / 2e-3 * (t > 2e-3)
+    with pytest.raises(ValueError, match="never within"):
+        measure.settling(t, drifting, edges, SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+    t, slow = settling_record(edges, [0.6], [0.25e-3], [0.01], 4e-3)
+    with pytest.raises(ValueError, match="inside the"):
+        measure.settling(t, slow, edges, SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+
+
+def test_settling_needs_a_settled_start():
+    t, v = settling_record([2e-3], [0.04], [20e-6], [0.01], 4e-3)
+    drifting = v + 0.02 * (t / 2e-3) * (t < 2e-3)
+    with pytest.raises(ValueError, match="after 0 s"):
+        measure.settling(t, drifting, [2e-3], SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+
+
+def test_settling_rejects_bad_input():
+    t, v = settling_record([2e-3, 4e-3], [0.04, 0.04], [20e-6, 20e-6], [0.01, 0.01], 6e-3)
+    arguments = (SETTLE_TONE_HZ, 1, SETTLE_TOLERANCE)
+    with pytest.raises(ValueError):
+        measure.settling([], [], [2e-3], *arguments)
+    with pytest.raises(ValueError):
+        measure.settling(t, v[:-1], [2e-3], *arguments)
+    with pytest.raises(ValueError, match="strictly increasing"):
+        measure.settling(t[::-1], v, [2e-3], *arguments)
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.settling(t, np.where(t > 3e-3, np.nan, v), [2e-3], *arguments)
+    with pytest.raises(ValueError, match="edge times"):
+        measure.settling(t, v, [], *arguments)
+    with pytest.raises(ValueError, match="not numeric"):
+        measure.settling(t, v, ["2 ms"], *arguments)
+    with pytest.raises(ValueError, match="window"):
+        measure.settling(t, v, [4e-3, 2e-3], *arguments)
+    with pytest.raises(ValueError, match="window"):
+        measure.settling(t, v, [2e-3, 2.5e-3], *arguments)
+    with pytest.raises(ValueError, match="window"):
+        measure.settling(t, v, [2e-3, 7e-3], *arguments)
+    with pytest.raises(ValueError, match="periods"):
+        measure.settling(t, v, [2e-3], SETTLE_TONE_HZ, 1.5, SETTLE_TOLERANCE)
+    with pytest.raises(ValueError, match="positive"):
+        measure.settling(t, v, [2e-3], SETTLE_TONE_HZ, 1, 0.0)
+    with pytest.raises(ValueError, match="not numeric"):
+        measure.settling(t, v, [2e-3], "1 kHz", 1, SETTLE_TOLERANCE)
