@@ -102,11 +102,16 @@ def characterise(corner, codes, name="block", band=0):
     vectors = [f"i(vo_{key})" for key in keys]
     vectors += [f"i(vip_{key})" for key in keys]
     vectors += [f"i(vmim{index})" for index in range(len(mim_sizes()))]
+    # sources are altered in place, because a reset per run parses the whole netlist again
     control = [".control"]
     for code in codes:
+        control += [f"alter vtr{bit} dc = {corner.vdd if code >> bit & 1 else 0:g}" for bit in range(5)]
         for run, (ain, aout) in (("gm", (1, 0)), ("out", (0, 1))):
-            control += [f"alterparam code={code}", f"alterparam ain={ain}", f"alterparam aout={aout}", "reset",
-                        "ac lin 1 1k 1k", f"wrdata {name}_{run}_{code}.dat {' '.join(vectors)}"]
+            for key in keys:
+                control += [f"alter @vip_{key}[acmag] = {ain / 2:g}", f"alter @vin_{key}[acmag] = {-ain / 2:g}",
+                            f"alter @vo_{key}[acmag] = {aout:g}"]
+            control += [f"alter @vmim{index}[acmag] = {aout:g}" for index in range(len(mim_sizes()))]
+            control += ["ac lin 1 1k 1k", f"wrdata {name}_{run}_{code}.dat {' '.join(vectors)}"]
     control.append(".endc")
     simulate(corner, name, f"patgyr block characterisation, band code {band}", "\n".join(lines + control),
              filter_cells=False)

@@ -1,7 +1,7 @@
 from corner import Corner, report, simulate
 from netlists import band_pins, require_extracted_core
 from wholefilter import LOAD_FARADS, SOURCE_OHMS, trim_pins
-from loops import broken_filter
+from loops import broken_filter, closed_loop_nodeset
 from model import measure, spice
 
 NODES = {"in": ("n1p", "n1n"), "mid": ("n2p", "n2n"), "out": ("outp", "outn")}
@@ -21,7 +21,8 @@ for band, suffix in BANDS.items():
                                     *band_pins(band).split()]))
             netlist = "\n".join(" ".join(pins.get(net, net) for net in line.split()) for line in lines)
             name = f"cm_{node}_{code}{suffix}"
-            body = f"""
+            title = f"patgyr common-mode loops at node {node}, code {code}, band code {band}, {loops} loops broken"
+            circuit = f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ecm cm 0 vcm 0 1
@@ -31,15 +32,17 @@ clp outp 0 {LOAD_FARADS:g}
 cln outn 0 {LOAD_FARADS:g}
 vinj inj 0 dc 0 ac 1
 {netlist}
+"""
+            body = circuit + closed_loop_nodeset(corner, f"{name}_closed", title, circuit) + f"""
 .control
 ac dec 40 1 100meg
 let loop = -(v({nets[0]}) + v({nets[1]})) / 2
 wrdata {name}.dat loop
 .endc
 """
-            simulate(corner, name, f"patgyr common-mode loops at node {node}, code {code}, band code {band}, "
-                     f"{loops} loops broken", body)
+            simulate(corner, name, title, body)
             data = spice.read_wrdata(corner.folder / f"{name}.dat", ["loop"])
             margins.append(measure.phase_margin_deg(data["frequency"], data["loop"]))
         figures[f"pm_{node}{suffix}_deg"] = measure.worst(margins)
+figures["pm_band3_deg"] = measure.worst([figures[f"pm_{node}_band3_deg"] for node in NODES])
 report(figures)

@@ -6,13 +6,18 @@ from corner import Corner, report, simulate
 from netlists import core_capacitors, require_extracted_core
 from wholefilter import SOURCE_OHMS, filter_top
 from blocks import INSTANCES, model_elements, noise_currents, sizing
-from trimming import trim_search
-from model import ladder, measure, spice
+from trimming import band_trim, trim_search
+from model import ladder, measure, spice, trim
+
+# band code 3, its ripple edge as the top of the band
+BAND = 3
 
 corner = Corner()
 require_extracted_core(corner)
-figures, table, mims = trim_search(corner)
+kept = {}
+figures, table, mims = trim_search(corner, kept)
 code = figures["code"]
+band_figures = band_trim(corner, BAND, kept["table"], kept["mims"], code)
 
 # transistors
 body = filter_top(code) + """
@@ -44,7 +49,22 @@ np.savetxt(corner.folder / "noise_density.csv",
            np.column_stack([f, data["onoise_spectrum"] / gain, onoise / model_gain]),
            delimiter=",", header="frequency_hz,transistors_v_per_rthz,model_v_per_rthz", comments="")
 
-figures = {"input_uvrms": transistors, "model_input_uvrms": model, "model_noise_ratio": model / transistors,
+# band code 3 on transistors, 100 Hz to its ripple edge
+band_code = band_figures["code"]
+ripple_hz, _, _ = trim.band_mask(BAND)
+body = filter_top(band_code, band=BAND) + f"""
+.control
+noise v(outp, outn) vsp dec 40 10 {2 * ripple_hz:g}
+setplot noise1
+wrdata noise_band{BAND}.dat onoise_spectrum
+.endc
+"""
+simulate(corner, f"noise_band{BAND}", f"patgyr output noise at code {band_code}, band code {BAND}", body)
+data = spice.read_wrdata(corner.folder / f"noise_band{BAND}.dat", ["onoise_spectrum"])
+band_gain = 10 ** (band_figures["passband_db"] / 20)
+band_noise = measure.input_noise_uvrms(data["frequency"], data["onoise_spectrum"], band_gain, f_hi=ripple_hz)
+
+figures = {"input_uvrms": transistors, f"input_band{BAND}_uvrms": band_noise, f"code_band{BAND}": band_code, "model_input_uvrms": model, "model_noise_ratio": model / transistors,
            "code": code}
 for instance, *_ in INSTANCES:
     if instance in ("gm_in", "gm_src", "gyr_a_fwd"):

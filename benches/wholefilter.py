@@ -108,11 +108,12 @@ def tone_sequence_response(corner, code, name, tones, peak_v, step_s, ramp_s=10e
     return (*transient(corner, name, title, top, step_s, ends[-1]), ends)
 
 
-def response_figures(f, gain_db):
+def response_figures(f, gain_db, band=0):
+    ripple_hz, stop_hz, _ = trim.band_mask(band)
     return {
-        "ripple_db": measure.ripple_db(f, gain_db),
-        "atten_db": measure.atten_db(f, gain_db),
-        "edge_khz": measure.edge_hz(f, gain_db) / 1e3,
-        "mask_margin_db": measure.mask_margin_db(f, gain_db),
-        "passband_db": measure.passband_max_db(f, gain_db),
+        "ripple_db": measure.ripple_db(f, gain_db, ripple_hz),
+        "atten_db": measure.atten_db(f, gain_db, stop_hz, ripple_hz),
+        "edge_khz": measure.edge_hz(f, gain_db, ripple_hz) / 1e3,
+        "mask_margin_db": measure.mask_margin_db(f, gain_db, ripple_hz, stop_hz),
+        "passband_db": measure.passband_max_db(f, gain_db, ripple_hz),
     }

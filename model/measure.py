@@ -74,9 +74,9 @@ def edge_hz(f, gain_db, f_hi=7e3):
     return math.exp(x0 + fraction * (x1 - x0))
 
 
-def mask_margin_db(f, gain_db):
-    ripple_margin = RIPPLE_LIMIT_DB - ripple_db(f, gain_db)
-    atten_margin = atten_db(f, gain_db) - ATTEN_LIMIT_DB
+def mask_margin_db(f, gain_db, f_hi=7e3, f_stop=11e3):
+    ripple_margin = RIPPLE_LIMIT_DB - ripple_db(f, gain_db, f_hi)
+    atten_margin = atten_db(f, gain_db, f_stop, f_hi) - ATTEN_LIMIT_DB
     return worst([ripple_margin, atten_margin])
 
 

@@ -34,6 +34,7 @@ class Sample:
     ripple_db: float
     atten_db: float
     mask_margin_db: float
+    band: int = 0
 
     @property
     def trim_failed(self):
@@ -41,10 +42,11 @@ class Sample:
 
     @property
     def passed(self):
+        scale = self.band + 1
         return (not self.trim_failed
                 and self.ripple_db <= measure.RIPPLE_LIMIT_DB
                 and self.atten_db >= measure.ATTEN_LIMIT_DB
-                and EDGE_MIN_KHZ <= self.edge_khz <= EDGE_MAX_KHZ)
+                and EDGE_MIN_KHZ * scale <= self.edge_khz <= EDGE_MAX_KHZ * scale)
 
 
 # tables
@@ -70,7 +72,9 @@ def check_table(table):
     if table.get("codes") != trim.CODES:
         raise ValueError(f"model table: codes is {table.get('codes')!r}, {trim.CODES} expected")
 
-    checked = {"corner": table.get("corner"), "codes": trim.CODES}
+    band = table.get("band", 0)
+    trim.band_mask(band)
+    checked = {"corner": table.get("corner"), "codes": trim.CODES, "band": band}
     for group, names in (("gm", ladder.TRANSCONDUCTANCES), ("g_out", ladder.TRANSCONDUCTANCES),
                          ("capacitances", ladder.CAPACITANCES)):
         given = table.get(group)
@@ -175,6 +179,7 @@ def scaled_table(table, gm_scale, gout_scale):
     return {
         "corner": table["corner"],
         "codes": table["codes"],
+        "band": table["band"],
         "gm": {name: values * gm_scale[name] for name, values in table["gm"].items()},
         "g_out": {name: values * gout_scale[name] for name, values in table["g_out"].items()},
         "capacitances": dict(table["capacitances"]),
@@ -183,14 +188,14 @@ def scaled_table(table, gm_scale, gout_scale):
 
 # trim
 
-def trim_sample(table, target_khz=trim.TARGET_KHZ):
+def trim_sample(table, target_khz=trim.TARGET_KHZ, f_hi=trim.RIPPLE_HZ):
     """Code nearest the target by bisection, with its gain in dB and edge."""
     gains, edges = {}, {}
 
     def edge(code):
         if code not in edges:
             gains[code] = trim.model_gain_db(elements_at(table, code))
-            edges[code] = measure.edge_hz(trim.SWEEP_HZ, gains[code]) / 1e3
+            edges[code] = measure.edge_hz(trim.SWEEP_HZ, gains[code], f_hi) / 1e3
         return edges[code]
 
     # relies on the edge rising with code, which check_table ensures for the trimmed gms
@@ -208,14 +213,17 @@ def trim_sample(table, target_khz=trim.TARGET_KHZ):
 
 
 def measure_sample(table):
-    """Trim one sample and take its edge, ripple, attenuation and mask margin at the kept code."""
-    code, gain, edge = trim_sample(table)
+    """Trim one sample and take its edge, ripple, attenuation and mask margin at the kept code, in its band."""
+    band = table.get("band", 0)
+    ripple_hz, stop_hz, target_khz = trim.band_mask(band)
+    code, gain, edge = trim_sample(table, target_khz, ripple_hz)
     return Sample(
         code=code,
         edge_khz=edge,
-        ripple_db=measure.ripple_db(trim.SWEEP_HZ, gain),
-        atten_db=measure.atten_db(trim.SWEEP_HZ, gain),
-        mask_margin_db=measure.mask_margin_db(trim.SWEEP_HZ, gain),
+        ripple_db=measure.ripple_db(trim.SWEEP_HZ, gain, ripple_hz),
+        atten_db=measure.atten_db(trim.SWEEP_HZ, gain, stop_hz, ripple_hz),
+        mask_margin_db=measure.mask_margin_db(trim.SWEEP_HZ, gain, ripple_hz, stop_hz),
+        band=band,
     )
 
 

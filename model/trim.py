@@ -7,6 +7,11 @@ from . import ladder, measure
 
 CODES = 32
 TARGET_KHZ = 7.3
+BANDS = 4
+
+# band code 0's ripple edge and stopband edge, in Hz
+RIPPLE_HZ = 7e3
+STOP_HZ = 11e3
 GROUPS = {"G": ("G_src", "G_load"), "g": ("g_a1", "g_a2", "g_b1", "g_b2")}
 TRIMMED = GROUPS["G"] + GROUPS["g"]
 
@@ -82,14 +87,29 @@ def model_gain_db(elements):
     return 20.0 * np.log10(np.abs(ladder.response(elements, SWEEP_HZ)))
 
 
-def model_edge_khz(elements):
-    return measure.edge_hz(SWEEP_HZ, model_gain_db(elements)) / 1e3
+def band_mask(band):
+    """Ripple edge and stopband edge in Hz and -1 dB edge target in kHz of a band code.
+
+    Every transconductance scales by band code + 1 while the capacitors
+    stay, so the whole response moves by that factor.
+    """
+    if band not in range(BANDS):
+        raise ValueError(f"band code {band!r} outside 0..{BANDS - 1}")
+    scale = band + 1
+    return RIPPLE_HZ * scale, STOP_HZ * scale, TARGET_KHZ * scale
 
 
-def search(table, fixed, target_khz=TARGET_KHZ):
-    """Code whose model -1 dB edge lies nearest the target, with the edge at every code."""
+def model_edge_khz(elements, f_hi=RIPPLE_HZ):
+    return measure.edge_hz(SWEEP_HZ, model_gain_db(elements), f_hi) / 1e3
+
+
+def search(table, fixed, target_khz=TARGET_KHZ, f_hi=RIPPLE_HZ):
+    """Code whose model -1 dB edge lies nearest the target, with the edge at every code.
+
+    f_hi is the band's ripple edge, up to which the passband maximum is taken.
+    """
     table = expand_table(table)
-    edges = np.array([model_edge_khz(elements_at(table, fixed, code)) for code in range(CODES)])
+    edges = np.array([model_edge_khz(elements_at(table, fixed, code), f_hi) for code in range(CODES)])
     code = int(np.argmin(np.abs(edges - target_khz)))
 
     if code in (0, CODES - 1):

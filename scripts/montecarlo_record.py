@@ -29,6 +29,8 @@ def parse_arguments(argv):
     parser = argparse.ArgumentParser(description="Model Monte Carlo of the trimmed filter at the three corners.")
     parser.add_argument("--table", action="append", required=True, metavar="CORNER=FILE",
                         help="model table of one corner, given once for each of " + ", ".join(CORNERS))
+    parser.add_argument("--band-table", action="append", required=True, metavar="CORNER=FILE",
+                        help="model table of band code 3 at one corner, given once for each corner")
     parser.add_argument("--sigmas", required=True, metavar="FILE", help="log of the mismatch bench")
     parser.add_argument("--transistor-values", required=True, metavar="FILE",
                         help="values.csv of a full sign-off run")
@@ -40,24 +42,30 @@ def parse_arguments(argv):
 
     if arguments.samples < MIN_SAMPLES:
         parser.error(f"--samples must be at least {MIN_SAMPLES}, got {arguments.samples}")
-    tables = {}
-    for entry in arguments.table:
-        corner, separator, path = entry.partition("=")
-        if not separator or not path:
-            parser.error(f"--table takes CORNER=FILE, got {entry!r}")
-        if corner not in CORNERS:
-            parser.error(f"--table: unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
-        if corner in tables:
-            parser.error(f"--table: {corner} is given twice")
-        tables[corner] = path
-    missing = [corner for corner in CORNERS if corner not in tables]
-    if missing:
-        parser.error(f"--table: no table for {', '.join(missing)}")
-    arguments.tables = {corner: tables[corner] for corner in CORNERS}
+    arguments.tables = corner_files(parser, "--table", arguments.table)
+    arguments.band_tables = corner_files(parser, "--band-table", arguments.band_table)
     return arguments
 
 
-def read_tables(paths):
+def corner_files(parser, option, entries):
+    """CORNER=FILE entries of one option, one for each corner."""
+    files = {}
+    for entry in entries:
+        corner, separator, path = entry.partition("=")
+        if not separator or not path:
+            parser.error(f"{option} takes CORNER=FILE, got {entry!r}")
+        if corner not in CORNERS:
+            parser.error(f"{option}: unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+        if corner in files:
+            parser.error(f"{option}: {corner} is given twice")
+        files[corner] = path
+    missing = [corner for corner in CORNERS if corner not in files]
+    if missing:
+        parser.error(f"{option}: no table for {', '.join(missing)}")
+    return {corner: files[corner] for corner in CORNERS}
+
+
+def read_tables(paths, band=0):
     tables = {}
     for corner, path in paths.items():
         try:
@@ -66,7 +74,9 @@ def read_tables(paths):
             fail(f"table of {corner}: {error}")
         if table["corner"] != corner:
             fail(f"{path} is the table of corner {table['corner']!r}, given for {corner}")
-        tables[corner] = table
+        if table["band"] != band:
+            fail(f"{path} is a table of band code {table['band']}, given for band code {band}")
+        tables[corner if band == 0 else f"{corner} band {band}"] = table
     return tables
 
 
@@ -131,6 +141,8 @@ def write_csv(path, arguments, summaries, counts, compared):
         handle.write(f"# {arguments.samples} samples per corner, seed {arguments.seed} at every corner\n")
         for corner, table in arguments.tables.items():
             handle.write(f"# model table {corner}: {table}\n")
+        for corner, table in arguments.band_tables.items():
+            handle.write(f"# model table {corner}, band code 3: {table}\n")
         handle.write(f"# mismatch sigmas: {arguments.sigmas}\n")
         handle.write(f"# transistor values: {arguments.transistor_values}\n")
         writer = csv.writer(handle, lineterminator="\n")
@@ -175,7 +187,7 @@ def plot(path, edges, transistor_edges):
 
 def main(argv):
     arguments = parse_arguments(argv)
-    tables = read_tables(arguments.tables)
+    tables = read_tables(arguments.tables) | read_tables(arguments.band_tables, band=3)
     sigmas = read_sigmas(arguments.sigmas)
     transistors = transistor_samples(arguments.transistor_values)
 
@@ -184,7 +196,8 @@ def main(argv):
         samples = montecarlo.run_corner(table, sigmas, arguments.samples, arguments.seed)
         summaries[corner] = montecarlo.summarize(samples)
         counts[corner] = montecarlo.code_counts(samples)
-        edges[corner] = np.array([sample.edge_khz for sample in samples])
+        if corner in CORNERS:
+            edges[corner] = np.array([sample.edge_khz for sample in samples])
     compared = comparison(summaries["tt"], transistors)
 
     write_csv(arguments.csv, arguments, summaries, counts, compared)
