@@ -30,7 +30,7 @@ pytest: venv
 signoff: venv layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-# gyrator core layout: Magic draws and flattens it, then EXTBlock goes over the 40 rppd bodies
+# gyrator core layout: Magic draws and flattens it, then EXTBlock goes over the 160 rppd bodies
 layout: build/layout/gyrator.gds
 
 build/layout/gyrator.gds: layout/gyrator.tcl layout/extblock.py layout/gyrator_lvs.py \
@@ -40,7 +40,7 @@ build/layout/gyrator.gds: layout/gyrator.tcl layout/extblock.py layout/gyrator_l
 	rm -f build/layout/gyrator_magic.gds build/layout/gyrator.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/gyrator.tcl </dev/null >build/layout/magic.log
-	python3 layout/extblock.py build/layout/gyrator_magic.gds build/layout/gyrator.gds --bodies 40
+	python3 layout/extblock.py build/layout/gyrator_magic.gds build/layout/gyrator.gds --bodies 160
 
 # own measurement of LU.b and the wide-line spacing on the drawn core
 rules: layout

@@ -26,23 +26,26 @@ set deg_w 0.5
 set deg_l 30.0
 set diode_w 2.0
 set diode_l 20.0
+set switch_w 0.5
+set switch_l 1.0
+set pass_l 10.0
 set mim_side 29.22
 
-# floorplan
-set half_height 71.0
-set gm_x 0.0
-set cmfb_x 69.3
-set field_x 122.0
+# floorplan: sections b and a west of the main section, then the strap bus, the cmfb and the MIM field
 set field_y 12.0
 set field_pitch 31.62
 # ring centre line of the devices on the vss rail, above each half's foot
 set foot 1.2
+# ring bottom of the six-unit load stacks, above the foot tracks of the sections
+set loads_floor 7.4
 
 # half-width gate vias, so that source and drain wires pass the gate strips
 set mos {guard 1 viagate 50}
 # stacked devices get their drain vias from this script: a via2 on a generator's via1 strip
 # splits the strip, and the cut arrays of the pieces break V1.b after flattening
 set stack {guard 1 viagate 50 viasrc 0 viadrn 0}
+# switch rows: every finger its own device
+set switch {guard 1 viagate 50 doverlap 0}
 
 # drawing helpers, all in um
 
@@ -125,19 +128,19 @@ proc place {name device x y args} {
     }
 }
 
-# move an instance so that the east or top side of its guard ring lies on a line
+# move an instance so that one side of its guard ring lies on a line
 proc align {name side value} {
-    if {$side eq "east"} {
-        set direction e
-        set distance [expr {$value - [ring_right $name]}]
+    set ring [dict get {east ring_right west ring_left north ring_top south ring_bottom} $side]
+    set distance [expr {$value - [$ring $name]}]
+    if {$side in {east west}} {
+        set direction [expr {$distance < 0 ? "w" : "e"}]
     } else {
-        set direction n
-        set distance [expr {$value - [ring_top $name]}]
+        set direction [expr {$distance < 0 ? "s" : "n"}]
     }
     select cell $name
-    move $direction [um $distance]
+    move $direction [um [expr {abs($distance)}]]
     select clear
-    if {abs([ring_[dict get {e right n top} $direction] $name] - $value) > 0.003} {
+    if {abs([$ring $name] - $value) > 0.003} {
         error "$name: could not move its ring's $side side to $value"
     }
 }
@@ -182,6 +185,36 @@ proc stub {name xend} {
     hwire m3 $y $x $xend
 }
 
+# via2 on a gate contact's own Metal2: a pad of its own would come 0.205 um from the next row's contact
+proc gate_via {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Metal3 from a gate contact to x
+proc gate_stub {name xend} {
+    lassign [pin $name] x y
+    gate_via $x $y
+    hwire m3 $y $x $xend
+}
+
+# a short gate's contacts joined on Metal2, since the lone bottom one is under M2.d
+proc join_gates {name fingers} {
+    for {set i 0} {$i < $fingers} {incr i} {
+        set terminal [expr {$fingers > 1 ? "G$i" : "G"}]
+        lassign [pin $name/$terminal] x y
+        vwire m2 $x [expr {$y - 0.94}] $y 0.2
+    }
+}
+
+# source or drain contact of a switch row down or up to Metal1 at y; Metal1 beside the
+# short gates would come within M1.b of their contacts
+proc tie_via {name y} {
+    lassign [pin $name] x ys
+    vwire m2 $x $ys $y 0.2
+    via via1 $x $y
+}
+
 # source or drain contact joined to its guard ring
 proc tie_ring {name xring {height 0.3}} {
     lassign [pin $name] x y
@@ -214,36 +247,340 @@ proc ring_left {name} {expr {[lindex [bbox $name] 0] + 0.46}}
 proc ring_right {name} {expr {[lindex [bbox $name] 2] - 0.46}}
 
 # bus straps on Metal4, one for each port, labelled at the foot; vss runs between
-# the in and mid pairs to keep the two ladder nodes apart
-set straps {
-    vdd 59.1 in_p 60.2 in_n 60.8 vss 61.8 mid_p 62.8 mid_n 63.4 ib_fwd 64.0 ib_back 64.6
-    cb_fwd 65.2 cb_back 65.8 vcm 66.4 smid_p 67.0 smid_n 67.6 sin_p 68.2 sin_n 68.8
+# the in and mid pairs to keep the two ladder nodes apart. Offsets from the bus's west strap.
+set strap_offsets {
+    vdd 0.0 in_p 1.1 in_n 1.7 vss 2.7 mid_p 3.7 mid_n 4.3 ib_fwd 4.9 ib_back 5.5
+    cb_fwd 6.1 cb_back 6.7 vcm 7.3 smid_p 7.9 smid_n 8.5 sin_p 9.1 sin_n 9.7
+    band0 10.3 band0_n 10.9 band1 11.5 band1_n 12.1
 }
 set strap_top [dict create]
+
+# the bus lies east of the main section, whose west side is known once the sections are drawn
+proc place_bus {gm_x} {
+    global straps strap_offsets bus_x cmfb_x
+    set bus_x [expr {$gm_x + 59.1}]
+    set cmfb_x [expr {$bus_x + 12.6}]
+    set straps [dict create]
+    dict for {net offset} $strap_offsets {
+        dict set straps $net [expr {$bus_x + $offset}]
+    }
+}
 
 proc strap {net} {
     global straps
     dict get $straps $net
 }
 
-# Metal3 on to a strap
-proc to_strap {net y} {
+proc reach_strap {net y} {
     global strap_top
-    set x [strap $net]
-    via via3 $x $y
     if {![dict exists $strap_top $net] || [dict get $strap_top $net] < $y} {
         dict set strap_top $net $y
     }
+}
+
+# Metal3 on to a strap
+proc to_strap {net y} {
+    via via3 [strap $net] $y
+    reach_strap $net $y
 }
 
 proc trunk {x y1 y2} {
     vwire m4 $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}]
 }
 
-# transconductor: rppd R_D on the west, then rows of loads, cascodes, pair and tails
+# Metal5 line of a net: band lines and vcm on slots of their own, the bias lines of the
+# transconductors (west of the bus) and of the cmfb (east of it) sharing the last
+proc m5_y {vdd_y net} {
+    set slot [lsearch {band0 band0_n band1 band1_n vcm} $net]
+    if {$slot < 0} {set slot 5}
+    expr {$vdd_y - 6.0 - 0.6 * $slot}
+}
+
+# Metal5 lines from the bus to every trunk listed in taps
+proc m5_lines {vdd_y} {
+    global taps
+    dict for {net xs} $taps {
+        set y [m5_y $vdd_y $net]
+        lappend xs [strap $net]
+        hwire m5 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        foreach x $xs {via via4 $x $y}
+        reach_strap $net $y
+    }
+}
+
+# band section: the main section's rows at one or two times its width, R_D on the west,
+# switches of the tail and well lines at the head and of the sources and load gates at the foot
+proc section {tag units y0 x0 band band_n ibias} {
+    global mos stack switch tail_w tail_l pair_w pair_l pair_ng casc_w casc_l load_w load_l
+    global rd_w rd_l rd_segments switch_w switch_l pass_l foot loads_floor line taps shared_west cmc_far
+
+    if {$units == 1} {
+        set order {p n}
+        set pair_order {p n n p}
+    } else {
+        set order {p n n p}
+        set pair_order {p n n p p n n p}
+    }
+    set count [expr {[llength $order] + 2}]
+    set last [expr {$count - 1}]
+    set finger_w [expr {$pair_w / $pair_ng}]
+
+    # west trunks
+    set trunk_band_n [expr {$x0 + 0.3}]
+    set trunk_band [expr {$x0 + 0.9}]
+    set trunk_vcm [expr {$x0 + 1.5}]
+    set trunk_ibias [expr {$x0 + 2.1}]
+    foreach net [list $band_n $band vcm $ibias] x [list $trunk_band_n $trunk_band $trunk_vcm $trunk_ibias] {
+        dict lappend taps $net $x
+    }
+
+    # R_D, every chain of the section in one array
+    set segments [expr {$rd_segments * $units}]
+    place ${tag}_rd rppd [expr {$x0 + 2.9}] $y0 w $rd_w l $rd_l nx $segments bar 0 guard 1 vias 0
+    set pair_x [expr {[lindex [bbox ${tag}_rd] 2] + 2.46}]
+    set east [expr {$pair_x + 8.12 * ([llength $pair_order] - 1) + 5.4}]
+    set trunk_srcp [expr {$east + 0.7}]
+    set trunk_srcn [expr {$east + 1.3}]
+    set trunk_dropp [expr {$east + 1.9}]
+    set trunk_dropn [expr {$east + 2.5}]
+    if {![info exists shared_west]} {
+        set shared_west [expr {$pair_x + 0.3}]
+    }
+
+    # foot tracks around the cmc line
+    set cmc_y [dict get $line cmc_y]
+    set foot_y [dict create band_n [expr {$cmc_y - 2.4}] band [expr {$cmc_y - 1.8}] vcm [expr {$cmc_y - 1.2}] \
+        load [expr {$cmc_y - 0.6}] srcp [expr {$cmc_y + 0.6}] srcn [expr {$cmc_y + 1.2}]]
+
+    # loads, dummies at the ends
+    place ${tag}_load sg13_lv_nmos $east [expr {$y0 + $loads_floor}] w $load_w l $load_l m $count {*}$stack
+    face_east ${tag}_load $east
+    if {![dict exists $line loads_top]} {
+        dict set line loads_top [ring_top ${tag}_load]
+    }
+    set loads_top [dict get $line loads_top]
+    align ${tag}_load north $loads_top
+    set left [ring_left ${tag}_load]
+    set right [ring_right ${tag}_load]
+    for {set i 1} {$i < $last} {incr i} {tie_ring ${tag}_load/S$i $left}
+    foreach i [list 0 $last] {tie_stacked_dummy ${tag}_load $i $left $right}
+    vwire m2 [px ${tag}_load/G1] [py ${tag}_load/G1] [py ${tag}_load/G[expr {$last - 1}]]
+
+    # cascodes, dummies at the ends; the two-unit row sits 3.5 um in, where its drops miss the pair's drains
+    set c3 [expr {$loads_top + 0.45}]
+    set offset [expr {$units == 1 ? 2.65 : 3.5}]
+    place ${tag}_casc sg13_lv_nmos [expr {$pair_x + $offset}] [expr {$loads_top + 2.25}] \
+        w $casc_w l $casc_l nf $count doverlap 0 {*}$mos
+    tie_dummy ${tag}_casc 0
+    tie_dummy ${tag}_casc $last
+    tie_ring ${tag}_casc/D0 [ring_left ${tag}_casc]
+    tie_ring ${tag}_casc/[expr {$last % 2 ? "D" : "S"}]$last [ring_right ${tag}_casc]
+    set casc_top [ring_top ${tag}_casc]
+
+    # input pair in common centroid, each finger in its own well
+    set c2 [expr {$casc_top + 0.45}]
+    set i 0
+    foreach side $pair_order {
+        place ${tag}_pair$i sg13_lv_pmos [expr {$pair_x + 8.12 * $i}] [expr {$casc_top + 2.25}] \
+            w $finger_w l $pair_l {*}$mos
+        incr i
+    }
+    set pair_top [ring_top ${tag}_pair0]
+    if {![dict exists $line pair_top]} {
+        dict set line pair_top $pair_top
+    }
+    if {abs($pair_top - [dict get $line pair_top]) > 0.003} {
+        error "$tag: pair row at $pair_top, off the common line"
+    }
+
+    # R_D chains, both ends of each at the top
+    align ${tag}_rd north $pair_top
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        if {$i % $rd_segments == $rd_segments - 1} continue
+        set end [expr {$i % 2 ? "R1" : "R2"}]
+        lassign [pin ${tag}_rd/${end}_$i] x y
+        hwire m1 $y $x [px ${tag}_rd/${end}_[expr {$i + 1}]]
+    }
+
+    # tails, dummies at the ends
+    place ${tag}_tail sg13_lv_pmos $east [expr {$pair_top + 4.2}] w $tail_w l $tail_l m $count {*}$stack
+    face_east ${tag}_tail $east
+    if {![dict exists $line vdd_y]} {
+        dict set line vdd_y [ring_top ${tag}_tail]
+    }
+    set vdd_y [dict get $line vdd_y]
+    align ${tag}_tail north $vdd_y
+    set left [ring_left ${tag}_tail]
+    set right [ring_right ${tag}_tail]
+    for {set i 1} {$i < $last} {incr i} {tie_ring ${tag}_tail/S$i $left}
+    foreach i [list 0 $last] {tie_stacked_dummy ${tag}_tail $i $left $right}
+    vwire m2 [px ${tag}_tail/G1] [py ${tag}_tail/G1] [py ${tag}_tail/G[expr {$last - 1}]]
+    rail_taps ${tag}_tail top
+
+    # C1: srcp, srcn, inn, inp, wellp, welln; C2: vcas, outn, outp; C3: dropp, dropn
+    set c1 [expr {$pair_top + 0.45}]
+    set track [dict create srcp $c1 srcn [expr {$c1 + 0.6}] inn [expr {$c1 + 1.2}] inp [expr {$c1 + 1.8}] \
+        wellp [expr {$c1 + 2.4}] welln [expr {$c1 + 3.0}] vcas $c2 outn [expr {$c2 + 0.6}] \
+        outp [expr {$c2 + 1.2}] dropp $c3 dropn [expr {$c3 + 1.2}]]
+    set reach [dict create]
+
+    set ends [list 0 srcp [expr {$rd_segments - 1}] srcn]
+    if {$units == 2} {
+        lappend ends $rd_segments srcn [expr {2 * $rd_segments - 1}] srcp
+    }
+    foreach {segment net} $ends {
+        lassign [pin ${tag}_rd/R1_$segment] x ye
+        set y [dict get $track $net]
+        via via1 $x $ye
+        vwire m2 $x $ye $y 0.2
+        via via2 $x $y
+        dict lappend reach $net $x
+    }
+
+    # pair: sources, gates and drains to their tracks, each ring up to its well line
+    set i 0
+    foreach side $pair_order {
+        set name ${tag}_pair$i
+        drop $name/S [dict get $track src$side]
+        dict lappend reach src$side [px $name/S]
+        drop $name/G [dict get $track [expr {$side eq "p" ? "inn" : "inp"}]]
+        drop $name/D [dict get $track out$side]
+        set x [expr {[ring_left $name] + 1.15}]
+        set y [dict get $track well$side]
+        via via1 $x [expr {$pair_top + 0.15}]
+        vwire m2 $x [expr {$pair_top + 0.15}] $y 0.2
+        via via2 $x $y
+        dict lappend reach well$side $x
+        incr i
+    }
+
+    set i 1
+    foreach side $order {
+        drop ${tag}_casc/D$i [dict get $track out$side]
+        drop ${tag}_casc/G$i [dict get $track vcas]
+        drop ${tag}_casc/S$i [dict get $track drop$side]
+        dict lappend reach drop$side [px ${tag}_casc/S$i]
+        stub ${tag}_tail/D$i [set trunk_src$side]
+        via via3 [set trunk_src$side] [py ${tag}_tail/D$i]
+        stub ${tag}_load/D$i [set trunk_drop$side]
+        via via3 [set trunk_drop$side] [py ${tag}_load/D$i]
+        incr i
+    }
+
+    # head switches: tailoff, tailon, wellp, liftp, welln, liftn
+    set name ${tag}_head
+    place $name sg13_lv_pmos [expr {$x0 + 3.5}] $y0 w $switch_w l $switch_l nf 6 {*}$switch
+    align $name north $vdd_y
+    rail_taps $name top
+    join_gates $name 6
+    set gate ${tag}_tail/G[expr {$last - 1}]
+    set head_y [dict create band_n [expr {$vdd_y - 2.3}] band [expr {$vdd_y - 2.9}] \
+        ibias [expr {$vdd_y - 3.5}] tail [py $gate]]
+    foreach {terminal net} {D0 tail G0 band S0 vdd S1 ibias G1 band_n D1 tail D2 wellp G2 band_n S2 srcp
+                            S3 vdd G3 band D3 wellp D4 welln G4 band_n S4 srcn S5 vdd G5 band D5 welln} {
+        if {$net eq "vdd"} {
+            tie_via $name/$terminal [expr {$vdd_y + 0.45}]
+        } elseif {[dict exists $head_y $net]} {
+            drop $name/$terminal [dict get $head_y $net]
+        } else {
+            drop $name/$terminal [dict get $track $net]
+            dict lappend reach $net [px $name/$terminal]
+        }
+    }
+    gate_via [px $gate] [py $gate]
+    hwire m3 [py $gate] [px $name/D0] [px $gate]
+    hwire m3 [dict get $head_y band_n] $trunk_band_n [px $name/G4]
+    hwire m3 [dict get $head_y band] $trunk_band [px $name/G5]
+    hwire m3 [dict get $head_y ibias] $trunk_ibias [px $name/S1]
+
+    # foot switches: holdp, holdn, loadoff in one row, the long loadon beside it
+    set name ${tag}_hold
+    place $name sg13_lv_nmos [expr {$x0 + 3.5}] [expr {$y0 + $foot}] w $switch_w l $switch_l nf 3 {*}$switch
+    rail_taps $name bottom
+    join_gates $name 3
+    set pass ${tag}_pass
+    place $pass sg13_lv_nmos [expr {$x0 + 11.5}] [expr {$y0 + $foot}] w $switch_w l $pass_l {*}$switch
+    rail_taps $pass bottom
+    join_gates $pass 1
+    foreach {terminal net} {D0 srcp G0 band_n S0 vcm S1 vcm G1 band_n D1 srcn D2 load G2 band_n S2 vss} {
+        if {$net eq "vss"} {
+            tie_via $name/$terminal [expr {$y0 + $foot - 0.45}]
+        } else {
+            drop $name/$terminal [dict get $foot_y $net]
+        }
+    }
+    drop $pass/D [dict get $foot_y load]
+    drop $pass/G [dict get $foot_y band]
+    drop $pass/S $cmc_y
+    if {![info exists cmc_far]} {
+        set cmc_far [px $pass/S]
+    }
+    hwire m3 [dict get $foot_y band_n] $trunk_band_n [px $name/G2]
+    hwire m3 [dict get $foot_y band] $trunk_band [px $pass/G]
+    hwire m3 [dict get $foot_y vcm] $trunk_vcm [px $name/S1]
+    hwire m3 [dict get $foot_y srcp] [px $name/D0] $trunk_srcp
+    hwire m3 [dict get $foot_y srcn] [px $name/D1] $trunk_srcn
+
+    # load gates: from the gate line west, then down to the foot
+    set x_load [expr {[ring_left ${tag}_load] - 1.0}]
+    set y [py ${tag}_load/D2]
+    via via2 [px ${tag}_load/G2] $y
+    hwire m3 $y $x_load [px ${tag}_load/G2]
+    set y_foot [dict get $foot_y load]
+    hwire m3 $y_foot [px $name/D2] $x_load
+    via via3 $x_load $y
+    via via3 $x_load $y_foot
+    trunk $x_load $y_foot $y
+
+    # local tracks and trunks
+    foreach net {srcp srcn dropp dropn} {
+        set y [dict get $track $net]
+        hwire m3 $y [tcl::mathfunc::min {*}[dict get $reach $net]] [set trunk_$net]
+        via via3 [set trunk_$net] $y
+    }
+    foreach net {wellp welln} {
+        set xs [dict get $reach $net]
+        hwire m3 [dict get $track $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    foreach side {p n} {
+        set tails {}
+        set loads {}
+        set i 1
+        foreach unit $order {
+            if {$unit eq $side} {
+                lappend tails [py ${tag}_tail/D$i]
+                lappend loads [py ${tag}_load/D$i]
+            }
+            incr i
+        }
+        set y [dict get $foot_y src$side]
+        via via3 [set trunk_src$side] $y
+        trunk [set trunk_src$side] $y [tcl::mathfunc::max {*}$tails]
+        trunk [set trunk_drop$side] [tcl::mathfunc::min {*}$loads] [dict get $track drop$side]
+    }
+    foreach net {band_n band} {
+        set x [set trunk_$net]
+        foreach y [list [dict get $foot_y $net] [dict get $head_y $net]] {via via3 $x $y}
+        trunk $x [dict get $foot_y $net] [dict get $head_y $net]
+    }
+    via via3 $trunk_vcm [dict get $foot_y vcm]
+    trunk $trunk_vcm [dict get $foot_y vcm] [m5_y $vdd_y vcm]
+    via via3 $trunk_ibias [dict get $head_y ibias]
+    trunk $trunk_ibias [dict get $head_y ibias] [m5_y $vdd_y $ibias]
+
+    # vss: the load and cascode rings down to the rail, R_D's ring to the cascodes'
+    set rail_y [expr {$y0 + $foot - 0.45}]
+    vwire m1 [expr {$east - 1.0}] $rail_y [ring_bottom ${tag}_load] 0.6
+    vwire m1 [expr {[ring_left ${tag}_casc] + 1.0}] $rail_y [ring_bottom ${tag}_casc] 0.6
+    hwire m1 [expr {[ring_bottom ${tag}_casc] + 1.0}] [ring_right ${tag}_rd] [ring_left ${tag}_casc] 0.6
+
+    return [expr {$trunk_dropn + 0.65}]
+}
+
+# main section: rppd R_D on the west, then rows of loads, cascodes, pair and tails on the lines of the sections
 proc gm {tag y0 inp inn outp outn ibias} {
     global mos stack tail_w tail_l pair_w pair_l pair_ng casc_w casc_l load_w load_l
-    global loadref_w loadref_l rd_w rd_l rd_segments gm_x foot diode_w
+    global loadref_w loadref_l rd_w rd_l rd_segments gm_x foot diode_w line shared_west
 
     # rows end here, east of R_D and the pair row
     set east [expr {$gm_x + 53.88}]
@@ -265,11 +602,15 @@ proc gm {tag y0 inp inn outp outn ibias} {
     set dropref_y [expr {$loadref_top + 0.6}]
     set vcas_low [expr {$loadref_top + 1.2}]
     set cmc_y [expr {$loadref_top + 1.8}]
+    if {abs($cmc_y - [dict get $line cmc_y]) > 0.003} {
+        error "$tag: cmc line at $cmc_y, off the sections' foot tracks"
+    }
 
     # loads: dummy, loadp, loadn, dummy
     place ${tag}_load sg13_lv_nmos $east [expr {$loadref_top + 2.7}] \
         w $load_w l $load_l m 4 {*}$stack
     face_east ${tag}_load $east
+    align ${tag}_load north [dict get $line loads_top]
     set left [ring_left ${tag}_load]
     set right [ring_right ${tag}_load]
     foreach i {1 2} {tie_ring ${tag}_load/S$i $left}
@@ -300,12 +641,15 @@ proc gm {tag y0 inp inn outp outn ibias} {
         tie_ring $name/S [ring_right $name]
     }
     set pair_top [ring_top ${tag}_pair0]
+    if {abs($pair_top - [dict get $line pair_top]) > 0.003} {
+        error "$tag: pair row at $pair_top, off the sections' line"
+    }
 
     # R_D, both ends at the top beside the pair's sources
     set c1 [expr {$pair_top + 0.45}]
     place ${tag}_rd rppd [expr {$gm_x + 0.96}] $y0 \
         w $rd_w l $rd_l nx $rd_segments bar 0 guard 1 vias 0
-    align ${tag}_rd top $pair_top
+    align ${tag}_rd north $pair_top
     for {set i 0} {$i < $rd_segments - 1} {incr i} {
         set end [expr {$i % 2 ? "R1" : "R2"}]
         lassign [pin ${tag}_rd/${end}_$i] x y
@@ -313,9 +657,10 @@ proc gm {tag y0 inp inn outp outn ibias} {
     }
 
     # tails: dummy, tailp, bias, tailc, tailn, dummy
-    place ${tag}_tail sg13_lv_pmos $east [expr {$pair_top + 3.0}] \
+    place ${tag}_tail sg13_lv_pmos $east [expr {$pair_top + 4.2}] \
         w $tail_w l $tail_l m 6 {*}$stack
     face_east ${tag}_tail $east
+    align ${tag}_tail north [dict get $line vdd_y]
     set left [ring_left ${tag}_tail]
     set right [ring_right ${tag}_tail]
     foreach i {1 2 3 4} {tie_ring ${tag}_tail/S$i $left}
@@ -346,8 +691,8 @@ proc gm {tag y0 inp inn outp outn ibias} {
     }
     hwire m3 $srcp [px ${tag}_rd/R1_0] $trunk_srcp
     hwire m3 $srcn [px ${tag}_rd/R1_$last] $trunk_srcn
-    hwire m3 $in_n [px ${tag}_pair0/G] [strap $inn]
-    hwire m3 $in_p [px ${tag}_pair1/G] [strap $inp]
+    hwire m3 $in_n $shared_west [strap $inn]
+    hwire m3 $in_p $shared_west [strap $inp]
     to_strap $inn $in_n
     to_strap $inp $in_p
 
@@ -360,9 +705,9 @@ proc gm {tag y0 inp inn outp outn ibias} {
     drop ${tag}_casc/D1 $out_p
     drop ${tag}_casc/D3 $out_n
     foreach terminal {D2 G1 G2 G3} {drop ${tag}_casc/$terminal $vcas}
-    hwire m3 $vcas [px ${tag}_casc/G1] $trunk_vcas
-    hwire m3 $out_n [px ${tag}_pair1/D] [strap $outn]
-    hwire m3 $out_p [px ${tag}_pair0/D] [strap $outp]
+    hwire m3 $vcas $shared_west $trunk_vcas
+    hwire m3 $out_n $shared_west [strap $outn]
+    hwire m3 $out_p $shared_west [strap $outp]
     to_strap $outn $out_n
     to_strap $outp $out_p
 
@@ -410,7 +755,7 @@ proc gm {tag y0 inp inn outp outn ibias} {
     foreach y [list $top $vcas $vcas_low] {via via3 $trunk_vcas $y}
     trunk $trunk_vcas $vcas_low $top
 
-    # cmc: from the loads' gate line west, down past the loadref and east under the loads
+    # cmc: from the loads' gate line west, then down to the cmc line past the loadref
     set x [expr {[ring_left ${tag}_load] - 1.0}]
     set y [py ${tag}_load/D2]
     via via2 [px ${tag}_load/G2] $y
@@ -418,7 +763,6 @@ proc gm {tag y0 inp inn outp outn ibias} {
     via via3 $x $y
     via via3 $x $cmc_y
     trunk $x $cmc_y $y
-    set cmc_west $x
 
     # vss: the rings joined on Metal1 to the loadref ring on the rail
     set x [expr {$east - 1.0}]
@@ -427,7 +771,7 @@ proc gm {tag y0 inp inn outp outn ibias} {
     set y [expr {[ring_bottom ${tag}_casc] + 1.0}]
     hwire m1 $y [ring_right ${tag}_rd] [ring_left ${tag}_casc] 0.6
 
-    return [list $vdd_y $cmc_y $cmc_west]
+    return [list $vdd_y $cmc_y]
 }
 
 # common-mode feedback: bias stack on top, degeneration, sense row, cmc diode on the vss rail
@@ -483,7 +827,7 @@ proc cmfb {tag y0 vdd_y cmc_y outp outn ibias} {
 
     # bias stack: dummy, fixed1, tailsp, tailrp, bias1..4, tailrn, tailsn, fixed2, dummy
     place ${tag}_mirror sg13_lv_pmos $x_dev $y0 w $mirror_w l $mirror_l m 12 {*}$stack
-    align ${tag}_mirror top $vdd_y
+    align ${tag}_mirror north $vdd_y
     set left [ring_left ${tag}_mirror]
     set right [ring_right ${tag}_mirror]
     for {set i 1} {$i < 11} {incr i} {
@@ -569,14 +913,144 @@ proc cmfb {tag y0 vdd_y cmc_y outp outn ibias} {
     to_strap $ibias $y
 
     # trunks
-    trunk $trunk_cmc [expr {min($cmc, $cmc_y)}] [py ${tag}_mirror/D10]
-    via via3 $trunk_cmc $cmc
-    via via3 $trunk_cmc $cmc_y
+    # cmc also runs up to the top dummy row, where it crosses to the band legs
+    set bridge [py ${tag}_mirror/G11]
+    trunk $trunk_cmc [expr {min($cmc, $cmc_y)}] $bridge
+    foreach y [list $cmc $cmc_y $bridge] {via via3 $trunk_cmc $y}
     trunk $trunk_sensep [dict get $node_y sensep] [py ${tag}_mirror/D2]
     trunk $trunk_refp [dict get $node_y refp] [py ${tag}_mirror/D3]
     trunk $trunk_refn [dict get $node_y refn] [py ${tag}_mirror/D8]
     trunk $trunk_sensen [dict get $node_y sensen] [py ${tag}_mirror/D9]
-    return $trunk_cmc
+    return [list $trunk_cmc $deg_top]
+}
+
+# band legs of a cmfb: fixed legs beside the bias stack on its rows, diode legs above the
+# degeneration, their switches between, every line on a trunk east of the fixed legs
+proc cmfb_bands {tag y0 vdd_y trunk_cmc deg_top ibias} {
+    global stack switch mirror_w mirror_l diode_w diode_l switch_w switch_l pass_l taps
+
+    # fixed legs: b b a a b b b b a a b b between dummies
+    set name ${tag}_fixed
+    set x [expr {[lindex [bbox ${tag}_mirror] 2] + 1.5}]
+    place $name sg13_lv_pmos $x $y0 w $mirror_w l $mirror_l m 14 {*}$stack
+    select cell $name
+    sideways
+    select clear
+    align $name west [expr {$x + 0.46}]
+    align $name north $vdd_y
+    rail_taps $name top
+    set left [ring_left $name]
+    set right [ring_right $name]
+    for {set i 1} {$i < 13} {incr i} {tie_ring $name/S$i $left}
+    foreach i {0 13} {tie_stacked_dummy $name $i $left $right}
+
+    set trunk [dict create]
+    set x [expr {$right + 1.0}]
+    foreach net [list cmc fixed_a fixed_b diode_a diode_b $ibias band0 band0_n band1 band1_n] {
+        dict set trunk $net $x
+        set x [expr {$x + 0.6}]
+    }
+    set east $x
+    foreach net [list $ibias band0 band0_n band1 band1_n] {
+        dict lappend taps $net [dict get $trunk $net]
+    }
+    set ends [dict create]
+
+    foreach i {1 2 3 4 5 6 7 8 9 10 11 12} kind {b b a a b b b b a a b b} {
+        stub $name/D$i [dict get $trunk cmc]
+        dict lappend ends cmc [py $name/D$i]
+        gate_stub $name/G$i [dict get $trunk fixed_$kind]
+        dict lappend ends fixed_$kind [py $name/G$i]
+    }
+
+    # cmc from the bias stack's trunk, across both top dummy rows
+    set y [py ${tag}_mirror/G11]
+    hwire m3 $y $trunk_cmc [dict get $trunk cmc]
+    dict lappend ends cmc $y
+
+    # diode legs: a b b between dummies, clear of the strap from the degeneration's ring to the bias stack's
+    set name ${tag}_diodes
+    place $name sg13_lv_nmos [ring_left ${tag}_mirror] $y0 w $diode_w l $diode_l m 5 {*}$stack
+    select cell $name
+    sideways
+    select clear
+    align $name west [expr {[ring_left ${tag}_mirror] + 1.6}]
+    align $name south [expr {$deg_top + 1.5}]
+    set left [ring_left $name]
+    set right [ring_right $name]
+    foreach i {1 2 3} {tie_ring $name/S$i $left}
+    foreach i {0 4} {tie_stacked_dummy $name $i $left $right}
+    foreach i {1 2 3} kind {a b b} {
+        stub $name/D$i [dict get $trunk cmc]
+        dict lappend ends cmc [py $name/D$i]
+        gate_stub $name/G$i [dict get $trunk diode_$kind]
+        dict lappend ends diode_$kind [py $name/G$i]
+    }
+
+    # the diode ring to the vss strap, on the level of its bottom dummy's gate
+    set y [py $name/G0]
+    rect m1 [expr {$left - 0.35}] [expr {$y - 0.2}] [expr {$left + 0.08}] [expr {$y + 0.2}]
+    via12 [expr {$left - 0.15}] $y
+    hwire m3 $y [strap vss] [expr {$left - 0.15}]
+    to_strap vss $y
+
+    # diode switches on the diode ring, joined by straps no wider than 0.3 um (M1.e): diodeoff_a, diodeoff_b, then the long diodeon_a, diodeon_b
+    set low [expr {[ring_top $name] + 0.6}]
+    set off ${tag}_diodeoff
+    place $off sg13_lv_nmos $left $low w $switch_w l $switch_l nf 2 {*}$switch
+    set on ${tag}_diodeon
+    place $on sg13_lv_nmos [expr {[lindex [bbox $off] 2] + 1.46}] $low w $switch_w l $pass_l nf 2 {*}$switch
+    join_gates $off 2
+    join_gates $on 2
+    vwire m1 [expr {[ring_left $on] + 1.0}] [ring_top $name] [ring_bottom $on]
+    set y [expr {([ring_top $name] + [ring_bottom $off]) / 2.0}]
+    foreach terminal {S0 S1} {
+        vwire m1 [px $off/$terminal] [ring_top $name] [ring_bottom $off]
+        tie_via $off/$terminal $y
+    }
+    hwire m2 $y [px $off/S0] [px $off/S1]
+
+    # tracks between the diode switches and the fixed-leg switches
+    set y [expr {[ring_top $on] + 0.45}]
+    set track [dict create]
+    foreach net [list diode_a diode_b cmc band0 band0_n band1 band1_n fixed_a fixed_b $ibias] {
+        dict set track $net $y
+        set y [expr {$y + 0.6}]
+    }
+    set row ${tag}_fixsw
+    place $row sg13_lv_pmos [ring_left ${tag}_fixed] [expr {$y + 0.3}] w $switch_w l $switch_l nf 4 {*}$switch
+    join_gates $row 4
+    foreach terminal {S0 S3} {
+        vwire m1 [px $row/$terminal] [ring_top $row] [ring_bottom ${tag}_fixed]
+        tie_via $row/$terminal [expr {[ring_top $row] + 0.4}]
+    }
+
+    set reach [dict create]
+    foreach {name pins} [list $off {D0 diode_a G0 band0_n S0 vss S1 vss G1 band1_n D1 diode_b} \
+                             $on {D0 diode_a G0 band0 S0 cmc S1 cmc G1 band1 D1 diode_b} \
+                             $row [list D0 fixed_a G0 band0 S0 vdd S1 $ibias G1 band0_n D1 fixed_a \
+                                       D2 fixed_b G2 band1_n S2 $ibias S3 vdd G3 band1 D3 fixed_b]] {
+        foreach {terminal net} $pins {
+            if {$net ni {vss vdd}} {
+                drop $name/$terminal [dict get $track $net]
+                dict lappend reach $net [px $name/$terminal]
+            }
+        }
+    }
+    dict for {net y} $track {
+        hwire m3 $y [tcl::mathfunc::min {*}[dict get $reach $net]] [dict get $trunk $net]
+        dict lappend ends $net $y
+    }
+
+    dict for {net x} $trunk {
+        set ys [dict get $ends $net]
+        foreach y $ys {via via3 $x $y}
+        if {[dict exists $taps $net]} {
+            lappend ys [m5_y $vdd_y $net]
+        }
+        trunk $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    }
+    return [expr {$east + 0.2}]
 }
 
 # C_mid and mid's grounded units: 4 by 4 with columns a, a, b, b
@@ -666,11 +1140,10 @@ proc field_wiring {} {
 # Metal1 rails 0.45 um outside the rings at the foot and head of each half, joined to
 # them by narrow taps: a rail merged along a ring would make it a wide line, and M1.e
 # then wants 0.22 um to the gate contacts, which lie 0.21 um inside the ring
-proc rails {y0 vdd_y} {
-    global gm_x cmfb_x foot
-    set east [expr {$cmfb_x + 48.0}]
+proc rails {y0 vdd_y west east} {
+    global foot
     foreach {net y} [list vss [expr {$y0 + $foot - 0.45}] vdd [expr {$vdd_y + 0.45}]] {
-        hwire m1 $y $gm_x $east
+        hwire m1 $y $west $east
         set x [strap $net]
         rect m1 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
         rail_via $x $y
@@ -692,25 +1165,37 @@ proc rail_taps {name side} {
     }
 }
 
+# one half: sections b and a, the main section, the bus, the cmfb and its band legs
+proc half {tag y0 inp inn outp outn ibias sensep sensen cbias} {
+    global line taps shared_west cmc_far gm_x foot diode_w
+    set line [dict create cmc_y [expr {$y0 + $foot + 1.68 + $diode_w - 1.0 + 1.8}]]
+    set taps [dict create]
+    unset -nocomplain shared_west cmc_far
+
+    set x [section ${tag}_b 2 $y0 0.0 band1 band1_n $ibias]
+    set x [section ${tag}_a 1 $y0 [expr {$x + 1.0}] band0 band0_n $ibias]
+    set gm_x [expr {$x + 1.0}]
+    place_bus $gm_x
+    lassign [gm $tag $y0 $inp $inn $outp $outn $ibias] vdd_y cmc_y
+    lassign [cmfb cm_$tag $y0 $vdd_y $cmc_y $sensep $sensen $cbias] trunk_cmc deg_top
+    set east [cmfb_bands cm_$tag $y0 $vdd_y $trunk_cmc $deg_top $cbias]
+    hwire m3 $cmc_y $cmc_far $trunk_cmc
+    rails $y0 $vdd_y 0.0 $east
+    m5_lines $vdd_y
+    return [list $vdd_y $east]
+}
+
 proc build {} {
-    global half_height straps strap_top
+    global straps strap_top field_x
     drc off
     cellname create gyrator_build
     load gyrator_build
 
-    # forward half: in to mid
-    lassign [gm fwd 0.0 in_p in_n mid_p mid_n ib_fwd] vdd_y cmc_y cmc_west
-    set cmc_east [cmfb cm_fwd 0.0 $vdd_y $cmc_y smid_p smid_n cb_fwd]
-    hwire m3 $cmc_y $cmc_west $cmc_east
-    rails 0.0 $vdd_y
+    # forward half: in to mid; backward half: mid to in, polarity crossed
+    lassign [half fwd 0.0 in_p in_n mid_p mid_n ib_fwd smid_p smid_n cb_fwd] vdd_y east
+    half back [expr {$vdd_y + 0.68}] mid_n mid_p in_p in_n ib_back sin_p sin_n cb_back
 
-    # backward half: mid to in, polarity crossed
-    set y0 $half_height
-    lassign [gm back $y0 mid_n mid_p in_p in_n ib_back] vdd_y cmc_y cmc_west
-    set cmc_east [cmfb cm_back $y0 $vdd_y $cmc_y sin_p sin_n cb_back]
-    hwire m3 $cmc_y $cmc_west $cmc_east
-    rails $y0 $vdd_y
-
+    set field_x [expr {$east + 2.0}]
     field
     field_wiring
 
