@@ -9,20 +9,13 @@ CODES = (0, 16, 31)
 # band code 0 for the locked rows, 3 for the band's own
 BANDS = {0: "", 3: "_band3"}
 
-corner = Corner()
-require_extracted_core(corner)
-figures = {}
-for band, suffix in BANDS.items():
-    for node, nets in NODES.items():
-        ports, lines, loops = broken_filter(nets)
-        margins = []
-        for code in CODES:
-            pins = dict(zip(ports, ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vdd", *trim_pins(code).split(),
-                                    *band_pins(band).split()]))
-            netlist = "\n".join(" ".join(pins.get(net, net) for net in line.split()) for line in lines)
-            name = f"cm_{node}_{code}{suffix}"
-            title = f"patgyr common-mode loops at node {node}, code {code}, band code {band}, {loops} loops broken"
-            circuit = f"""
+
+def broken_circuit(ports, lines, code, band):
+    """The filter with one node's loops broken, its supply, source, load and injection, at a code and band code."""
+    pins = dict(zip(ports, ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vdd", *trim_pins(code).split(),
+                            *band_pins(band).split()]))
+    netlist = "\n".join(" ".join(pins.get(net, net) for net in line.split()) for line in lines)
+    return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ecm cm 0 vcm 0 1
@@ -33,7 +26,23 @@ cln outn 0 {LOAD_FARADS:g}
 vinj inj 0 dc 0 ac 1
 {netlist}
 """
-            body = circuit + closed_loop_nodeset(corner, f"{name}_closed", title, circuit) + f"""
+
+
+corner = Corner()
+require_extracted_core(corner)
+figures = {}
+for band, suffix in BANDS.items():
+    for node, nets in NODES.items():
+        ports, lines, loops = broken_filter(nets)
+        margins = []
+        for code in CODES:
+            name = f"cm_{node}_{code}{suffix}"
+            title = f"patgyr common-mode loops at node {node}, code {code}, band code {band}, {loops} loops broken"
+            circuit = broken_circuit(ports, lines, code, band)
+            # band code 0's closed loop starts the other band's, as band_start does for the whole filter
+            start = "" if band == 0 else closed_loop_nodeset(corner, f"{name}_band0_closed", f"{title}, band code 0",
+                                                              broken_circuit(ports, lines, code, 0))
+            body = circuit + closed_loop_nodeset(corner, f"{name}_closed", title, circuit, start=start) + f"""
 .control
 ac dec 40 1 100meg
 let loop = -(v({nets[0]}) + v({nets[1]})) / 2

@@ -84,3 +84,23 @@ def simulate(corner, name, title, body, filter_cells=True):
 def report(figures):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+
+
+def operating_point_nodeset(corner, name, title, circuit, filter_cells=True, start=""):
+    """.nodeset lines for every node of a circuit, from its own operating point.
+
+    circuit has no control section; start holds .nodeset lines to begin
+    this operating point from. A nodeset only seeds the solver, so a deck
+    that takes these lines still solves its own circuit.
+    """
+    log = simulate(corner, name, title, f"{circuit}\n{start}\n.control\nop\nprint all\n.endc", filter_cells)
+    voltages = [(node, value) for node, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE)
+                if "#" not in node and not node.startswith(("@", "i("))]
+    if not voltages:
+        raise RuntimeError(f"{name}: the operating point printed no node voltage")
+    for node, value in voltages:
+        try:
+            float(value)
+        except ValueError:
+            raise RuntimeError(f"{name}: node {node} printed {value!r}, not a voltage") from None
+    return "\n".join(f".nodeset v({node})={value}" for node, value in voltages)

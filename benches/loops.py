@@ -1,6 +1,6 @@
 import re
 
-from corner import simulate
+from corner import operating_point_nodeset
 from netlists import subckt_body
 
 
@@ -51,26 +51,15 @@ def broken_filter(node_nets):
     return ports, out, broken
 
 
-def closed_loop_nodeset(corner, name, title, circuit, filter_cells=True):
+def closed_loop_nodeset(corner, name, title, circuit, filter_cells=True, start=""):
     """.nodeset lines for every node of a broken-loop circuit, from its operating point with the breaks shorted.
 
     No DC current flows through a break, so the closed and the broken circuit
     share one operating point. From a cold start the broken one can defeat
     gmin and source stepping, and started from the closed one it converges
-    at once.
+    at once. start seeds the closed circuit's own operating point.
     """
     closed, count = re.subn(r"^(rbreak_\S+ \S+ \S+) 1g$", r"\1 1", circuit, flags=re.MULTILINE)
     if count == 0:
         raise RuntimeError(f"{name}: no loop break to close")
-    log = simulate(corner, name, f"{title}, breaks closed", closed + "\n.control\nop\nprint all\n.endc",
-                   filter_cells=filter_cells)
-    voltages = [(node, value) for node, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE)
-                if "#" not in node and not node.startswith(("@", "i("))]
-    if not voltages:
-        raise RuntimeError(f"{name}: the closed loop's operating point printed no node voltage")
-    for node, value in voltages:
-        try:
-            float(value)
-        except ValueError:
-            raise RuntimeError(f"{name}: node {node} printed {value!r}, not a voltage") from None
-    return "\n".join(f".nodeset v({node})={value}" for node, value in voltages)
+    return operating_point_nodeset(corner, name, f"{title}, breaks closed", closed, filter_cells, start)

@@ -1,6 +1,6 @@
 import math
 
-from corner import simulate
+from corner import operating_point_nodeset, simulate
 from netlists import band_pins
 from model import measure, spice, trim
 
@@ -39,9 +39,23 @@ cln outn 0 {LOAD_FARADS:g}
 """
 
 
+def band_start(corner, code, name, band, extra=""):
+    """.nodeset lines from band code 0's operating point, for a top at another band code.
+
+    With band sections on, the operating point of the whole filter at
+    slow_cold can defeat gmin and source stepping, and ngspice then falls
+    back to a transient that settles with the bias off. Band code 0 at the
+    same code converges, and its nodes start the other band's solution.
+    """
+    if band == 0:
+        return ""
+    title = f"patgyr at code {code}, band code 0, to start band code {band}"
+    return operating_point_nodeset(corner, f"{name}_start", title, filter_top(code, band=0) + extra)
+
+
 def filter_response(corner, code, name, extra="", band=0):
     """AC response of the whole filter at one code: frequency and gain in dB. extra adds lines to the top."""
-    body = filter_top(code, band=band) + extra + f"""
+    body = filter_top(code, band=band) + extra + band_start(corner, code, name, band, extra) + f"""
 .control
 {SWEEP}
 let gain = db(v(outp) - v(outn))
