@@ -110,12 +110,12 @@ SIGNOFF_VALUES := build/signoff/patgyr/spec/values.csv
 montecarlo: venv layout
 	@test -f $(SIGNOFF_VALUES) || { echo "make: $(SIGNOFF_VALUES) missing; the comparison needs the mismatch samples of a full sign-off run (make signoff)" >&2; exit 1; }
 	@for corner in tt slow_cold fast_hot; do \
-		signoff sim signoff/patgyr.toml trimmed --corner $$corner --samples 0 --out $(RECORDS)/trimmed_$$corner || exit 1; \
+		signoff sim signoff/patgyr.toml bands --corner $$corner --samples 0 --out $(RECORDS)/bands_$$corner || exit 1; \
 	done
 	signoff sim signoff/patgyr.toml gm_mismatch --corner tt --samples 2 --out $(RECORDS)/mismatch
 	python3 scripts/montecarlo_record.py --samples 1000 \
-		$(foreach corner,tt slow_cold fast_hot,--table $(corner)=$(RECORDS)/trimmed_$(corner)/spec/trimmed/$(corner)/model_table.json) \
-		$(foreach corner,tt slow_cold fast_hot,--band-table $(corner)=$(RECORDS)/trimmed_$(corner)/spec/trimmed/$(corner)/model_table_band3.json) \
+		$(foreach corner,tt slow_cold fast_hot,--table $(corner)=$(RECORDS)/bands_$(corner)/spec/bands/$(corner)/model_table.json) \
+		$(foreach corner,tt slow_cold fast_hot,--band-table $(corner)=$(RECORDS)/bands_$(corner)/spec/bands/$(corner)/model_table_band3.json) \
 		--sigmas $(RECORDS)/mismatch/spec/gm_mismatch/tt_sample_1/command.log \
 		--transistor-values $(SIGNOFF_VALUES) --csv doc/records/montecarlo.csv --plot doc/montecarlo.png
 

@@ -1,6 +1,6 @@
 from corner import Corner, report, simulate
-from netlists import band_pins, require_extracted_core
-from wholefilter import LOAD_FARADS, SOURCE_OHMS, trim_pins
+from netlists import require_extracted_core
+from wholefilter import BAND_NETS, LOAD_FARADS, SOURCE_OHMS, band_pin_sources, trim_pins
 from loops import broken_filter, closed_loop_nodeset
 from model import measure, spice
 
@@ -10,10 +10,13 @@ CODES = (0, 16, 31)
 BANDS = {0: "", 3: "_band3"}
 
 
-def broken_circuit(ports, lines, code, band):
-    """The filter with one node's loops broken, its supply, source, load and injection, at a code and band code."""
+def broken_circuit(ports, lines, code):
+    """The filter with one node's loops broken, its supply, source, load and injection, at a code.
+
+    The band pins stay on the nets of BAND_NETS.
+    """
     pins = dict(zip(ports, ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "vdd", *trim_pins(code).split(),
-                            *band_pins(band).split()]))
+                            *BAND_NETS.split()]))
     netlist = "\n".join(" ".join(pins.get(net, net) for net in line.split()) for line in lines)
     return f"""
 vdd vdd 0 {{vdd}}
@@ -38,11 +41,9 @@ for band, suffix in BANDS.items():
         for code in CODES:
             name = f"cm_{node}_{code}{suffix}"
             title = f"patgyr common-mode loops at node {node}, code {code}, band code {band}, {loops} loops broken"
-            circuit = broken_circuit(ports, lines, code, band)
-            # band code 0's closed loop starts the other band's, as band_start does for the whole filter
-            start = "" if band == 0 else closed_loop_nodeset(corner, f"{name}_band0_closed", f"{title}, band code 0",
-                                                              broken_circuit(ports, lines, code, 0))
-            body = circuit + closed_loop_nodeset(corner, f"{name}_closed", title, circuit, start=start) + f"""
+            circuit = broken_circuit(ports, lines, code)
+            start = closed_loop_nodeset(corner, f"{name}_closed", title, circuit, band)
+            body = circuit + band_pin_sources(band) + start + f"""
 .control
 ac dec 40 1 100meg
 let loop = -(v({nets[0]}) + v({nets[1]})) / 2

@@ -86,21 +86,23 @@ def report(figures):
         print(f"{key} = {value:.6g}")
 
 
-def operating_point_nodeset(corner, name, title, circuit, filter_cells=True, start=""):
-    """.nodeset lines for every node of a circuit, from its own operating point.
-
-    circuit has no control section; start holds .nodeset lines to begin
-    this operating point from. A nodeset only seeds the solver, so a deck
-    that takes these lines still solves its own circuit.
-    """
-    log = simulate(corner, name, title, f"{circuit}\n{start}\n.control\nop\nprint all\n.endc", filter_cells)
-    voltages = [(node, value) for node, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE)
-                if "#" not in node and not node.startswith(("@", "i("))]
-    if not voltages:
-        raise RuntimeError(f"{name}: the operating point printed no node voltage")
-    for node, value in voltages:
+def nodeset_lines(names, values, where):
+    """.nodeset lines for the node voltages among names, skipping branch currents and device internals."""
+    lines = []
+    for node, value in zip(names, values):
+        if "#" in node or node.startswith(("@", "i(")) or node == "time":
+            continue
         try:
             float(value)
         except ValueError:
-            raise RuntimeError(f"{name}: node {node} printed {value!r}, not a voltage") from None
-    return "\n".join(f".nodeset v({node})={value}" for node, value in voltages)
+            raise RuntimeError(f"{where}: node {node} has {value!r}, not a voltage") from None
+        lines.append(f".nodeset v({node})={value}")
+    if not lines:
+        raise RuntimeError(f"{where}: no node voltage to start from")
+    return "\n".join(lines)
+
+
+def printed_nodeset(log, where):
+    """.nodeset lines from the node voltages that `print all` wrote after an operating point."""
+    pairs = re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE)
+    return nodeset_lines([node for node, _ in pairs], [value for _, value in pairs], where)

@@ -1,7 +1,8 @@
 import re
 
-from corner import operating_point_nodeset
+from corner import printed_nodeset
 from netlists import subckt_body
+from wholefilter import solve_at_band
 
 
 def break_lines(net):
@@ -51,15 +52,16 @@ def broken_filter(node_nets):
     return ports, out, broken
 
 
-def closed_loop_nodeset(corner, name, title, circuit, filter_cells=True, start=""):
+def closed_loop_nodeset(corner, name, title, circuit, band):
     """.nodeset lines for every node of a broken-loop circuit, from its operating point with the breaks shorted.
 
     No DC current flows through a break, so the closed and the broken circuit
     share one operating point. From a cold start the broken one can defeat
     gmin and source stepping, and started from the closed one it converges
-    at once. start seeds the closed circuit's own operating point.
+    at once. circuit carries the band pins as nets, as solve_at_band takes it.
     """
     closed, count = re.subn(r"^(rbreak_\S+ \S+ \S+) 1g$", r"\1 1", circuit, flags=re.MULTILINE)
     if count == 0:
         raise RuntimeError(f"{name}: no loop break to close")
-    return operating_point_nodeset(corner, name, f"{title}, breaks closed", closed, filter_cells, start)
+    log = solve_at_band(corner, name, f"{title}, breaks closed", closed, band, "\n.control\nop\nprint all\n.endc\n")
+    return printed_nodeset(log, name)

@@ -4,7 +4,7 @@ import numpy as np
 
 from corner import Corner, report, simulate
 from netlists import core_capacitors, require_extracted_core
-from wholefilter import SOURCE_OHMS, band_start, filter_top
+from wholefilter import SOURCE_OHMS, filter_top, solve_at_band
 from blocks import INSTANCES, model_elements, noise_currents, sizing
 from trimming import band_trim, trim_search
 from model import ladder, measure, spice, trim
@@ -52,14 +52,15 @@ np.savetxt(corner.folder / "noise_density.csv",
 # band code 3 on transistors, 100 Hz to its ripple edge
 band_code = band_figures["code"]
 ripple_hz, _, _ = trim.band_mask(BAND)
-body = filter_top(band_code, band=BAND) + band_start(corner, band_code, f"noise_band{BAND}", BAND) + f"""
+control = f"""
 .control
 noise v(outp, outn) vsp dec 40 10 {2 * ripple_hz:g}
 setplot noise1
 wrdata noise_band{BAND}.dat onoise_spectrum
 .endc
 """
-simulate(corner, f"noise_band{BAND}", f"patgyr output noise at code {band_code}, band code {BAND}", body)
+solve_at_band(corner, f"noise_band{BAND}", f"patgyr output noise at code {band_code}, band code {BAND}",
+              filter_top(band_code, band=None), BAND, control)
 data = spice.read_wrdata(corner.folder / f"noise_band{BAND}.dat", ["onoise_spectrum"])
 band_gain = 10 ** (band_figures["passband_db"] / 20)
 band_noise = measure.input_noise_uvrms(data["frequency"], data["onoise_spectrum"], band_gain, f_hi=ripple_hz)

@@ -141,6 +141,7 @@ def band_trim(corner, band, table, mims, held_code):
 
     held, held_mims = characterise(corner, [code], f"held_band{band}", band=band)
     if tester is corner:
+        shutil.copyfile(corner.folder / f"trim_band{band}_{code}.dat", corner.folder / f"trimmed_band{band}.dat")
         figures = dict(candidates[code])
     else:
         figures = response_figures(*filter_response(corner, code, f"trimmed_band{band}", band=band), band)

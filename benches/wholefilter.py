@@ -1,7 +1,8 @@
 import math
 
-from corner import operating_point_nodeset, simulate
-from netlists import band_pins
+from corner import nodeset_lines, simulate
+from netlists import band_bits, band_pins
+from model.spice import OperatingPointFailed
 from model import measure, spice, trim
 
 CODES = trim.CODES
@@ -9,6 +10,14 @@ MID_CODE = 16
 SOURCE_OHMS = 10e3
 LOAD_FARADS = 2e-12
 SWEEP = "ac dec 40 1 10meg"
+
+# patgyr's band pins as nets, and the switch from band code 0 that starts a hard operating point
+BAND_NETS = "band_pin0 band_pin1"
+SWITCH_S = 2e-6
+SWITCH_STOP_S = 30e-6
+
+# set once a band code's operating point has failed from a cold start in this bench
+cold_start_failed = []
 
 
 def trim_pins(code):
@@ -22,6 +31,7 @@ def filter_top(code, plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180", supply="dc {vd
     """Whole filter from a 10 kohm differential source at vcm, 2 pF per output.
 
     drive replaces the two source lines from cm to sp and sn when given.
+    band None leaves the band pins on the nets of BAND_NETS, for solve_at_band.
     """
     half = SOURCE_OHMS / 2
     if drive is None:
@@ -29,7 +39,7 @@ def filter_top(code, plus="dc 0 ac 0.5", minus="dc 0 ac 0.5 180", supply="dc {vd
     return f"""
 vdd vdd 0 {supply}
 vss vss 0 0
-xdut vdd vss inp inn outp outn vcm vdd {trim_pins(code)} {band_pins(band)} patgyr
+xdut vdd vss inp inn outp outn vcm vdd {trim_pins(code)} {BAND_NETS if band is None else band_pins(band)} patgyr
 ecm cm 0 vcm 0 1
 {drive}
 rsp sp inp {half:g}
@@ -39,30 +49,66 @@ cln outn 0 {LOAD_FARADS:g}
 """
 
 
-def band_start(corner, code, name, band, extra=""):
-    """.nodeset lines from band code 0's operating point, for a top at another band code.
+def band_pin_sources(band, switched=False):
+    """Sources on the band pin nets: the band code's levels, or a step to them from band code 0."""
+    lines = []
+    for index, bit in enumerate(band_bits(band)):
+        level = f"{{vdd*{bit}}}"
+        if switched:
+            lines.append(f"vband_pin{index} band_pin{index} 0 pwl(0 0 {SWITCH_S:g} 0 {2 * SWITCH_S:g} {level})")
+        else:
+            lines.append(f"vband_pin{index} band_pin{index} 0 dc {level}")
+    return "\n".join(lines) + "\n"
 
-    With band sections on, the operating point of the whole filter at
-    slow_cold can defeat gmin and source stepping, and ngspice then falls
-    back to a transient that settles with the bias off. Band code 0 at the
-    same code converges, and its nodes start the other band's solution.
+
+def switched_start(corner, name, title, circuit, band, filter_cells=True):
+    """.nodeset lines for a circuit at a band code, from the state 26 us after a switch from band code 0."""
+    body = circuit + band_pin_sources(band, switched=True) + f"""
+.control
+tran {SWITCH_S:g} {SWITCH_STOP_S:g} {SWITCH_STOP_S - SWITCH_S:g}
+wrdata {name}.dat all
+.endc
+"""
+    simulate(corner, name, f"{title}, switched from band code 0", body, filter_cells)
+    rows = [line.split() for line in (corner.folder / f"{name}.dat").read_text().splitlines() if line.strip()]
+    if len(rows) < 2 or len(rows[-1]) != len(rows[0]):
+        raise RuntimeError(f"{name}: the switch transient wrote no whole last row")
+    return nodeset_lines(rows[0], rows[-1], name)
+
+
+def solve_at_band(corner, name, title, circuit, band, control, filter_cells=True):
+    """Run a circuit at a band code, its band pins on the nets of BAND_NETS, and return the log.
+
+    With the band sections on at slow_cold, gmin and source stepping can both
+    fail, and ngspice's fallback transient then settles with the bias off,
+    although the filter starts there and its operating point exists. The
+    deck then runs again from the state that a switch from band code 0 leaves
+    after 26 us, which converges at once. Once a cold start has failed, the
+    bench's later decks at other band codes begin from the switch.
     """
-    if band == 0:
-        return ""
-    title = f"patgyr at code {code}, band code 0, to start band code {band}"
-    return operating_point_nodeset(corner, f"{name}_start", title, filter_top(code, band=0) + extra)
+    body = circuit + band_pin_sources(band)
+    if band == 0 or not cold_start_failed:
+        try:
+            return simulate(corner, name, title, body + control, filter_cells)
+        except OperatingPointFailed:
+            if band == 0:
+                raise
+            cold_start_failed.append(name)
+    start = switched_start(corner, f"{name}_switched", title, circuit, band, filter_cells)
+    return simulate(corner, name, title, f"{body}{start}\n{control}", filter_cells)
 
 
 def filter_response(corner, code, name, extra="", band=0):
     """AC response of the whole filter at one code: frequency and gain in dB. extra adds lines to the top."""
-    body = filter_top(code, band=band) + extra + band_start(corner, code, name, band, extra) + f"""
+    control = f"""
 .control
 {SWEEP}
 let gain = db(v(outp) - v(outn))
 wrdata {name}.dat gain
 .endc
 """
-    simulate(corner, name, f"patgyr response at code {code}, band code {band}", body)
+    solve_at_band(corner, name, f"patgyr response at code {code}, band code {band}",
+                  filter_top(code, band=None) + extra, band, control)
     data = spice.read_wrdata(corner.folder / f"{name}.dat", ["gain"])
     return data["frequency"], data["gain"]
 

@@ -570,3 +570,72 @@ core turned on. The deck already used gear integration and tight
 tolerances. Its transient now caps the step at 1 us, and the bench passes
 at every corner with the supply current 32 to 41 us below 95% of its final
 value after en.
+
+Band sections leaking at cmc
+----------------------------
+
+The first cut of the band sections switched every section's NMOS load
+gates and cmfb diode legs to cmc through a 0.5 by 1 um pass device. With
+band code 0 these passes are off at V_GS = 0 with cmc at their drain, and
+at fast_hot each leaked about 5.5 nA from cmc, four to every cmc node. The
+main loads then lost current, the cmfb moved the output common mode up by
+26 mV, and G / g_out fell from 155 to 27 (gm_block, fast_hot, 1.08 V, run
+on the schematic cells while the sections were brought up). The passes
+are now 10 um long, which leaves an offset of 7 mV and G / g_out near 61.
+What remains is the off section pairs. With the well at vdd and the
+sources at vcm they still conduct about 6 nS on each side at 1.08 V and
+85 C, three main-sized devices on every output, which is more than the
+plan's 0.45 nS a device because that figure was taken at 1.32 V. Only a
+higher well bias would lower it.
+
+Fixed share of the cmfb sections
+--------------------------------
+
+A cmfb section cannot scale its fixed share alone by the band code + 1.
+The cmc diode must carry the loads' whole current, which grows by the band
+code + 1, while the reference side of the unscaled sense pairs can add no
+more than the band-0 fixed share. At band code 3 the loop would need twice
+the sense tails' current to balance. Each section's fixed leg therefore
+carries its gm section's whole load current, four bias units in section A
+and eight in section B, beside a diode leg as wide as that section's loads.
+Loop gain, crossover and the cmc pole stay as in band 0, and the
+common-mode margin at band code 3 is within 3 deg of band code 0 (cmfb
+bench, tt, schematic core).
+
+Operating points with the band sections on
+------------------------------------------
+
+At slow_cold the operating point of the whole filter at band codes 1 to 3
+defeated gmin and source stepping, and ngspice fell back to a transient
+that settled with the bias off (trimmed bench, band code 1, and core_loops,
+band codes 2 and 3). The circuit itself starts: a supply-ramp start-up at
+band code 3, slow_cold, reaches 15.2 uA, and band code 1 starts as band 0
+does (start-up deck with the band pins high, run by hand). Band code 0's
+operating point converges, and every AC and noise deck at another band
+code now seeds its own from it with .nodeset. The seed only starts the
+solver, and the deck still solves its own circuit.
+
+Common-mode loop breaks without an operating point
+--------------------------------------------------
+
+With the sections in the filter, the operating point of the broken
+common-mode loop at node in, code 16, defeated gmin and source stepping at
+tt, after 38 s. The 1 Gohm break carries no DC current, so the closed loop
+has the same operating point and converges in about 2 s. Each broken deck
+now starts from its closed loop's nodes, and at band code 3 the closed loop
+starts from band code 0's.
+
+Drawing the band sections
+-------------------------
+
+Four slips met while the core was redrawn with its sections, each caught
+by signoff's DRC or LVS or by the own rule script. An existing Metal1 strap
+of the cmfb ran through the space given to the new diode legs and shorted
+vdd, vss and band0_n. The 1 um switch rows broke M2.d and M1.b at their
+lone gate contacts, and dropping the bottom contact moved pSD onto the
+gates, so both contacts are joined on Metal2. A via2 on a stacked gate
+contact came 0.205 um from the next row's contact (M2.b), and a well-tap
+via came 0.14 um from a gate contact (M1.b). 0.6 um straps between the
+diode ring and the switch rings made the ring a wide line 0.185 um from a
+dummy's gate contact, which the own M1.e check found, and they are now
+0.3 um.

@@ -77,12 +77,17 @@ def run_log(environ):
     return log.read_text(errors="replace")
 
 
+class OperatingPointFailed(RuntimeError):
+    """ngspice found no operating point and fell back to a transient."""
+
+
 def check_log(text):
-    """Raise RuntimeError when an ngspice log shows a failed run."""
+    """Raise RuntimeError when an ngspice log shows a failed run, OperatingPointFailed for a lost operating point."""
     for number, line in enumerate(text.splitlines(), start=1):
-        for pattern, reason in LOG_FAILURES:
+        for index, (pattern, reason) in enumerate(LOG_FAILURES):
             if pattern.search(line):
-                raise RuntimeError(f"ngspice log line {number}: {reason}: {line.strip()}")
+                error = OperatingPointFailed if index == 0 else RuntimeError
+                raise error(f"ngspice log line {number}: {reason}: {line.strip()}")
 
 
 def printed_value(text, name):

@@ -48,6 +48,24 @@ def response(runs, output):
     figure.savefig(output, dpi=90)
 
 
+def bands(runs, output):
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    folder = run_folder(runs, "bands", "tt")
+    for band in range(4):
+        name = "trimmed_response.dat" if band == 0 else f"trimmed_band{band}.dat"
+        data = spice.read_wrdata(folder / name, ["gain"])
+        axes.semilogx(data["frequency"], data["gain"], label=f"band code {band}")
+    axes.set_xlim(1e3, 2e5)
+    axes.set_ylim(-50, -5)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("tt, each band code at its own trim code", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def trim_law(runs, output):
     figure, axes = plt.subplots(figsize=(4.5, 3.4))
     for corner in CORNERS:
@@ -103,6 +121,7 @@ if __name__ == "__main__":
         sys.exit("usage: plot_datasheet.py RUNS_FOLDER DOC_FOLDER")
     runs, doc = sys.argv[1], Path(sys.argv[2])
     response(runs, doc / "response.png")
+    bands(runs, doc / "bands.png")
     trim_law(runs, doc / "trim_law.png")
     noise(runs, doc / "noise.png")
     thd_spectrum(runs, doc / "thd_spectrum.png")

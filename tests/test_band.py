@@ -79,3 +79,34 @@ def test_band_table_rejects_missing_and_bad_entries():
     bad = {"gm_src": entry(4e-6, 2e-8, 1e-13, 2e-13), "gm_load": entry(0.0, 2e-8, 1e-13, 2e-13)}
     with pytest.raises(RuntimeError, match="non-positive"):
         trimming.band_scaled_table(table, bad)
+
+
+# operating-point starts
+
+def test_nodeset_lines_keep_node_voltages_only():
+    import corner
+    lines = corner.nodeset_lines(["time", "outp", "vdd#branch", "xdut.n1p", "n.xdut.xm1.nsg13_lv_nmos#GP"],
+                                 ["5e-05", "0.385", "-9e-06", "0.383", "0.1"], "test").splitlines()
+    assert lines == [".nodeset v(outp)=0.385", ".nodeset v(xdut.n1p)=0.383"]
+
+
+def test_printed_nodeset_reads_print_all():
+    import corner
+    log = "Doing analysis at TEMP = 27\noutp = 3.85e-01\nvdd#branch = -9e-06\nxdut.g_src = 5.6e-01\n"
+    assert corner.printed_nodeset(log, "test").splitlines() == [".nodeset v(outp)=3.85e-01",
+                                                                ".nodeset v(xdut.g_src)=5.6e-01"]
+
+
+@pytest.mark.parametrize("names, values", [(["time", "vdd#branch"], ["0", "1"]), (["outp"], ["nan?"])])
+def test_nodeset_without_a_voltage_fails(names, values):
+    import corner
+    with pytest.raises(RuntimeError):
+        corner.nodeset_lines(names, values, "test")
+
+
+def test_band_pin_sources_step_from_band_zero():
+    import wholefilter
+    steady = wholefilter.band_pin_sources(2).splitlines()
+    assert steady == ["vband_pin0 band_pin0 0 dc {vdd*0}", "vband_pin1 band_pin1 0 dc {vdd*1}"]
+    switched = wholefilter.band_pin_sources(3, switched=True).splitlines()
+    assert all(line.split("pwl(")[1].startswith("0 0 2e-06 0 4e-06 {vdd*1}") for line in switched)
