@@ -134,7 +134,7 @@ large-signal: venv layout
 # datasheet plots: response, trim law and noise at the three corners, THD spectrum at fast_hot
 datasheet: venv layout
 	rm -rf build/datasheet
-	signoff sim signoff/patgyr.toml trimmed noise thd --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet
+	signoff sim signoff/patgyr.toml trimmed bands noise thd --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet
 	python3 scripts/plot_datasheet.py build/datasheet doc
 
 # refresh the locked limits from the shared tree

@@ -35,6 +35,15 @@ corner = Corner()
 require_extracted_core(corner)
 figures = {}
 for band, suffix in BANDS.items():
+    # one closed filter for every node, since no break carries DC current
+    starts = {}
+    for code in CODES:
+        name = f"cm_closed_{code}{suffix}"
+        ports, lines, _ = broken_filter(NODES["in"])
+        start = closed_loop_nodeset(corner, name, f"patgyr at code {code}, band code {band}",
+                                    broken_circuit(ports, lines, code), band)
+        # the sense nets of the break at in are not nets of the other nodes' decks
+        starts[code] = "\n".join(line for line in start.splitlines() if "_sense)=" not in line)
     for node, nets in NODES.items():
         ports, lines, loops = broken_filter(nets)
         margins = []
@@ -42,8 +51,7 @@ for band, suffix in BANDS.items():
             name = f"cm_{node}_{code}{suffix}"
             title = f"patgyr common-mode loops at node {node}, code {code}, band code {band}, {loops} loops broken"
             circuit = broken_circuit(ports, lines, code)
-            start = closed_loop_nodeset(corner, f"{name}_closed", title, circuit, band)
-            body = circuit + band_pin_sources(band) + start + f"""
+            body = circuit + band_pin_sources(band) + starts[code] + f"""
 .control
 ac dec 40 1 100meg
 let loop = -(v({nets[0]}) + v({nets[1]})) / 2

@@ -15,7 +15,7 @@ PERIODS = 4
 # band code 3 at four times the tone
 BAND = 3
 BAND_TONE_HZ = 4e3
-BAND_STOP_S = 6e-3
+BAND_STOP_S = 4e-3
 BAND_PERIODS = 8
 
 corner = Corner()
