@@ -15,10 +15,10 @@ STEP_S = 1e-6
 
 # band0 up and down, then band1 up and down, each edge on a zero crossing of the tone
 EVENTS = (("band0", "rise"), ("band0", "fall"), ("band1", "rise"), ("band1", "fall"))
-# every edge leaves 1 ms to settle and then one tone period for the settled value; settling() stops
+# every edge leaves 0.5 ms to settle and then one tone period for the settled value; settling() stops
 # the bench when the common mode is not within the tolerance by then
-FIRST_EDGE_S = 4e-3
-SPACING_S = 2e-3
+FIRST_EDGE_S = 2.5e-3
+SPACING_S = 1.5e-3
 STOP_S = FIRST_EDGE_S + len(EVENTS) * SPACING_S
 
 

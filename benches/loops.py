@@ -63,5 +63,7 @@ def closed_loop_nodeset(corner, name, title, circuit, band):
     closed, count = re.subn(r"^(rbreak_\S+ \S+ \S+) 1g$", r"\1 1", circuit, flags=re.MULTILINE)
     if count == 0:
         raise RuntimeError(f"{name}: no loop break to close")
+    # the 1 F injection capacitors are open at DC, and would pin the nodes in a switch transient
+    closed = re.sub(r"^cbreak_\S+ .*$\n?", "", closed, flags=re.MULTILINE)
     log = solve_at_band(corner, name, f"{title}, breaks closed", closed, band, "\n.control\nop\nprint all\n.endc\n")
     return printed_nodeset(log, name)

@@ -639,3 +639,25 @@ via came 0.14 um from a gate contact (M1.b). 0.6 um straps between the
 diode ring and the switch rings made the ring a wide line 0.185 um from a
 dummy's gate contact, which the own M1.e check found, and they are now
 0.3 um.
+
+Block runs out of memory
+------------------------
+
+With the band sections, the trim characterisation at 32 codes grew past
+5 GB in one ngspice process, and with eight benches at once the kernel
+stopped it (out of memory, sign-off run killed at the first try). Every AC
+plot that ngspice keeps after its wrdata costs about 100 MB now. Each plot
+is destroyed once written, and the run stays near 170 MB. The same run
+alters the trim sources in place rather than resetting the netlist for
+every code, which takes a third off its time.
+
+Mismatch bench too slow to solve
+--------------------------------
+
+The mismatch bench holds every transconductor of the filter in 20 sets in
+one netlist. With the band sections its operating point ran for more than
+15 minutes in gmin stepping with the default sparse solver. Started from
+one set's operating point and solved with KLU, 10 sets take about 70 s,
+while 20 sets still took more than 10 minutes. The bench now holds 10 sets,
+so the gm_match_ab row's sigma rests on 20 a-to-b differences in each of
+its two samples instead of 40.
