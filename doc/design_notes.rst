@@ -554,12 +554,15 @@ lowers the mid swing to 0.75 times, which by the same square law takes the
 fast_hot compression to about 0.26 dB (scaled, not simulated), at 1.8
 times C_mid. The budget therefore stands in signoff/pending with these
 figures. The fullscale_spread row, which is the specification's 1 dB, is
-met at every corner, with 0.033 dB to spare at fast_hot. The fullscale
-bench runs without mismatch. In the Monte Carlo record the worst of 1000
-model samples at fast_hot loses 0.038 dB of mask margin against the
-nominal filter, so if mismatch moved the full-scale spread by as much, the
-worst such sample would reach about 1.005 dB. That is an estimate, not a
-run, and it is written into the pending item.
+met at every corner. With the band sections in place (sign-off run on
+4223307) the compression at 7 kHz is 0.147 dB at tt and 0.061 dB at
+slow_cold, inside the budget, and 0.420 dB at fast_hot, with a spread of
+0.958 dB there and 0.042 dB to spare under the row. The fullscale bench
+runs without mismatch. In the Monte Carlo record on the same commit the
+worst of 1000 model samples at fast_hot loses 0.058 dB of mask margin
+against the nominal filter, so if mismatch moved the full-scale spread by
+as much, the worst such sample would reach about 1.016 dB. That is an
+estimate, not a run, and it is written into the pending item.
 
 Start-up from en at slow_cold
 -----------------------------
@@ -661,3 +664,13 @@ one set's operating point and solved with KLU, 10 sets take about 70 s,
 while 20 sets still took more than 10 minutes. The bench now holds 10 sets,
 so the gm_match_ab row's sigma rests on 20 a-to-b differences in each of
 its two samples instead of 40.
+
+Untrimmed edge lowered by the band sections
+-------------------------------------------
+
+The off band sections add gate and junction capacitance to every ladder
+node, which the trim cannot see at code 16. The untrimmed edge at tt fell
+from 7.146 kHz to 7.045 kHz, and the function_tt row, which judges the
+response at code 16 and tt, kept 0.090 dB of margin against 0.317 dB before
+(sign-off run on 4223307). The row is met. After trim every corner keeps
+0.30 dB or more, and the held codes moved up by one (18, 28 and 7).

@@ -373,7 +373,7 @@ Band and drawn-block plan
 The plan's production trim, its new budgets, the programmable band and the
 drawn leaf blocks were reviewed by reading and hand calculation on the ideal
 ladder. The rows that the present filter answers are below. The others wait
-for the band and the drawn blocks.
+for the drawn blocks.
 
 .. list-table::
    :header-rows: 1
@@ -384,6 +384,24 @@ for the band and the drawn blocks.
      - severity
      - fix
      - test or run
+   * - P1
+     - An off band section's pair, with gate, drain and held sources at vcm,
+       is a conductance and not an open, 24.6 nS for one main-sized device
+       at ff and 85 C with its bulk at its source. The sections would add
+       about 37 nS to every transconductor and take attenuation at band
+       code 0 below 20 dB at fast_hot.
+     - high
+     - Each section pair device has a well of its own, tied to its source
+       through a PMOS while on and to vdd while off, and the off sources are
+       held at vcm by an NMOS each. The off pass devices at cmc are 10 um
+       long, because at 1 um their leakage moved the output common mode by
+       26 mV (design notes, Band sections leaking at cmc).
+     - gm_block prints G / g_out with the sections off at every corner and
+       both supplies. The least is 61 at fast_hot and 1.08 V and 89 at
+       fast_hot and 1.32 V, against 155 without the sections, since the off
+       pairs still conduct about 6 nS on each side at 1.08 V. The locked
+       rows at band code 0 hold at fast_hot, with 23.1 dB of attenuation
+       (sign-off run).
    * - P2
      - The prototype alone spans 0.70 dB over the full-scale tones, which
        used up a spread budget of 0.7 dB, and lowering D in the gyrator gms
@@ -393,6 +411,22 @@ for the band and the drawn blocks.
        per tone, with one D in every trimmed gm.
      - Row fullscale_spread. The budget is not met and stands in
        signoff/pending (L2).
+   * - P3
+     - Scaling every cmfb device by the band code + 1 raises each node's
+       common-mode crossover by 4 at band code 3 while the device
+       capacitance poles stay, which leaves 47 to 52 deg at mid.
+     - medium
+     - The cmfb sections add only diode legs and fixed legs, and the sense
+       pairs keep their band-0 size. The fixed legs carry the whole current
+       of their gm section's loads, since the fixed share alone scaled by
+       the band code + 1 cannot balance the loop (design notes, Fixed share
+       of the cmfb sections).
+     - Row cm_stability_band3 in the cmfb bench, every node at codes 0, 16
+       and 31, and core_loops at band codes 0 and 3 in the core's own
+       configuration. At band code 3 the worst node keeps 80.1, 80.8 and
+       79.4 deg at tt, slow_cold and fast_hot against 81.3, 82.3 and 80.0
+       deg at band code 0 (sign-off run), and the core 84.8, 85.4 and 84.7
+       deg (core run).
    * - P4
      - With vcm at vdd / 3 and the load drains fixed against vss, the
        cascode kept 164 mV at 1.32 V but 84 mV (2.7 U_T) at 1.08 V, and node
@@ -404,7 +438,9 @@ for the band and the drawn blocks.
      - The budgets undercounted the band sections, and C_in's 23 units could
        not be split evenly.
      - low
-     - C_in is 24 units in two swapped halves. The core area and CI time
-       budgets wait for the band sections.
-     - ``tests/test_bottom_plates.py``. The CI time of this landing is in the
-       datasheet's Sign-off section.
+     - C_in is 24 units in two swapped halves. The core with its sections is
+       drawn within the 85,000 um2 budget. The AC rows of band codes 1 to 3
+       share one bench that trims each band from band code 0's table, and
+       noise and THD run at band code 3 only.
+     - ``tests/test_bottom_plates.py``. The core run gives 67,605 um2. The
+       CI time of this landing is in the datasheet's Sign-off section.

@@ -1,6 +1,6 @@
 # patgyr
 
-patgyr is a third-order elliptic anti-alias low-pass filter for the vibration and acoustic channel of a sensor chip, on IHP SG13G2. It holds its passband within 1 dB from 0 to 7 kHz and rejects by at least 20 dB from 11 kHz up, from 1.08 V to 1.32 V and -20 C to 85 C after trim. The filter is a transconductor-capacitor simulation of a doubly terminated LC ladder, so the passband keeps the ladder's low sensitivity to element values. Its one floating inductor is replaced by two grounded gyrators and a capacitor (Holt-Taylor). A 5-bit trim from static pins moves every trimmed transconductor together and centres the -1 dB edge at 7.3 kHz at every corner.
+patgyr is a third-order elliptic anti-alias low-pass filter for the vibration and acoustic channel of a sensor chip, on IHP SG13G2. It holds its passband within 1 dB from 0 to 7 kHz and rejects by at least 20 dB from 11 kHz up, from 1.08 V to 1.32 V and -20 C to 85 C after trim. The filter is a transconductor-capacitor simulation of a doubly terminated LC ladder, so the passband keeps the ladder's low sensitivity to element values. Its one floating inductor is replaced by two grounded gyrators and a capacitor (Holt-Taylor). A 5-bit trim from static pins moves every trimmed transconductor together and centres the -1 dB edge at 7.3 kHz at every corner. Two static band pins multiply every transconductance by 1 to 4 while the capacitors stay, which moves the same response to an edge of 14.6, 21.9 or 29.2 kHz for faster sensors and converters.
 
 ```
                      +------------------- C2 --------------------+
@@ -14,7 +14,7 @@ patgyr is a third-order elliptic anti-alias low-pass filter for the vibration an
   trim: trim0..trim4 set the current of gsrc, gload and both gyrator cores
 ```
 
-Each ladder node is fully differential and carries about 3 pF per side to vss, which sets the dominant pole of its common-mode loops. Every transconductor has its own common-mode feedback. One gyrator core is drawn in Magic from the kit's device generators and both instances simulate from its extraction.
+Each ladder node is fully differential and carries about 3 pF per side to vss, which sets the dominant pole of its common-mode loops. Every transconductor has its own common-mode feedback. Every transconductor carries two band sections beside its main section, switched at their gates and wells, and every cmfb a diode and fixed leg for each section. One gyrator core is drawn in Magic from the kit's device generators and both instances simulate from its extraction.
 
 ## Results
 
@@ -22,33 +22,44 @@ From the sign-off runs `signoff run signoff/patgyr.toml` and `signoff run signof
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| ripple after trim (dB) | at most 1.0 | 0.683 | 0.692 | 0.677 | extracted core |
-| attenuation from 11 kHz after trim (dB) | at least 20 | 22.94 | 22.94 | 22.94 | extracted core |
-| -1 dB edge after trim, held code (kHz) | 7.081 to 7.519 | 7.286 | 7.345 | 7.224 | extracted core |
-| -1 dB edge at the trim condition, 27 C and 1.2 V (kHz) | | 7.286 | 7.313 | 7.277 | extracted core |
-| -1 dB edge at code 16, before trim (kHz) | reported | 7.146 | 5.956 | 8.670 | extracted core |
-| held trim code | | 17 | 27 | 6 | extracted core |
-| margin to the mask after trim (dB) | at least 0 | 0.317 | 0.308 | 0.323 | extracted core |
-| input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 86.7 | 96.7 | 79.7 | extracted core, .noise |
-| THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -52.3 | -60.3 | -46.5 | extracted core |
-| spread of 100 mV tones from 1 kHz to 7 kHz (dB) | at most 1.0 | 0.650 | 0.685 | 0.967 | extracted core |
-| supply current (uA) | at most 50 at tt | 9.21 | | | extracted core |
-| supply current with en low (uA) | at most 1 | 0.019 | 0.0004 | 0.417 | extracted core |
-| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.18 | 1.36 | 1.10 | schematic |
-| common-mode phase margin, worst node (deg) | at least 45 | 79.4 | 80.8 | 77.6 | extracted core |
-| common-mode phase margin, core alone (deg) | at least 45 | 84.7 | 85.2 | 84.0 | extracted core |
+| ripple after trim (dB) | at most 1.0 | 0.686 | 0.696 | 0.678 | extracted core |
+| attenuation from 11 kHz after trim (dB) | at least 20 | 23.15 | 23.13 | 23.14 | extracted core |
+| -1 dB edge after trim, held code (kHz) | 7.081 to 7.519 | 7.322 | 7.371 | 7.208 | extracted core |
+| -1 dB edge at the trim condition, 27 C and 1.2 V (kHz) | | 7.322 | 7.343 | 7.274 | extracted core |
+| -1 dB edge at code 16, before trim (kHz) | reported | 7.045 | 5.839 | 8.518 | extracted core |
+| held trim code | | 18 | 28 | 7 | extracted core |
+| margin to the mask after trim (dB) | at least 0 | 0.314 | 0.304 | 0.322 | extracted core |
+| input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 87.8 | 98.3 | 80.6 | extracted core, .noise |
+| THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -53.5 | -60.9 | -47.6 | extracted core |
+| spread of 100 mV tones from 1 kHz to 7 kHz (dB) | at most 1.0 | 0.665 | 0.684 | 0.958 | extracted core |
+| supply current (uA) | at most 50 at tt | 9.22 | | | extracted core |
+| supply current with en low (uA) | at most 1 | 0.038 | 0.0024 | 0.577 | extracted core |
+| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.19 | 1.36 | 1.10 | schematic |
+| common-mode phase margin, worst node (deg) | at least 45 | 81.3 | 82.3 | 80.0 | extracted core |
+| common-mode phase margin, core alone, band codes 0 and 3 (deg) | at least 45 | 84.8 | 85.4 | 84.7 | extracted core |
 | bias after a supply ramp, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
 | bias after en rises with the supply up, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
-| THD excess 1 ms after overload (dB) | within 1 | -0.000 | -0.001 | -0.000 | extracted core |
-| model edge against transistors (%) | at most 2 | 0.16 | 0.13 | 0.12 | model against extracted core |
-| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.524 | | | schematic, two mismatch samples |
+| THD excess 1 ms after overload (dB) | within 1 | -0.001 | -0.002 | 0.000 | extracted core |
+| model edge against transistors (%) | at most 2 | 0.12 | 0.15 | 0.01 | model against extracted core |
+| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.527 | | | schematic, two mismatch samples |
+| band code 3: ripple to 28 kHz (dB) | at most 1.0 | 0.733 | 0.729 | 0.709 | extracted core |
+| band code 3: attenuation from 44 kHz (dB) | at least 20 | 23.16 | 23.11 | 23.18 | extracted core |
+| band code 3: -1 dB edge after its trim (kHz) | 28.324 to 30.076 | 29.42 | 29.07 | 28.96 | extracted core |
+| band code 3: input-referred noise, 100 Hz to 28 kHz (uVrms) | at most 150 | 74.3 | 80.7 | 69.2 | extracted core, .noise |
+| band code 3: THD, 4 kHz, 100 mV peak (dBc) | at most -35 | -53.4 | -60.0 | -47.1 | extracted core |
+| band code 3: supply current (uA) | at most 50 at tt | 20.2 | | | extracted core |
+| band code 3: common-mode phase margin, worst node (deg) | at least 45 | 80.1 | 80.8 | 79.4 | extracted core |
+| band code 3: model edge against transistors (%) | at most 2 | 0.50 | 0.32 | 0.27 | model against extracted core |
+| band codes 1 and 2: least mask margin (dB) | at least 0 | 0.294 | 0.291 | 0.313 | extracted core |
+| band codes 1 and 2: -1 dB edge (kHz) | within 3% of 14.6 and 21.9 | 14.68, 22.05 | 14.80, 21.78 | 14.46, 21.71 | extracted core |
+| band switch: output common mode back within 5 mV (us) | at most 200 | 21.1 | 23.9 | 16.7 | extracted core |
 
-Over ten mismatch samples at tt the least mask margin is 0.287 dB and the trimmed edge lies from 7.244 kHz to 7.369 kHz. The full-scale spread meets its row, but the plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.45 dB at 7 kHz) and tt (0.19 dB); it stands in `signoff/pending` with the attempts that the design notes record. A converter sampling up to 389 kS/s on the outputs keeps 0.2 dB of mask margin at tt (`make loading`).
+Over ten mismatch samples at tt the least mask margin is 0.292 dB and the trimmed edge lies from 7.227 kHz to 7.331 kHz. The full-scale spread meets its row, but the plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.42 dB at 7 kHz); it stands in `signoff/pending` with the attempts that the design notes record. A converter sampling up to 438 kS/s on the outputs keeps 0.2 dB of mask margin at tt, and each band code keeps at least 0.306 dB at its own converter rate of 24 kS/s times k + 1 (`make loading`).
 
 | gyrator core | value |
 |---|---|
-| area | 35,205 um2 (247.3 um by 142.4 um) |
-| extracted wiring capacitance | 1,292 fF |
+| area | 67,605 um2 (427.4 um by 158.2 um), within the 85,000 um2 budget |
+| extracted wiring capacitance | 4,362 fF |
 | DRC errors, LVS | 0, match |
 
 Area, DRC and LVS come from the core sign-off run. The wiring capacitance is summed over the gyrator in the extracted netlist that the sign-off run of the filter simulates.
@@ -65,7 +76,7 @@ The tests: pytest on the model, the measurements and the layout rule script, the
 
     make test
 
-The model records run with `make montecarlo` (needs a full sign-off run first) and `make large-signal`. Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_hot`), the block characterisation (`make blocks`), the runs at the crossings of the specified ranges and of the held trim code (`make -j4 crossings`), the output-loading record (`make loading`), the 7 kHz tone at fast_hot (`make edge-tone`), the core layout alone (`make layout`, GDS in build/layout) and the datasheet's response, noise, THD spectrum and trim-law plots (`make datasheet`).
+The model records run with `make montecarlo` (needs a full sign-off run first) and `make large-signal`. Other targets run one bench at one corner (`make sim BENCH=trimmed CORNER=fast_hot`), the block characterisation (`make blocks`), the runs at the crossings of the specified ranges and of the held trim code (`make -j4 crossings`), the output-loading record (`make loading`), the 7 kHz tone at fast_hot (`make edge-tone`), the core layout alone (`make layout`, GDS in build/layout) and the datasheet's response, band, noise, THD spectrum and trim-law plots (`make datasheet`).
 
 ## Ports
 
@@ -77,6 +88,7 @@ The model records run with `make montecarlo` (needs a full sign-off run first) a
 | vcm | output | common-mode reference for the driver, about 0.44 V at 27 C (6 n U_T ln 8), output resistance near 1 MOhm; 0 V with en low |
 | en | input | static enable, high on; low removes all bias current |
 | trim0..trim4 | input | static trim code, trim4 the MSB; code 16 is the middle of the range |
+| band0, band1 | input | static band code k = 2 band1 + band0; the response moves to (k + 1) times its band-0 frequencies (7.3, 14.6, 21.9 or 29.2 kHz edge); tie both low for the specified filter |
 
 ## Files
 
