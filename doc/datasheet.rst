@@ -1051,7 +1051,9 @@ The response, band, noise, THD spectrum and trim-law plots were drawn from
 the sign-off run's folder by ``python3 scripts/plot_datasheet.py`` with that
 folder and doc as arguments. The whole CI run, with an empty HOME in a fresh
 clone, took 28 min 34 s on 8 cores, and the filter's sign-off run in it 24
-min of spec rows and 3.4 min of planted faults.
+min of spec rows and 3.4 min of planted faults. A second fresh-clone CI run
+on commit 444b9b0, which changed documents only, took 31 min 36 s, over the
+plan's 30 minutes, so the CI time stands in signoff/pending.
 
 The last lines of the runs:
 
