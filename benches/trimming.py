@@ -29,12 +29,7 @@ def trim_search(corner, kept=None):
     if kept is not None:
         kept.update(table=table, mims=mims)
     core = core_capacitors(corner)
-    trimmed = {element: [table[code][instance]["gm"] for code in range(CODES)]
-               for instance, _, _, element in INSTANCES if element != "G_in"}
-    fixed = model_elements(table[MID_CODE], mims, core)
-    for element in trimmed:
-        fixed.pop(element)
-    proposal = trim.search(trimmed, fixed)
+    proposal = model_proposal(table, mims, core)
 
     candidates = {}
     for code in (proposal.code - 1, proposal.code, proposal.code + 1):
@@ -62,6 +57,16 @@ def trim_search(corner, kept=None):
     figures["code"] = code
     figures.update(trim_law(table))
     return figures, held_table, held_mims
+
+
+def model_proposal(table, mims, core, target_khz=trim.TARGET_KHZ, ripple_hz=trim.RIPPLE_HZ):
+    """The model's code from a table of every code: trimmed gms per code, the rest at the mid code."""
+    trimmed = {element: [table[code][instance]["gm"] for code in range(CODES)]
+               for instance, _, _, element in INSTANCES if element != "G_in"}
+    fixed = model_elements(table[MID_CODE], mims, core)
+    for element in trimmed:
+        fixed.pop(element)
+    return trim.search(trimmed, fixed, target_khz, ripple_hz)
 
 
 def model_table(corner, table, mims, core):
@@ -122,12 +127,7 @@ def band_trim(corner, band, table, mims, held_code):
     section, _ = characterise(tester, [MID_CODE], BAND_BLOCK.format(band=band), band=band)
     scaled = band_scaled_table(table, section[MID_CODE])
     core = core_capacitors(corner)
-    trimmed = {element: [scaled[code][instance]["gm"] for code in range(CODES)]
-               for instance, _, _, element in INSTANCES if element != "G_in"}
-    fixed = model_elements(scaled[MID_CODE], mims, core)
-    for element in trimmed:
-        fixed.pop(element)
-    proposal = trim.search(trimmed, fixed, target_khz, ripple_hz)
+    proposal = model_proposal(scaled, mims, core, target_khz, ripple_hz)
     table_file = corner.folder / f"model_table_band{band}.json"
     table_file.write_text(json.dumps(model_table(corner, scaled, mims, core) | {"band": band}, indent=1))
 
