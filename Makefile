@@ -110,12 +110,12 @@ SIGNOFF_VALUES := build/signoff/patgyr/spec/values.csv
 montecarlo: venv layout
 	@test -f $(SIGNOFF_VALUES) || { echo "make: $(SIGNOFF_VALUES) missing; the comparison needs the mismatch samples of a full sign-off run (make signoff)" >&2; exit 1; }
 	@for corner in tt slow_cold fast_hot; do \
-		signoff sim signoff/patgyr.toml bands --corner $$corner --samples 0 --out $(RECORDS)/bands_$$corner || exit 1; \
+		signoff sim signoff/patgyr.toml trim_table --corner $$corner --samples 0 --out $(RECORDS)/table_$$corner || exit 1; \
 	done
 	signoff sim signoff/patgyr.toml gm_mismatch --corner tt --samples 2 --out $(RECORDS)/mismatch
 	python3 scripts/montecarlo_record.py --samples 1000 \
-		$(foreach corner,tt slow_cold fast_hot,--table $(corner)=$(RECORDS)/bands_$(corner)/spec/bands/$(corner)/model_table.json) \
-		$(foreach corner,tt slow_cold fast_hot,--band-table $(corner)=$(RECORDS)/bands_$(corner)/spec/bands/$(corner)/model_table_band3.json) \
+		$(foreach corner,tt slow_cold fast_hot,--table $(corner)=$(RECORDS)/table_$(corner)/spec/trim_table/$(corner)/model_table.json) \
+		$(foreach corner,tt slow_cold fast_hot,--band-table $(corner)=$(RECORDS)/table_$(corner)/spec/trim_table/$(corner)/model_table_band3.json) \
 		--sigmas $(RECORDS)/mismatch/spec/gm_mismatch/tt_sample_1/command.log \
 		--transistor-values $(SIGNOFF_VALUES) --csv doc/records/montecarlo.csv --plot doc/montecarlo.png
 
@@ -131,10 +131,10 @@ large-signal: venv layout
 		--log-thd $(LARGE_SIGNAL)/thd/fast_hot/command.log --log-noise $(LARGE_SIGNAL)/noise/fast_hot/command.log \
 		--csv doc/records/thd_amplitude.csv --plot doc/thd_amplitude.png
 
-# datasheet plots: response, trim law and noise at the three corners, THD spectrum at fast_hot
+# datasheet plots: response, band codes, trim law and noise at the three corners, THD spectrum at fast_hot
 datasheet: venv layout
 	rm -rf build/datasheet
-	signoff sim signoff/patgyr.toml trimmed bands noise thd --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet
+	signoff sim signoff/patgyr.toml trimmed trim_table noise thd --corner tt,slow_cold,fast_hot --samples 0 --out build/datasheet
 	python3 scripts/plot_datasheet.py build/datasheet doc
 
 # refresh the locked limits from the shared tree

@@ -1,12 +1,9 @@
-import fcntl
-import hashlib
 import json
 import math
-import os
 
 import numpy as np
 
-from corner import ROOT, simulate
+from corner import simulate
 from netlists import BAND_LINES, band_bits, band_sources, gm_lengths, mim_instances, mim_sizes, wire_instances
 from wholefilter import CODES, LOAD_FARADS, MID_CODE
 
@@ -28,9 +25,6 @@ INSTANCES = (
 # node of each gm's input and output in the ladder
 INPUT_NODE = {instance: ladder.INPUT_NODES[element] for instance, _, _, element in INSTANCES}
 OUTPUT_NODE = {instance: ladder.OUTPUT_NODES[element] for instance, _, _, element in INSTANCES}
-
-# characterisations shared by the benches of one run, keyed by everything that ngspice reads
-SHARED_RUNS = ROOT / "build" / "shared_runs"
 
 # block noise sweep, and the worst relative error allowed of its white plus 1/f fit
 NOISE_BAND_HZ = (1.0, 100e3)
@@ -122,57 +116,17 @@ def characterise(corner, codes, name="block", band=0):
     control.append(".endc")
     body = "\n".join(lines + control)
 
-    def run():
-        simulate(corner, name, f"patgyr block characterisation, band code {band}", body, filter_cells=False)
-        omega = 2 * math.pi * 1e3
-        mims = {}
-        results = {}
-        for code in codes:
-            gm_run = spice.read_wrdata(corner.folder / f"{name}_gm_{code}.dat", vectors)
-            out_run = spice.read_wrdata(corner.folder / f"{name}_out_{code}.dat", vectors)
-            results[code] = admittances(keys, gm_run, out_run, omega)
-            for index, size in enumerate(mim_sizes()):
-                mims[size] = float(np.imag(-out_run[f"i(vmim{index})"][0])) / omega
-        return results, mims
-
-    return shared_run(corner, name, body, run)
-
-
-def shared_run(corner, name, body, run):
-    """run(), or the result that another bench of the same sign-off run got from the same deck.
-
-    The trimmed, noise, thd, fullscale and bands benches each characterise
-    every code at the trim condition, and their decks are the same at one
-    corner. The key holds the deck body and the text of the header and
-    netlist that it includes, so any change to a cell, a corner or the deck
-    makes a new run. The first bench runs it under a lock and the others
-    wait for its result; each notes in its own folder where it came from.
-    """
-    # comments name the bench that wrote a file, and ngspice skips them
-    texts = ["\n".join(line for line in path.read_text().splitlines() if not line.lstrip().startswith("*"))
-             for path in (corner.header, corner.netlist)]
-    key = hashlib.sha256("\0".join([*texts, body]).encode()).hexdigest()
-    SHARED_RUNS.mkdir(parents=True, exist_ok=True)
-    stored = SHARED_RUNS / f"{key}.json"
-    note = corner.folder / f"{name}.shared"
-    with open(SHARED_RUNS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            kept = json.loads(stored.read_text())
-            if kept.get("key") != key:
-                raise RuntimeError(f"{stored} holds another deck's result")
-            results = {int(code): entry for code, entry in kept["results"].items()}
-            mims = {(width, length): value for width, length, value in kept["mims"]}
-            note.write_text(f"taken from the run in {kept['folder']}, key {key}\n")
-            return results, mims
-        results, mims = run()
-        kept = {"key": key, "folder": str(corner.folder), "results": results,
-                "mims": [[width, length, value] for (width, length), value in mims.items()]}
-        partial = stored.with_suffix(".partial")
-        partial.write_text(json.dumps(kept))
-        os.replace(partial, stored)
-        note.write_text(f"run here and kept for the other benches, key {key}\n")
-        return results, mims
+    simulate(corner, name, f"patgyr block characterisation, band code {band}", body, filter_cells=False)
+    omega = 2 * math.pi * 1e3
+    mims = {}
+    results = {}
+    for code in codes:
+        gm_run = spice.read_wrdata(corner.folder / f"{name}_gm_{code}.dat", vectors)
+        out_run = spice.read_wrdata(corner.folder / f"{name}_out_{code}.dat", vectors)
+        results[code] = admittances(keys, gm_run, out_run, omega)
+        for index, size in enumerate(mim_sizes()):
+            mims[size] = float(np.imag(-out_run[f"i(vmim{index})"][0])) / omega
+    return results, mims
 
 
 def admittances(keys, gm_run, out_run, omega):

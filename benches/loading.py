@@ -23,8 +23,7 @@ def loaded(corner, code, rate, name, band=0):
 
 corner = Corner()
 require_extracted_core(corner)
-kept = {}
-figures, _, _ = trim_search(corner, kept)
+figures, _, _ = trim_search(corner)
 code = figures["code"]
 
 rows = [(0, "none", figures)]
@@ -32,7 +31,7 @@ for rate in RATES:
     rows.append((0, rate, loaded(corner, code, rate, f"loading_{rate / 1e3:g}k")))
 band_rows = []
 for band in BANDS:
-    band_code = band_trim(corner, band, kept["table"], kept["mims"], code)["code"]
+    band_code = band_trim(corner, band, code)["code"]
     rate = BAND_RATE * (band + 1)
     band_rows.append((band, rate, loaded(corner, band_code, rate, f"loading_band{band}_{rate / 1e3:g}k", band)))
 

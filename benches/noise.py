@@ -9,15 +9,17 @@ from blocks import INSTANCES, model_elements, noise_currents, sizing
 from trimming import band_trim, trim_search
 from model import ladder, measure, spice, trim
 
-# band code 3, its ripple edge as the top of the band
-BAND = 3
+# band codes 1 to 3, each with its own code; band code 3 also gets noise and the model's edge
+BANDS = (1, 2, 3)
+NOISE_BAND = 3
+# printed name of each band figure, with {k} for the band code
+BAND_FIGURES = {"ripple_db": "ripple_band{k}_db", "atten_db": "atten_band{k}_db", "edge_khz": "edge_band{k}_khz",
+                "mask_margin_db": "mask_margin_band{k}_db", "code": "code_band{k}"}
 
 corner = Corner()
 require_extracted_core(corner)
-kept = {}
-figures, table, mims = trim_search(corner, kept)
+figures, table, mims = trim_search(corner)
 code = figures["code"]
-band_figures = band_trim(corner, BAND, kept["table"], kept["mims"], code)
 
 # transistors
 body = filter_top(code) + """
@@ -49,27 +51,38 @@ np.savetxt(corner.folder / "noise_density.csv",
            np.column_stack([f, data["onoise_spectrum"] / gain, onoise / model_gain]),
            delimiter=",", header="frequency_hz,transistors_v_per_rthz,model_v_per_rthz", comments="")
 
+printed = {name: figures[name] for name in ("ripple_db", "edge_khz", "mask_margin_db", "code")}
+printed.update({"input_uvrms": transistors, "model_input_uvrms": model, "model_noise_ratio": model / transistors})
+for instance, *_ in INSTANCES:
+    if instance in ("gm_in", "gm_src", "gyr_a_fwd"):
+        kind = sizing(instance)
+        printed[f"noise_white_{kind}_fa"] = math.sqrt(currents[instance]["white"]) * 1e15
+        printed[f"noise_corner_{kind}_hz"] = currents[instance]["flicker"] / currents[instance]["white"]
+
+# other band codes at their own codes
+for band in BANDS:
+    found = band_trim(corner, band, code, model=band == NOISE_BAND)
+    for name, label in BAND_FIGURES.items():
+        printed[label.format(k=band)] = found[name]
+    if band == NOISE_BAND:
+        printed[f"model_error_band{band}_pct"] = found["model_error_pct"]
+        printed[f"model_edge_band{band}_khz"] = found["model_edge_khz"]
+        band_found = found
+
 # band code 3 on transistors, 100 Hz to its ripple edge
-band_code = band_figures["code"]
-ripple_hz, _, _ = trim.band_mask(BAND)
+band_code = band_found["code"]
+ripple_hz, _, _ = trim.band_mask(NOISE_BAND)
 control = f"""
 .control
 noise v(outp, outn) vsp dec 40 10 {2 * ripple_hz:g}
 setplot noise1
-wrdata noise_band{BAND}.dat onoise_spectrum
+wrdata noise_band{NOISE_BAND}.dat onoise_spectrum
 .endc
 """
-solve_at_band(corner, f"noise_band{BAND}", f"patgyr output noise at code {band_code}, band code {BAND}",
-              filter_top(band_code, band=None), BAND, control)
-data = spice.read_wrdata(corner.folder / f"noise_band{BAND}.dat", ["onoise_spectrum"])
-band_gain = 10 ** (band_figures["passband_db"] / 20)
-band_noise = measure.input_noise_uvrms(data["frequency"], data["onoise_spectrum"], band_gain, f_hi=ripple_hz)
-
-figures = {"input_uvrms": transistors, f"input_band{BAND}_uvrms": band_noise, f"code_band{BAND}": band_code, "model_input_uvrms": model, "model_noise_ratio": model / transistors,
-           "code": code}
-for instance, *_ in INSTANCES:
-    if instance in ("gm_in", "gm_src", "gyr_a_fwd"):
-        kind = sizing(instance)
-        figures[f"noise_white_{kind}_fa"] = math.sqrt(currents[instance]["white"]) * 1e15
-        figures[f"noise_corner_{kind}_hz"] = currents[instance]["flicker"] / currents[instance]["white"]
-report(figures)
+solve_at_band(corner, f"noise_band{NOISE_BAND}", f"patgyr output noise at code {band_code}, band code {NOISE_BAND}",
+              filter_top(band_code, band=None), NOISE_BAND, control)
+data = spice.read_wrdata(corner.folder / f"noise_band{NOISE_BAND}.dat", ["onoise_spectrum"])
+band_gain = 10 ** (band_found["passband_db"] / 20)
+printed[f"input_band{NOISE_BAND}_uvrms"] = measure.input_noise_uvrms(data["frequency"], data["onoise_spectrum"],
+                                                                     band_gain, f_hi=ripple_hz)
+report(printed)

@@ -1,50 +1,84 @@
 import math
 
+import numpy as np
+
 from corner import Corner, report
 from netlists import require_extracted_core
-from wholefilter import tone_response
+from wholefilter import tone_response, tone_sequence_response
 from blocks import large_signal_inputs
 from trimming import band_trim, trim_search
-from model import large_signal, measure
+from model import large_signal, measure, spice
 
-TONE_HZ = 1e3
 PEAK_V = 0.1
-STOP_S = 8e-3
-PERIODS = 4
+# a 1 us step reads 0.009 dB more compression at 7 kHz than 0.5 us, and 2 us 0.046 dB (fast_hot)
+STEP_S = 0.5e-6
+
+# tone, periods driven, periods measured at its end. the first tone settles from the operating point for
+# 1 ms, about ten time constants of the ladder's slowest pole, and also gives the THD row; a later tone
+# starts from the last one's steady state and settles for about 0.75 ms
+TONES = ((1e3, 3, 2), (4e3, 6, 3), (6.5e3, 10, 5), (7e3, 10, 5))
+THD_HZ, _, THD_PERIODS = TONES[0]
 
 # band code 3 at four times the tone
 BAND = 3
 BAND_TONE_HZ = 4e3
-BAND_STOP_S = 4e-3
-BAND_PERIODS = 8
+BAND_PERIODS = 4
+BAND_STOP_S = 1.5e-3
+BAND_STEP_S = 0.5e-6
+
+
+def tone_label(tone):
+    return f"{tone / 1e3:g}".replace(".", "k") + ("" if tone % 1e3 else "k")
+
+
+def before(time, values, end):
+    """The record up to the end of one tone of the sequence."""
+    kept = np.asarray(time) <= end
+    return np.asarray(time)[kept], np.asarray(values)[kept]
+
 
 corner = Corner()
 core = require_extracted_core(corner)
-kept = {}
-figures, table, mims = trim_search(corner, kept)
+figures, table, mims = trim_search(corner)
 code = figures["code"]
-band_code = band_trim(corner, BAND, kept["table"], kept["mims"], code)["code"]
+response = spice.read_wrdata(corner.folder / "trimmed_response.dat", ["gain"])
 
-# transistors
-time, vout, vin = tone_response(corner, code, "thd", TONE_HZ, PEAK_V, STOP_S, 1e-6)
-fundamental, third = measure.harmonic_amplitudes(time, vout, TONE_HZ, PERIODS, (1, 3))
-(source,) = measure.harmonic_amplitudes(time, vin, TONE_HZ, PERIODS, (1,))
+# transistors, every tone in one transient
+time, vout, vin, ends = tone_sequence_response(corner, code, "tones", [(f, n) for f, n, _ in TONES], PEAK_V, STEP_S)
+found = {"code": code}
+first_time, first_out = before(time, vout, ends[0])
+_, first_in = before(time, vin, ends[0])
+fundamental, third = measure.harmonic_amplitudes(first_time, first_out, THD_HZ, THD_PERIODS, (1, 3))
+(source,) = measure.harmonic_amplitudes(first_time, first_in, THD_HZ, THD_PERIODS, (1,))
+found["thd_dbc"] = measure.thd_dbc(first_time, first_out, THD_HZ, THD_PERIODS)
+found["gain_large_db"] = 20 * math.log10(fundamental / source)
+found["hd3_dbc"] = 20 * math.log10(third / fundamental)
 
-band_time, band_out, _ = tone_response(corner, band_code, f"thd_band{BAND}", BAND_TONE_HZ, PEAK_V, BAND_STOP_S, 0.5e-6,
-                                       band=BAND)
-band_thd = measure.thd_dbc(band_time, band_out, BAND_TONE_HZ, BAND_PERIODS)
+# full-scale passband
+large = []
+for (tone, _, measured), end in zip(TONES, ends):
+    label = tone_label(tone)
+    gain_large = measure.tone_gain_db(time, vout, vin, tone, end, measured)
+    gain_small = measure.gain_at_db(response["frequency"], response["gain"], tone)
+    found[f"gain_large_{label}_db"] = gain_large
+    found[f"gain_small_{label}_db"] = gain_small
+    found[f"compression_{label}_db"] = gain_small - gain_large
+    large.append(gain_large)
+found["spread_db"] = measure.spread_db(large)
+found["compression_max_db"] = max(abs(found[f"compression_{tone_label(tone)}_db"]) for tone, _, _ in TONES)
 
 # model, from each gm's DC transfer curve at this code
 elements, curves = large_signal_inputs(corner, code, table, mims, core)
-record = large_signal.transient(elements, curves, TONE_HZ, PEAK_V, settling_periods=4, measured_periods=PERIODS)
-model = large_signal.tone_figures(record, TONE_HZ, PEAK_V, PERIODS)
+record = large_signal.transient(elements, curves, THD_HZ, PEAK_V, settling_periods=4, measured_periods=THD_PERIODS)
+model = large_signal.tone_figures(record, THD_HZ, PEAK_V, THD_PERIODS)
+found["model_thd_dbc"] = model["thd_dbc"]
+found["model_hd3_dbc"] = model["hd3_dbc"]
+found["model_gain_large_db"] = model["gain_db"]
 
-report({"thd_dbc": measure.thd_dbc(time, vout, TONE_HZ, PERIODS),
-        "gain_large_db": 20 * math.log10(fundamental / source),
-        "hd3_dbc": 20 * math.log10(third / fundamental),
-        "model_thd_dbc": model["thd_dbc"],
-        "model_hd3_dbc": model["hd3_dbc"],
-        "model_gain_large_db": model["gain_db"],
-        f"thd_band{BAND}_dbc": band_thd,
-        f"code_band{BAND}": band_code,
-        "code": code})
+# band code 3 at its own code
+band_code = band_trim(corner, BAND, code, held=False)["code"]
+band_time, band_out, _ = tone_response(corner, band_code, f"thd_band{BAND}", BAND_TONE_HZ, PEAK_V, BAND_STOP_S,
+                                       BAND_STEP_S, band=BAND)
+found[f"thd_band{BAND}_dbc"] = measure.thd_dbc(band_time, band_out, BAND_TONE_HZ, BAND_PERIODS)
+found[f"code_band{BAND}"] = band_code
+report(found)

@@ -1,45 +1,41 @@
 import json
 import shutil
 
-from blocks import INSTANCES, characterise, model_elements, trim_law
+import numpy as np
+
+from blocks import INSTANCES, characterise, model_elements
 from netlists import core_capacitors
 from wholefilter import CODES, MID_CODE, filter_response, response_figures
 
 from model import ladder, trim
-
-# characterisation of a band, one code at the trim condition
-BAND_BLOCK = "block_band{band}"
 
 # production trim condition: the corner's process and passives at room temperature and nominal supply
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 
 
-def trim_search(corner, kept=None):
+def trim_search(corner):
     """Trim once at the trim condition, then hold the code at the corner's own temperature and supply.
 
-    The model proposes a code from block benches at the trim condition, and
-    the filter on transistors there picks among it and its neighbours. The
-    figures are those of the held code at the corner. The returned table and
-    MIMs are the corner's own, at the held code. kept, when given, receives
-    the trim condition's table and MIMs for band_trim.
+    The model bisects on block characterisations at the trim condition,
+    characterising only the codes it visits, and the filter on transistors
+    there picks among its code and the neighbours. The figures are those of
+    the held code at the corner; the returned table and MIMs are the
+    corner's own at the held code.
     """
     tester = corner.at(TRIM_TEMP, TRIM_VDD, "trim")
-    table, mims = characterise(tester, range(CODES))
-    if kept is not None:
-        kept.update(table=table, mims=mims)
     core = core_capacitors(corner)
-    proposal = model_proposal(table, mims, core)
+    table, mims = {}, {}
 
-    candidates = {}
-    for code in (proposal.code - 1, proposal.code, proposal.code + 1):
-        f, gain = filter_response(tester, code, f"trim_{code}")
-        candidates[code] = response_figures(f, gain)
-    code = min(candidates, key=lambda c: abs(candidates[c]["edge_khz"] - trim.TARGET_KHZ))
-    if code in (0, CODES - 1):
-        raise RuntimeError(f"trim out of range: transistors chose code {code}")
-    # the records' table is the trim condition's, where the model searches
-    (corner.folder / "model_table.json").write_text(json.dumps(model_table(corner, table, mims, core), indent=1))
+    def model_edges(codes):
+        found, measured = characterise(tester, codes, "block_" + "_".join(str(code) for code in codes))
+        table.update(found)
+        mims.update(measured)
+        return {code: model_edge(table[code], mims, core) for code in codes}
+
+    proposal = trim.bisect(model_edges)
+    candidates = transistor_check(tester, proposal.code, trim.TARGET_KHZ)
+    code = nearest(candidates, trim.TARGET_KHZ)
 
     # held code at the corner
     if tester is corner:
@@ -47,26 +43,73 @@ def trim_search(corner, kept=None):
         shutil.copyfile(corner.folder / f"trim_{code}.dat", corner.folder / "trimmed_response.dat")
         figures = dict(candidates[code])
     else:
-        held_table, held_mims = characterise(corner, [code])
+        held_table, held_mims = characterise(corner, [code], "held")
         figures = response_figures(*filter_response(corner, code, "trimmed_response"))
-    model_edge = trim.model_edge_khz(ladder.measured_elements(model_elements(held_table[code], held_mims, core)))
+    model = model_edge(held_table[code], held_mims, core)
     figures["edge_trim_khz"] = candidates[code]["edge_khz"]
-    figures["model_edge_khz"] = model_edge
-    figures["model_error_pct"] = abs(model_edge / figures["edge_khz"] - 1) * 100
+    figures["model_edge_khz"] = model
+    figures["model_error_pct"] = abs(model / figures["edge_khz"] - 1) * 100
     figures["model_code"] = proposal.code
     figures["code"] = code
-    figures.update(trim_law(table))
+    figures["codes_characterised"] = len(table)
+    figures.update(reach(table))
     return figures, held_table, held_mims
 
 
-def model_proposal(table, mims, core, target_khz=trim.TARGET_KHZ, ripple_hz=trim.RIPPLE_HZ):
-    """The model's code from a table of every code: trimmed gms per code, the rest at the mid code."""
-    trimmed = {element: [table[code][instance]["gm"] for code in range(CODES)]
-               for instance, _, _, element in INSTANCES if element != "G_in"}
-    fixed = model_elements(table[MID_CODE], mims, core)
-    for element in trimmed:
-        fixed.pop(element)
-    return trim.search(trimmed, fixed, target_khz, ripple_hz)
+def model_edge(entry, mims, core, ripple_hz=trim.RIPPLE_HZ):
+    return trim.model_edge_khz(ladder.measured_elements(model_elements(entry, mims, core)), ripple_hz)
+
+
+def nearest(candidates, target_khz):
+    return min(candidates, key=lambda code: abs(candidates[code]["edge_khz"] - target_khz))
+
+
+# codes the transistor check may add past the model's neighbours before it gives up
+MOST_EXTRA_CODES = 2
+
+
+def transistor_check(tester, proposal, target_khz):
+    """Filter response figures at the model's code and its neighbours at the trim condition.
+
+    When the nearest edge lies at an end of the set, the check goes one code
+    further that way, at most MOST_EXTRA_CODES times, because the code it
+    wants may lie beyond. It fails when it reaches code 0 or 31.
+    """
+    candidates = {}
+
+    def check(code):
+        if not 0 < code < CODES - 1:
+            raise RuntimeError(f"trim out of range: the transistor check reached code {code}")
+        candidates[code] = response_figures(*filter_response(tester, code, f"trim_{code}"))
+
+    for code in (proposal - 1, proposal, proposal + 1):
+        check(code)
+    for _ in range(MOST_EXTRA_CODES + 1):
+        best = nearest(candidates, target_khz)
+        if min(candidates) < best < max(candidates):
+            return candidates
+        if len(candidates) == 3 + MOST_EXTRA_CODES:
+            break
+        check(best + (1 if best == max(candidates) else -1))
+    raise RuntimeError(f"trim: the nearest edge to {target_khz} kHz is still at the end of codes "
+                       f"{sorted(candidates)} on transistors")
+
+
+def reach(table):
+    """Gm at codes 0 and 31 over the mid code's for every trimmed gm; the worst instance counts."""
+    low, high = [], []
+    for instance, _, _, element in INSTANCES:
+        if element == "G_in":
+            continue
+        try:
+            values = [float(table[code][instance]["gm"]) for code in (0, MID_CODE, CODES - 1)]
+        except (KeyError, TypeError, ValueError):
+            raise RuntimeError(f"reach: no gm of {instance} at codes 0, {MID_CODE} and {CODES - 1}") from None
+        if not all(np.isfinite(value) and value > 0 for value in values):
+            raise RuntimeError(f"reach: {instance} has a non-positive or non-finite gm")
+        low.append(values[0] / values[1])
+        high.append(values[2] / values[1])
+    return {"gm_code0_ratio": max(low), "gm_code31_ratio": min(high)}
 
 
 def model_table(corner, table, mims, core):
@@ -111,49 +154,44 @@ def band_scaled_table(table, section_entry):
     return scaled
 
 
-def band_trim(corner, band, table, mims, held_code):
-    """Trim of another band code from the band-0 table, held at the corner.
+def band_trim(corner, band, band0_code, model=False, held=True):
+    """Code of another band code, found from band code 0's code, and the figures held at the corner.
 
-    table and mims are band code 0's at the trim condition, as trim_search
-    returns them through its model table; held_code is band code 0's held
-    code at this corner. The model proposes from the band-0 table scaled by
-    one characterisation of the band at the mid code, and the filter on
-    transistors picks among the proposal and its neighbours. Figures carry
-    the band's mask, and the figures of the band at band code 0's code are
-    added for the datasheet.
+    The transistors check band code 0's code and its two neighbours at the
+    band code at the trim condition and keep the edge nearest the band's
+    target. The search fails when the target lies beyond the edges of that
+    set, since the code it wants is then further away. With model, the
+    model's edge at the held code is compared with the transistors'. Without
+    held, only the code and the trim condition's figures are returned.
     """
     ripple_hz, _, target_khz = trim.band_mask(band)
     tester = corner.at(TRIM_TEMP, TRIM_VDD, "trim")
-    section, _ = characterise(tester, [MID_CODE], BAND_BLOCK.format(band=band), band=band)
-    scaled = band_scaled_table(table, section[MID_CODE])
-    core = core_capacitors(corner)
-    proposal = model_proposal(scaled, mims, core, target_khz, ripple_hz)
-    table_file = corner.folder / f"model_table_band{band}.json"
-    table_file.write_text(json.dumps(model_table(corner, scaled, mims, core) | {"band": band}, indent=1))
-
     candidates = {}
-    for code in (proposal.code - 1, proposal.code, proposal.code + 1):
+    for code in (band0_code - 1, band0_code, band0_code + 1):
+        if not 0 <= code < CODES:
+            raise RuntimeError(f"band code {band}: code {code} of the check lies outside 0..{CODES - 1}")
         f, gain = filter_response(tester, code, f"trim_band{band}_{code}", band=band)
         candidates[code] = response_figures(f, gain, band)
-    code = min(candidates, key=lambda c: abs(candidates[c]["edge_khz"] - target_khz))
+    edges = [candidates[code]["edge_khz"] for code in candidates]
+    if not min(edges) <= target_khz <= max(edges):
+        raise RuntimeError(f"band code {band}: {target_khz} kHz lies outside the edges {min(edges):.3f} to "
+                           f"{max(edges):.3f} kHz of codes {sorted(candidates)}")
+    code = nearest(candidates, target_khz)
     if code in (0, CODES - 1):
         raise RuntimeError(f"trim out of range at band code {band}: transistors chose code {code}")
 
-    held, held_mims = characterise(corner, [code], f"held_band{band}", band=band)
     if tester is corner:
         shutil.copyfile(corner.folder / f"trim_band{band}_{code}.dat", corner.folder / f"trimmed_band{band}.dat")
         figures = dict(candidates[code])
+    elif not held:
+        figures = dict(candidates[code])
     else:
         figures = response_figures(*filter_response(corner, code, f"trimmed_band{band}", band=band), band)
-    model_edge = trim.model_edge_khz(ladder.measured_elements(model_elements(held[code], held_mims, core)), ripple_hz)
-    figures["model_edge_khz"] = model_edge
-    figures["model_error_pct"] = abs(model_edge / figures["edge_khz"] - 1) * 100
-    figures["model_code"] = proposal.code
+    figures["edge_trim_khz"] = candidates[code]["edge_khz"]
     figures["code"] = code
-    if held_code == code:
-        figures["edge_at_band0_code_khz"] = figures["edge_khz"]
-    else:
-        f, gain = filter_response(corner, held_code, f"band{band}_at_code{held_code}", band=band)
-        figures["edge_at_band0_code_khz"] = response_figures(f, gain, band)["edge_khz"]
-    figures["edge_at_band0_code_error_pct"] = (figures["edge_at_band0_code_khz"] / target_khz - 1) * 100
+    if model:
+        table, mims = characterise(corner, [code], f"held_band{band}", band=band)
+        model_khz = model_edge(table[code], mims, core_capacitors(corner), ripple_hz)
+        figures["model_edge_khz"] = model_khz
+        figures["model_error_pct"] = abs(model_khz / figures["edge_khz"] - 1) * 100
     return figures

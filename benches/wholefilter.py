@@ -18,6 +18,8 @@ SWITCH_STOP_S = 30e-6
 
 # set once a band code's operating point has failed from a cold start in this bench
 cold_start_failed = []
+# .nodeset lines that a switch from band code 0 left, by run folder and band code, for this bench's later decks
+switched_seeds = {}
 
 
 def trim_pins(code):
@@ -84,7 +86,9 @@ def solve_at_band(corner, name, title, circuit, band, control, filter_cells=True
     although the filter starts there and its operating point exists. The
     deck then runs again from the state that a switch from band code 0 leaves
     after 26 us, which converges at once. Once a cold start has failed, the
-    bench's later decks at other band codes begin from the switch.
+    bench's later decks at other band codes begin from the last switch at the
+    same folder and band code, and make a switch of their own only when that
+    seed fails too.
     """
     body = circuit + band_pin_sources(band)
     if band == 0 or not cold_start_failed:
@@ -94,8 +98,15 @@ def solve_at_band(corner, name, title, circuit, band, control, filter_cells=True
             if band == 0:
                 raise
             cold_start_failed.append(name)
-    start = switched_start(corner, f"{name}_switched", title, circuit, band, filter_cells)
-    return simulate(corner, name, title, f"{body}{start}\n{control}", filter_cells)
+    seed = switched_seeds.get((corner.folder, band))
+    if seed is not None:
+        try:
+            return simulate(corner, name, title, f"{body}{seed}\n{control}", filter_cells)
+        except OperatingPointFailed:
+            pass
+    seed = switched_start(corner, f"{name}_switched", title, circuit, band, filter_cells)
+    switched_seeds[(corner.folder, band)] = seed
+    return simulate(corner, name, title, f"{body}{seed}\n{control}", filter_cells)
 
 
 def filter_response(corner, code, name, extra="", band=0):
@@ -113,29 +124,32 @@ wrdata {name}.dat gain
     return data["frequency"], data["gain"]
 
 
-def transient(corner, name, title, top, step_s, stop_s):
-    """Transient of a filter top from its supply ramp: time, differential output, differential input."""
-    body = top + f"""
+def transient(corner, name, title, top, step_s, stop_s, band=0):
+    """Transient of a filter top from its operating point: time, differential output, differential input.
+
+    top leaves the band pins on the nets of BAND_NETS (filter_top with band
+    None), so the operating point takes the same path as the AC decks.
+    """
+    control = f"""
 .control
-tran {step_s:g} {stop_s:.9g} 0 {2 * step_s:g} uic
+tran {step_s:g} {stop_s:.9g} 0 {2 * step_s:g}
 let vout = v(outp) - v(outn)
 let vin = v(sp) - v(sn)
 wrdata {name}.dat vout vin
 .endc
 """
-    simulate(corner, name, title, body)
+    solve_at_band(corner, name, title, top, band, control)
     data = spice.read_wrdata(corner.folder / f"{name}.dat", ["vout", "vin"])
     return data["time"], data["vout"], data["vin"]
 
 
-def tone_response(corner, code, name, tone_hz, peak_v, stop_s, step_s, ramp_s=10e-6, band=0):
-    """Transient of the whole filter with a differential tone, from the supply ramp: time, output, input."""
-    # supply ramp and tone start together, so start-up is part of the run
+def tone_response(corner, code, name, tone_hz, peak_v, stop_s, step_s, band=0):
+    """Transient of the whole filter with a differential tone from its operating point: time, output, input."""
+    # the tone starts at zero phase, so the drive has no step
     half = peak_v / 2
-    top = filter_top(code, plus=f"sin(0 {half:g} {tone_hz:g})", minus=f"sin(0 {-half:g} {tone_hz:g})",
-                     supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})", band=band)
+    top = filter_top(code, plus=f"sin(0 {half:g} {tone_hz:g})", minus=f"sin(0 {-half:g} {tone_hz:g})", band=None)
     title = f"patgyr tone at {tone_hz / 1e3:g} kHz, {peak_v * 1e3:g} mV, code {code}, band code {band}"
-    return transient(corner, name, title, top, step_s, stop_s)
+    return transient(corner, name, title, top, step_s, stop_s, band)
 
 
 def tone_sequence(tones, peak_v):
@@ -159,11 +173,11 @@ def tone_sequence(tones, peak_v):
     return f"{peak_v / 2:g}*{expression}", ends
 
 
-def tone_sequence_response(corner, code, name, tones, peak_v, step_s, ramp_s=10e-6):
-    """Transient of the whole filter driven by tone_sequence from the supply ramp: time, output, input, tone ends."""
+def tone_sequence_response(corner, code, name, tones, peak_v, step_s):
+    """Transient of the whole filter driven by tone_sequence from its operating point: time, output, input, tone ends."""
     expression, ends = tone_sequence(tones, peak_v)
     drive = f"bsp sp cm v = {expression}\nbsn sn cm v = -({expression})"
-    top = filter_top(code, drive=drive, supply=f"pwl(0 0 {ramp_s:g} {corner.vdd:g})")
+    top = filter_top(code, drive=drive, band=None)
     title = f"patgyr tone sequence of {peak_v * 1e3:g} mV at code {code}"
     return (*transient(corner, name, title, top, step_s, ends[-1]), ends)
 

@@ -674,3 +674,35 @@ from 7.146 kHz to 7.045 kHz, and the function_tt row, which judges the
 response at code 16 and tt, kept 0.090 dB of margin against 0.317 dB before
 (sign-off run on 4223307). The row is met. After trim every corner keeps
 0.30 dB or more, and the held codes moved up by one (18, 28 and 7).
+
+Results kept between benches
+----------------------------
+
+The trimmed, noise, thd, fullscale and bands benches each characterised all
+32 codes at the trim condition, and a store in build/shared_runs handed the
+first bench's result to the others. The store outlived the run, was copied
+into every copy in which signoff planted a fault, and was keyed on the deck
+text but not on the Python that turned the simulation into figures. The
+store is gone, and no bench reads anything that another bench or an earlier
+run wrote. The cost is cut in the search itself. The model bisects on the
+trim law, which rises with the code, and characterises codes 0, 16 and 31
+in one run (the reach figures) and then one code a step, seven codes in
+all. The search then takes about 80 CPU-s at slow_cold against about 200
+CPU-s for the 32-code table, with the same held code and figures (trimmed
+bench, slow_cold: code 28, edge 7.371 kHz, ripple 0.696 dB). The fullscale
+bench is folded into thd, whose tone sequence now opens with the 1 kHz tone
+of the THD row, and the band rows moved into noise, so each corner trims
+band code 0 three times (trimmed, noise, thd) instead of five. The 32-code
+table stays for the records, in the trim_table bench, which no row uses.
+
+Tone sequence from the operating point
+--------------------------------------
+
+The tone benches started from a supply ramp and spent 4 ms of a 13 ms
+sequence on start-up. They now start from the operating point, with the
+first tone at zero phase, and each tone settles for about 0.75 ms to 1 ms,
+ten time constants of the ladder's slowest pole. The sequence is 7.5 ms.
+Its step stays at 0.5 us, because the 7 kHz tone reads 0.009 dB more
+compression with a 1 us step and 0.046 dB more with 2 us (thd bench,
+fast_hot). With 0.5 us it gives the 0.420 dB and the 0.958 dB spread of the
+13 ms sequence.

@@ -1,3 +1,4 @@
+import math
 from collections.abc import Mapping
 from dataclasses import dataclass
 
@@ -117,3 +118,66 @@ def search(table, fixed, target_khz=TARGET_KHZ, f_hi=RIPPLE_HZ):
             f"trim out of range: nearest edge to {target_khz} kHz is at code {code} "
             f"({edges[code]:.3f} kHz), edges span {edges.min():.3f} to {edges.max():.3f} kHz")
     return TrimResult(code, edges)
+
+
+@dataclass
+class BisectResult:
+    code: int
+    edges_khz: dict
+
+    @property
+    def edge_khz(self):
+        return self.edges_khz[self.code]
+
+
+# codes characterised before bisecting: the ends of the reach and the mid code
+FIRST_CODES = (0, CODES // 2, CODES - 1)
+# a bisection of 32 codes needs five halvings; more means the law is not monotonic
+MOST_VISITS = len(FIRST_CODES) + 5
+
+
+def bisect(edges_at, target_khz=TARGET_KHZ):
+    """Code whose model -1 dB edge lies nearest the target, visiting only the codes a bisection needs.
+
+    edges_at(codes) returns a mapping from each code asked for to its model
+    edge in kHz, so a caller characterises a batch of codes in one run. The
+    first batch is FIRST_CODES; every later call asks for one code.
+    """
+    edges = {}
+
+    def visit(codes):
+        wanted = [code for code in codes if code not in edges]
+        found = edges_at(wanted)
+        for code in wanted:
+            try:
+                edge = float(found[code])
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"bisect: no model edge for code {code}") from None
+            if not (math.isfinite(edge) and edge > 0.0):
+                raise ValueError(f"bisect: model edge {edge!r} at code {code} is not positive")
+            edges[code] = edge
+        visited = sorted(edges)
+        falling = [code for before, code in zip(visited, visited[1:]) if edges[code] <= edges[before]]
+        if falling:
+            raise ValueError(f"bisect: the model edge does not rise with the code at codes {falling}")
+
+    visit(FIRST_CODES)
+    low, high = 0, CODES - 1
+    if not edges[low] < target_khz < edges[high]:
+        raise RuntimeError(f"trim out of range: {target_khz} kHz lies outside the model edges "
+                           f"{edges[low]:.3f} to {edges[high]:.3f} kHz of codes {low} and {high}")
+    while high - low > 1:
+        if len(edges) >= MOST_VISITS:
+            raise RuntimeError(f"bisect: no pair of codes found in {MOST_VISITS} visits")
+        middle = (low + high + 1) // 2
+        if middle not in edges:
+            visit([middle])
+        if edges[middle] < target_khz:
+            low = middle
+        else:
+            high = middle
+
+    code = min((low, high), key=lambda candidate: abs(edges[candidate] - target_khz))
+    if code in (0, CODES - 1):
+        raise RuntimeError(f"trim out of range: nearest model edge to {target_khz} kHz is at code {code}")
+    return BisectResult(code, edges)

@@ -15,7 +15,9 @@ from model import measure, spice  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 WORST = "fast_hot"
 TONE_HZ = 1e3
-PERIODS = 4
+PERIODS = 2
+# the 1 kHz tone opens the thd bench's tone sequence, three periods long
+TONE_END_S = 3e-3
 MID_CODE = 16
 
 
@@ -50,7 +52,7 @@ def response(runs, output):
 
 def bands(runs, output):
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    folder = run_folder(runs, "bands", "tt")
+    folder = run_folder(runs, "noise", "tt")
     for band in range(4):
         name = "trimmed_response.dat" if band == 0 else f"trimmed_band{band}.dat"
         data = spice.read_wrdata(folder / name, ["gain"])
@@ -69,7 +71,7 @@ def bands(runs, output):
 def trim_law(runs, output):
     figure, axes = plt.subplots(figsize=(4.5, 3.4))
     for corner in CORNERS:
-        table = json.loads((run_folder(runs, "trimmed", corner) / "model_table.json").read_text())
+        table = json.loads((run_folder(runs, "trim_table", corner) / "model_table.json").read_text())
         for element, style, label in (("G_src", "-", "G"), ("g_a2", "--", "g")):
             values = np.array(table["gm"][element])
             axes.plot(range(len(values)), values / values[MID_CODE], style, label=f"{corner}, {label}")
@@ -100,7 +102,9 @@ def noise(runs, output):
 
 
 def thd_spectrum(runs, output):
-    data = spice.read_wrdata(run_folder(runs, "thd", WORST) / "thd.dat", ["vout", "vin"])
+    data = spice.read_wrdata(run_folder(runs, "thd", WORST) / "tones.dat", ["vout", "vin"])
+    kept = data["time"] <= TONE_END_S
+    data = {name: values[kept] for name, values in data.items()}
     orders = list(range(1, 10))
     amplitudes = measure.harmonic_amplitudes(data["time"], data["vout"], TONE_HZ, PERIODS, orders)
     levels = [20 * np.log10(amplitude / amplitudes[0]) for amplitude in amplitudes[1:]]

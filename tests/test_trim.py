@@ -112,3 +112,69 @@ def test_incomplete_or_clashing_sets_fail():
         trim.search(table, {**fixed, "g_a2": 1.5e-6})
     with pytest.raises(ValueError, match="missing"):
         trim.search(table, {name: value for name, value in fixed.items() if name != "C_mid"})
+
+
+# bisection over a law that rises with the code
+
+def geometric_edges(answer, offset):
+    """Model edge of every code when code answer lies offset steps above the target."""
+    return {code: trim.TARGET_KHZ * STEP ** (code - answer + offset) for code in range(trim.CODES)}
+
+
+def counted(edges, calls):
+    def edges_at(codes):
+        calls.append(list(codes))
+        return {code: edges[code] for code in codes}
+    return edges_at
+
+
+@pytest.mark.parametrize("answer, offset", [(21, 0.3), (21, -0.3), (5, 0.45), (26, -0.45), (16, 0.0)])
+def test_bisect_finds_the_nearest_code(answer, offset):
+    calls = []
+    result = trim.bisect(counted(geometric_edges(answer, offset), calls))
+    assert result.code == answer
+    assert result.edge_khz == pytest.approx(trim.TARGET_KHZ * STEP**offset, rel=1e-9)
+    assert calls[0] == list(trim.FIRST_CODES)
+    assert all(len(call) == 1 for call in calls[1:])
+    assert len(result.edges_khz) <= trim.MOST_VISITS
+
+
+def test_bisect_agrees_with_the_full_search():
+    table, fixed = scaled_ladder(9, 0.2)
+    full = trim.search(table, fixed)
+    expanded = trim.expand_table(table)
+    result = trim.bisect(lambda codes: {code: trim.model_edge_khz(trim.elements_at(expanded, fixed, code))
+                                        for code in codes})
+    assert result.code == full.code == 9
+    for code, edge in result.edges_khz.items():
+        assert edge == pytest.approx(full.edges_khz[code], rel=1e-12)
+
+
+@pytest.mark.parametrize("answer", [0, 31, -3, 40])
+def test_bisect_fails_at_or_beyond_the_ends(answer):
+    with pytest.raises(RuntimeError, match="out of range"):
+        trim.bisect(counted(geometric_edges(answer, 0.1), []))
+
+
+def test_bisect_fails_on_a_falling_law():
+    edges = geometric_edges(20, 0.0)
+    edges[24] = edges[16] * 0.99
+    with pytest.raises(ValueError, match="does not rise"):
+        trim.bisect(counted(edges, []))
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), -7.3, "7.3 kHz"])
+def test_bisect_fails_on_a_missing_or_garbled_edge(bad):
+    edges = geometric_edges(20, 0.0)
+
+    def edges_at(codes):
+        found = {code: edges[code] for code in codes}
+        if 31 in found:
+            if bad is None:
+                del found[31]
+            else:
+                found[31] = bad
+        return found
+
+    with pytest.raises(ValueError, match="bisect"):
+        trim.bisect(edges_at)

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
+import trimming  # noqa: E402
 import wholefilter  # noqa: E402
 
 TRIMMED = [instance for instance, _, _, element in blocks.INSTANCES if element != "G_in"]
@@ -65,3 +66,37 @@ def test_incomplete_or_garbled_table_fails(change):
         table[7]["gyr_a_fwd"]["gm"] = 0.0
     with pytest.raises(RuntimeError):
         blocks.trim_law(table)
+
+
+# reach from the three codes a bisecting search characterises
+
+def three_codes(table):
+    return {code: table[code] for code in (0, wholefilter.MID_CODE, wholefilter.CODES - 1)}
+
+
+def test_reach_from_three_codes():
+    reach = trimming.reach(three_codes(geometric_table({})))
+    assert reach["gm_code0_ratio"] == pytest.approx(1.02 ** -16)
+    assert reach["gm_code31_ratio"] == pytest.approx(1.02 ** 15)
+
+
+@pytest.mark.parametrize("first, second", [("gm_src", "gyr_b_fwd"), ("gyr_b_fwd", "gm_src")])
+def test_reach_takes_the_worst_instance_in_either_order(first, second):
+    reach = trimming.reach(three_codes(geometric_table({first: 1.01, second: 1.03})))
+    assert reach["gm_code0_ratio"] == pytest.approx(1.01 ** -16)
+    assert reach["gm_code31_ratio"] == pytest.approx(1.01 ** 15)
+
+
+@pytest.mark.parametrize("change", ["missing code", "missing instance", "zero", "text"])
+def test_reach_fails_on_a_missing_or_garbled_table(change):
+    table = three_codes(geometric_table({}))
+    if change == "missing code":
+        del table[wholefilter.MID_CODE]
+    elif change == "missing instance":
+        del table[0]["gyr_a_back"]
+    elif change == "zero":
+        table[31]["gm_load"]["gm"] = 0.0
+    else:
+        table[31]["gm_load"]["gm"] = "1 uS"
+    with pytest.raises(RuntimeError, match="reach"):
+        trimming.reach(table)
