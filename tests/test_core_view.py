@@ -71,7 +71,8 @@ def test_deck_run_folder_must_hold_the_extracted_core(tmp_path):
     assert netlists.require_extracted_deck({"SIGNOFF_DIR": str(tmp_path)})["extracted"]
 
 
-@pytest.mark.parametrize("post", ["check_log.py", "startup_post.py", "overload_post.py", "response_post.py"])
+@pytest.mark.parametrize("post", ["check_log.py", "startup_post.py", "overload_post.py", "response_post.py",
+                                  "operating_point_post.py"])
 def test_deck_posts_refuse_the_schematic_core(tmp_path, post):
     (tmp_path / "run.log").write_text((ROOT / "tests" / "cases" / "clean.log").read_text())
     (tmp_path / "cells.spice").write_text(SCHEMATIC)
