@@ -89,8 +89,8 @@ Operation
 
 With en high the bias starts from the supply ramp, and every transconductor
 settles with its own common-mode feedback to vcm. When en rises with the
-supply already up, the supply current spends at most 40 us below 95% of its
-final value at every corner. With en low every bias current stops, vcm falls
+supply already up, the supply current spends at most 44 us below 95% of its
+final value at every corner and at band codes 0 and 3. With en low every bias current stops, vcm falls
 to vss through its resistor and the outputs follow. The whole filter then
 draws 0.038 uA at tt, 0.0024 uA at slow_cold and 0.58 uA at fast_hot, vcm
 sits within 57 mV of vss and the output common mode at 33 to 164 mV (powerdown
@@ -915,18 +915,98 @@ by capacitors only, keeps 84.8 deg (tt), 85.4 deg (slow_cold) and 84.7 deg
 (fast_hot) in the worse of its two loops and of band codes 0 and 3, from the
 core sign-off run.
 
-The filter starts in two ways, and both are rows. The startup bench ramps the
-supply from zero in 1 us and in 1 ms with en high. The startup_enable bench
-holds en low for 1 ms with the supply up, which keeps the supply current
-below 0.6 uA, and then raises en. Each compares the supply current a few
-milliseconds later with its operating-state value. After en rises, the
-supply current spends 32 us (tt), 40 us (slow_cold) and 26 us (fast_hot)
-below 95% of its final value.
+The filter starts in two ways, and both are rows at band codes 0 and 3,
+since band code 3 draws the most from the bias lines and a part may power
+up with its band pins tied high. The startup bench ramps the supply, with
+en and the band pins tied to it, from zero in 1 us and in 1 ms. The
+startup_enable bench holds en low for 1 ms with the supply up, which keeps
+the supply current below 1 uA, and then raises en in 10 us. Each averages
+the supply current from 150 us to 200 us after the ramp or after en and
+divides it by its operating-state value. At slow_cold the current comes
+within 0.1% of its final value about 60 us after a fast ramp or after en.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - band code
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bias after a 1 us or 1 ms supply ramp, over operating state, worse
+       ramp
+     - 0
+     - 1.000
+     - 1.000
+     - 1.000
+   * -
+     - 3
+     - 1.000
+     - 1.000
+     - 1.000
+   * - bias 150 us to 200 us after en rises, over operating state
+     - 0
+     - 1.000
+     - 1.000
+     - 1.000
+   * -
+     - 3
+     - 1.000
+     - 1.000
+     - 1.000
+   * - time after en below 95% of the final current (us)
+     - 0
+     - 31.9
+     - 40.4
+     - 26.3
+   * -
+     - 3
+     - 34.0
+     - 43.5
+     - 29.9
+   * - supply current in the operating state (uA)
+     - 0
+     - 9.22
+     - 6.93
+     - 12.47
+   * -
+     - 3
+     - 20.23
+     - 15.21
+     - 27.14
+
+These figures are from ``signoff sim signoff/patgyr.toml startup
+startup_enable`` at each corner with ``--at band=0`` and ``--at band=3``
+(and ``--at tramp=1u``, ``--at tramp=1m`` for startup) on commit d004596,
+with the extracted core.
 
 The start-up circuit pulls the PMOS gate of the constant-gm core low until
 the core conducts. Without it the core still starts from leakage at tt and
 fast_hot, but at slow_cold it stays off after a 1 ms ramp and after en. The
 design notes give the start-up slips that were run.
+
+Operating point in a simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A plain ``.op`` of the filter converges at every band code at tt and
+fast_hot and at band codes 0 and 3 at slow_cold. At slow_cold with band
+code 1 or 2 it defeats gmin and source stepping, and ngspice then
+substitutes a 10 us transient that ends mid start-up, with the outputs
+about 0.18 V to 0.2 V below vcm (operating_point bench, which stands in
+signoff/pending). Raised iteration limits and seeds of the bias lines do
+not help. A testbench that needs the operating point at any band code must
+seed it from a transient:
+
+1. Run a transient of at least 300 us from a supply ramp (``uic``), with
+   the band pins at the code in use and en high.
+2. Write every node voltage at its end as a ``.nodeset`` line of the
+   ``.op`` deck, or give them as ``.ic`` to a transient that starts there.
+
+Seeded this way the ``.op`` converges in a few seconds at every band code.
+Seeds taken from band code 0's operating point do not converge at band
+codes 1 to 3. Every transient that starts from the supply ramp needs no
+seed.
 
 Gyrator core layout
 -------------------

@@ -674,3 +674,83 @@ from 7.146 kHz to 7.045 kHz, and the function_tt row, which judges the
 response at code 16 and tt, kept 0.090 dB of margin against 0.317 dB before
 (sign-off run on 4223307). The row is met. After trim every corner keeps
 0.30 dB or more, and the held codes moved up by one (18, 28 and 7).
+
+Operating point of the top level
+--------------------------------
+
+The operating_point bench runs a plain ``.op`` of the filter at code 16 at
+band codes 0, 1, 2 and 3 in turn, with no seed. At slow_cold band codes 1
+and 2 defeated gmin and source stepping, and ngspice fell back to its 10 us
+transient, which ended mid start-up with 2.02 uA and 3.91 uA drawn and the
+outputs 179 mV and 199 mV below vcm. Band codes 0 and 3 converged there
+(6.93 uA and 15.21 uA), and every band code converged at tt and fast_hot.
+The operating point exists: a supply-ramp transient at band code 1 settles
+at 9.69 uA, and an ``.op`` seeded with every node at the end of a
+supply-ramp transient converges in about 5 s at band codes 1, 2 and 3.
+
+Three attempts were run at slow_cold, and none made every band code
+converge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - attempt
+     - result
+   * - solver limits raised: ``itl1=1000``, or 100 gmin steps and 100
+       source steps
+     - band code 1 still falls back, the second after 252 s
+   * - seeds that need no transient: every bias line at vdd - 0.5 V, where
+       the lines sit at every corner and band code (0.45 V to 0.54 V below
+       vdd), or every node from band code 0's operating point
+     - band codes 1 and 2 still fall back with the first, 1, 2 and 3 with
+       the second
+   * - netlist variants on a scratch copy: the bias and trim instances last
+       in patgyr, and 2 um by 0.13 um pass devices on the cmfb section fixed
+       legs
+     - the first changes nothing, the second lets band code 1 converge and
+       makes band codes 2 and 3 fall back
+
+Single seeds behaved the same way. A seed on the fixed-leg gate of gin's
+cmfb section made band code 1 or 2 converge, while band code 3 fell back
+with both gates seeded, and a seed on the bias cell's c_in mirror node made
+band code 1 converge and band code 3 fall back. With the schematic core in
+place of the extraction, band codes 2 and 3 fall back instead of 1 and 2.
+The failure follows the solver's path and not a missing DC path, so no
+device was changed for it. The row stands in signoff/pending, and the
+datasheet gives integrators the seed that converges.
+
+Start-up rows at band code 3
+----------------------------
+
+The startup and startup_enable decks take the band code as a parameter,
+with the band pins on sources that rise with the supply, and the rows
+startup_band3 and startup_enable_band3 hold the bias ratio at band code 3.
+The first run at band code 3, slow_cold, stopped in the post script: the
+decks' ``.op`` ran under the transient's options (gear, ``abstol=1e-14``,
+``chgtol=1e-16``), fell back to a transient and ended at 0.53 nA, which
+left no operating state to compare with. Those options are now set for the
+transient only, after a plain ``.op``, which converges at band code 3 at
+every corner (15.21 uA at slow_cold). Should a later change make it fall
+back, the post script stops on the log.
+
+Start-up runs shortened
+-----------------------
+
+startup_enable took about 280 s at slow_cold and startup about 66 s for
+each ramp, most of it in transients of 5 ms and 4 ms with the step capped at
+1 us and 5 us. At slow_cold the supply current comes within 0.1% of its
+final value 55 us (band code 0) and 59 us (band code 3) after a 1 us ramp,
+within 5 us of the end of a 1 ms ramp, and 58 us to 64 us after en. Both
+benches now average it from 150 us to 200 us after the ramp or after en and
+stop there.
+
+With the step cap raised to 20 us, startup_enable stopped at slow_cold and
+band code 0 with a time step too small on en_n, 3.2 us into the 10 us en
+edge, as it had before the 1 us cap. The en edge is now written as twenty
+0.5 us pieces, whose breakpoints hold the step fine across it, and the rest
+of the run takes steps of up to 20 us. The 18 runs of both benches at the
+three corners and band codes 0 and 3 took 580 CPU-s in all, the longest
+60 s (startup, 1 ms ramp, band code 3, slow_cold), and every bias ratio lay
+within 0.001% of 1. The planted fault startup_kick_gate still applies and
+reads 0.0079 and 0.0078 at slow_cold for the 1 us and 1 ms ramps.
