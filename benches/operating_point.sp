@@ -17,6 +17,7 @@ clp outp 0 2p
 cln outn 0 2p
 
 .control
+* the echo lines mark each band code's part of the log for the post script
 echo operating point at band code 0
 op
 let idd_band0_ua = -i(vdd) * 1e6

@@ -28,7 +28,8 @@ let idle_ua = -idle * 1e6
 print idle_ua
 
 * much of the filter floats on leakage until the bias starts, and the default solver stops there
-* (timestep too small), so gear and tight abstol and chgtol are set, after the .op, which is a plain one
+* (timestep too small), so gear and tight abstol and chgtol are set. they are set after the .op,
+* because under them the .op at band code 3 falls back to a transient at slow_cold
 option method=gear abstol=1e-14 chgtol=1e-16
 
 * start-up current left in the core once it has started, over the unit diode's current

@@ -32,10 +32,12 @@ let idle_ua = -idle * 1e6
 print idle_ua
 
 * much of the filter floats on leakage until the bias starts, and the default solver stops there
-* (timestep too small), so gear and tight abstol and chgtol are set, after the .op, which is a plain one
+* (timestep too small), so gear and tight abstol and chgtol are set. they are set after the .op,
+* because under them the .op at band code 3 falls back to a transient at slow_cold
 option method=gear abstol=1e-14 chgtol=1e-16
 
-* the bias settles within 0.1% about 65 us after en at slow_cold, so the current is averaged from 150 us to 200 us after en
+* the bias settles within 0.1% about 65 us after en at slow_cold, so the current is averaged from
+* 150 us to 200 us after en
 save vdd#branch @n.xdut.xbias.xmsu.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids]
 tran 1u 1.2m 0 20u uic
 meas tran held avg i(vdd) from=0.9m to=1m
