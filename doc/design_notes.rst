@@ -728,11 +728,11 @@ with the band pins on sources that rise with the supply, and the rows
 startup_band3 and startup_enable_band3 hold the bias ratio at band code 3.
 The first run at band code 3, slow_cold, stopped in the post script: the
 decks' ``.op`` ran under the transient's options (gear, ``abstol=1e-14``,
-``chgtol=1e-16``), fell back to a transient and ended at 0.53 nA, which
-left no operating state to compare with. Those options are now set for the
-transient only, after a plain ``.op``, which converges at band code 3 at
-every corner (15.21 uA at slow_cold). Should a later change make it fall
-back, the post script stops on the log.
+``chgtol=1e-16``), fell back to a transient and ended with the bias off
+(under 1 pA drawn), which left no operating state to compare with. Those
+options are now set for the transient only, after a plain ``.op``, which
+converges at band code 3 at every corner (15.21 uA at slow_cold). Should a
+later change make it fall back, the post script stops on the log.
 
 Start-up runs shortened
 -----------------------
