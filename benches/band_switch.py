@@ -7,17 +7,17 @@ from model import measure, spice
 
 TONE_HZ = 1e3
 PEAK_V = 0.1
-RAMP_S = 10e-6
 EDGE_S = 100e-9
 TOLERANCE_V = 5e-3
 PERIODS = 1
-STEP_S = 1e-6
+STEP_S = 10e-6
 
 # band0 up and down, then band1 up and down, each edge on a zero crossing of the tone
 EVENTS = (("band0", "rise"), ("band0", "fall"), ("band1", "rise"), ("band1", "fall"))
 # every edge leaves 0.5 ms to settle and then one tone period for the settled value; settling() stops
-# the bench when the common mode is not within the tolerance by then
-FIRST_EDGE_S = 2.5e-3
+# the bench when the common mode is not within the tolerance by then. The run starts from the
+# operating point, so the first edge needs only that much after the tone starts.
+FIRST_EDGE_S = 1.5e-3
 SPACING_S = 1.5e-3
 STOP_S = FIRST_EDGE_S + len(EVENTS) * SPACING_S
 
@@ -41,13 +41,25 @@ def band_sources(vdd):
 def switching_top(vdd):
     """The whole filter at the mid code with the tone running and its band pins on the pwl sources."""
     half = PEAK_V / 2
-    top = filter_top(MID_CODE, plus=f"sin(0 {half:g} {TONE_HZ:g})", minus=f"sin(0 {-half:g} {TONE_HZ:g})",
-                     supply=f"pwl(0 0 {RAMP_S:g} {vdd:g})", band=0)
+    top = filter_top(MID_CODE, plus=f"sin(0 {half:g} {TONE_HZ:g})", minus=f"sin(0 {-half:g} {TONE_HZ:g})", band=0)
     tied = f"{band_pins(0)} patgyr"
     if top.count(tied) != 1:
         raise RuntimeError(f"the filter top holds {top.count(tied)} patgyr instances with band pins '{tied}'")
     sources, edges = band_sources(vdd)
     return top.replace(tied, "band0 band1 patgyr") + sources + "\n", edges
+
+
+def record_control():
+    """The transient from the operating point, writing the output common mode and the band pins."""
+    return f"""
+.control
+tran {STEP_S:g} {STOP_S:.9g} 0 {STEP_S:g}
+let common_mode = (v(outp) + v(outn)) / 2
+let band0 = v(band0)
+let band1 = v(band1)
+wrdata band_switch.dat common_mode band0 band1
+.endc
+"""
 
 
 def edge_times(time, band0, band1, vdd):
@@ -83,15 +95,7 @@ def main():
     corner = Corner()
     require_extracted_core(corner)
     top, planned = switching_top(corner.vdd)
-    body = top + f"""
-.control
-tran {STEP_S:g} {STOP_S:.9g} 0 {2 * STEP_S:g} uic
-let common_mode = (v(outp) + v(outn)) / 2
-let band0 = v(band0)
-let band1 = v(band1)
-wrdata band_switch.dat common_mode band0 band1
-.endc
-"""
+    body = top + record_control()
     simulate(corner, "band_switch", f"patgyr band switching at code {MID_CODE} with a 1 kHz tone", body)
     data = spice.read_wrdata(corner.folder / "band_switch.dat", ["common_mode", "band0", "band1"])
     edges = edge_times(data["time"], data["band0"], data["band1"], corner.vdd)

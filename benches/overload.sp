@@ -3,8 +3,7 @@ patgyr recovery from a 1 kHz tone at three times full scale
 .include cells/patgyr.spice
 .param overload=0.15 tone=0.05
 
-* supply ramp and tone start together, so start-up is part of the run
-vdd vdd 0 pwl(0 0 10u {vdd})
+vdd vdd 0 {vdd}
 vss vss 0 0
 xdut vdd vss inp inn outp outn vcm vdd vss vss vss vss vdd vss vss patgyr
 
@@ -21,23 +20,23 @@ rsn sn inn 5k
 clp outp 0 2p
 cln outn 0 2p
 
-* trapezoidal integration stops with 'timestep too small' in the bias cell during the supply ramp at tt
 .options method=gear
 
+* both runs start from the operating point, and the post script fails on an operating-point fallback.
 * the envelope is written with the output, so the post script finds the end of the overload
 * and fails when the second run still carries it
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 7m 0 2u uic
+tran 10u 5m 0 10u
 let vout = v(outp) - v(outn)
 let envelope = v(amp)
 wrdata overload_recovered.dat vout envelope
 
-* same run with the tone alone from the start
+* same run with the tone alone, long enough for the same window after its start
 alterparam overload=0.05
 reset
-tran 1u 7m 0 2u uic
+tran 10u 3m 0 10u
 let vout = v(outp) - v(outn)
 let envelope = v(amp)
 wrdata overload_plain.dat vout envelope

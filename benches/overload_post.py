@@ -13,7 +13,7 @@ from netlists import require_extracted_deck  # noqa: E402
 
 TONE_HZ = 1e3
 RECOVERY_S = 1e-3
-PERIODS = 4
+PERIODS = 2
 
 
 def overload_end_s(t, envelope):
@@ -57,9 +57,9 @@ def main(environ):
     if np.ptp(plain["envelope"]) > 1e-6 * level or not math.isclose(plain["envelope"][0], level, rel_tol=1e-6):
         raise ValueError("the plain run does not hold the final tone alone from the start")
 
-    start = end + RECOVERY_S
-    thd_plain = window_thd_dbc(plain["time"], plain["vout"], start)
-    thd_recovered = window_thd_dbc(recovered["time"], recovered["vout"], start)
+    # the plain tone starts with the run, so its window lies as long after that start
+    thd_plain = window_thd_dbc(plain["time"], plain["vout"], plain["time"][0] + RECOVERY_S)
+    thd_recovered = window_thd_dbc(recovered["time"], recovered["vout"], end + RECOVERY_S)
     return {"thd_plain_dbc": thd_plain, "thd_recovered_dbc": thd_recovered,
             "recovery_excess_db": thd_recovered - thd_plain}
 

@@ -59,7 +59,16 @@ def test_sources_switch_each_bit_both_ways_rail_to_rail():
         assert len(rises) == 1
         assert corners[rises[0] + 1] - corners[rises[0]] == pytest.approx(100e-9, rel=1e-6)
     assert np.all(np.diff(edges) >= band_switch.SPACING_S * (1 - 1e-9))
-    assert edges[0] > 2e-3 and edges[-1] < band_switch.STOP_S - band_switch.PERIODS / band_switch.TONE_HZ
+    window = band_switch.PERIODS / band_switch.TONE_HZ
+    assert edges[0] > window and edges[-1] < band_switch.STOP_S - window
+
+
+def test_run_starts_from_the_operating_point():
+    top, _ = band_switch.switching_top(VDD)
+    assert "vdd vdd 0 dc {vdd}" in top
+    runs = [line.split() for line in band_switch.record_control().splitlines() if line.startswith("tran ")]
+    assert len(runs) == 1 and "uic" not in runs[0]
+    assert float(runs[0][2]) == pytest.approx(band_switch.STOP_S)
 
 
 def test_top_puts_band_pins_on_the_sources():
@@ -111,3 +120,10 @@ def test_figures_need_all_four_edges():
         band_switch.recovery_figures(time, level, starts[:3])
     with pytest.raises(ValueError):
         band_switch.recovery_figures(time, np.where(time > 5e-3, np.nan, level), starts)
+
+
+def test_common_mode_not_settled_before_its_window_fails():
+    # a 250 us time constant leaves the second edge's kick above 5 mV when its settled window begins
+    time, level, starts = common_mode_record((5e-6, 250e-6, 10e-6, 40e-6))
+    with pytest.raises(ValueError, match="settling"):
+        band_switch.recovery_figures(time, level, starts)

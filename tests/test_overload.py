@@ -75,14 +75,15 @@ def test_overload_end_rejects_garbled_records():
 @pytest.mark.parametrize("before, after", [(0.01, 0.001), (0.0005, 0.003)])
 def test_window_takes_only_its_periods(before, after):
     t, v, _ = tone_record(before, after, stop=7.5e-3)
-    v = np.where(t > 7.2e-3, v + 0.02 * np.sin(2 * 2.0 * math.pi * F0 * t), v)
+    end = 3e-3 + overload_post.PERIODS / F0
+    v = np.where(t > end + 0.2e-3, v + 0.02 * np.sin(2 * 2.0 * math.pi * F0 * t), v)
     assert overload_post.window_thd_dbc(t, v, 3e-3) == pytest.approx(expected_thd(after), abs=0.02)
 
 
 def test_window_must_lie_inside_the_record():
     t, v, _ = tone_record(0.001, 0.001)
     with pytest.raises(ValueError, match="before the window end"):
-        overload_post.window_thd_dbc(t, v, 3.5e-3)
+        overload_post.window_thd_dbc(t, v, 7.5e-3 - overload_post.PERIODS / F0)
     with pytest.raises(ValueError, match="after the window start"):
         overload_post.window_thd_dbc(t[t > 1e-3], v[t > 1e-3], 0.5e-3)
     with pytest.raises(ValueError):
@@ -124,6 +125,23 @@ def test_post_prints_recovered_minus_plain(tmp_path):
     assert figures["thd_recovered_dbc"] == pytest.approx(expected_thd(0.002), abs=0.02)
     assert figures["recovery_excess_db"] == pytest.approx(expected_thd(0.002) - expected_thd(0.001), abs=0.03)
     assert figures["recovery_excess_db"] > 5.0
+
+
+def test_post_takes_the_plain_window_from_its_own_start(tmp_path):
+    # the plain tone gains third harmonic 3 ms in, after its window of 1 ms to 3 ms
+    t, v, _ = tone_record(0.001, 0.001)
+    v = np.where(t > 3.01e-3, v + 0.01 * np.sin(3 * 2.0 * math.pi * F0 * t), v)
+    write_case(tmp_path, tone_record(0.02, 0.002), (t, v, np.full_like(t, 0.05)))
+    figures = printed(run_post(tmp_path).stdout)
+    assert figures["thd_plain_dbc"] == pytest.approx(expected_thd(0.001), abs=0.02)
+
+
+def test_deck_starts_both_runs_from_the_operating_point():
+    deck = (ROOT / "benches" / "overload.sp").read_text().lower()
+    runs = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(runs) == 2
+    assert all("uic" not in run for run in runs)
+    assert "pwl(0 0" not in deck
 
 
 def test_post_excess_is_negative_when_recovery_is_cleaner(tmp_path):
