@@ -17,37 +17,44 @@ def break_lines(net):
 BREAK_OPTIONS = ".options rshunt=1e13"
 
 
+# inner nodes of the gm cell's R_D chains and the unnamed nets of the extracted core
+FOLLOWER_NODE = re.compile(r"\.(rd(_[ab]|_bb)?\d+|net_\S+)$")
+
+
 # sense inputs of each common-mode loop: leaf cmfb by position, gyrator core by pin name
 CORE_SENSE_PINS = (("smid_p", "smid_n"), ("sin_p", "sin_n"))
 
 
-def broken_filter(node_nets):
-    """patgyr's body with every common-mode sense input on node_nets moved behind a break.
+def broken_filter(*nodes):
+    """patgyr's body with every common-mode sense input on the given nodes moved behind a break.
 
-    Each moved input reaches the node through 1 Gohm and inj through 1 F, so
-    in the sweep it follows only the injected common-mode signal, while at DC
-    it sits on the node. Every loop at that node is broken at once: the leaf
-    cmfb instances and the gyrator cores, whose sense inputs are pins of the
-    core.
+    nodes are pairs of nets. Each moved input reaches its node through
+    1 Gohm and inj through 1 F, so in the sweep it follows only the injected
+    common-mode signal, while at DC it sits on the node. Every loop at a
+    node is broken at once: the leaf cmfb instances and the gyrator cores,
+    whose sense inputs are pins of the core. Returns the ports, the lines
+    and the number of loops broken at each node.
     """
     ports, lines = subckt_body("patgyr")
     core_ports, _ = subckt_body("gyrator")
     core_slots = [tuple(core_ports.index(pin) + 1 for pin in pair) for pair in CORE_SENSE_PINS]
     out = []
-    broken = 0
+    broken = {tuple(node): 0 for node in nodes}
     for line in lines:
         fields = line.split()
         model = [field for field in fields if "=" not in field][-1]
         slots = [(1, 2)] if model == "cmfb" else core_slots if model == "gyrator" else []
         for plus, minus in slots:
-            if {fields[plus], fields[minus]} == set(node_nets):
-                fields[plus], fields[minus] = f"{fields[plus]}_sense", f"{fields[minus]}_sense"
-                broken += 1
+            for node in broken:
+                if {fields[plus], fields[minus]} == set(node):
+                    fields[plus], fields[minus] = f"{fields[plus]}_sense", f"{fields[minus]}_sense"
+                    broken[node] += 1
         out.append(" ".join(fields))
-    if broken == 0:
-        raise RuntimeError(f"no common-mode loop senses {node_nets}")
-    for net in node_nets:
-        out += break_lines(net)
+    for node, count in broken.items():
+        if count == 0:
+            raise RuntimeError(f"no common-mode loop senses {node}")
+        for net in node:
+            out += break_lines(net)
     out.append(BREAK_OPTIONS)
     return ports, out, broken
 
@@ -67,3 +74,24 @@ def closed_loop_nodeset(corner, name, title, circuit, band):
     closed = re.sub(r"^cbreak_\S+ .*$\n?", "", closed, flags=re.MULTILINE)
     log = solve_at_band(corner, name, f"{title}, breaks closed", closed, band, "\n.control\nop\nprint all\n.endc\n")
     return printed_nodeset(log, name)
+
+
+def lean_seed(nodeset):
+    """.nodeset lines of the filter's own nets only, without device internals and the nodes in FOLLOWER_NODE.
+
+    In every iteration that holds a seed, ngspice clears each seeded row
+    against every node of the circuit, so a seed of all 1,800 nodes took
+    2.4 s of a 2.7 s operating point. The nodes left out follow at once
+    from their neighbours.
+    """
+    kept = []
+    for line in nodeset.splitlines():
+        match = re.fullmatch(r"\.nodeset v\((\S+)\)=\S+", line)
+        if not match:
+            raise RuntimeError(f"not a nodeset line: {line!r}")
+        node = match.group(1)
+        if node.count(".") < 2 and not FOLLOWER_NODE.search(node):
+            kept.append(line)
+    if not kept:
+        raise RuntimeError("no node of the seed is kept")
+    return "\n".join(kept)
