@@ -674,3 +674,92 @@ from 7.146 kHz to 7.045 kHz, and the function_tt row, which judges the
 response at code 16 and tt, kept 0.090 dB of margin against 0.317 dB before
 (sign-off run on 4223307). The row is met. After trim every corner keeps
 0.30 dB or more, and the held codes moved up by one (18, 28 and 7).
+
+Operating-point seeds that cost more than they saved
+----------------------------------------------------
+
+The cmfb bench spent 2.7 s of each AC deck's 4.3 s in the operating point,
+although it converged in six iterations from its seed. The seed held every
+node of the closed filter, 1,834 .nodeset lines against 6,650 equations. In
+every iteration that still holds a seed, ngspice clears each seeded row
+against every node of the circuit, so one iteration took 0.4 s where an
+unseeded one takes 6 ms. The mismatch bench repeated one set's 1,421 nodes on
+all ten sets, 14,075 lines against 56,251 equations. Both benches now seed
+only the top-level nets and the named nets one level down. Device internals,
+the inner nodes of the R_D chains and the unnamed nets of the extraction are
+left out, because they follow at once from their neighbours. The same
+operating points then converge in the same six iterations in 0.5 s (cmfb, tt)
+and about 5 s (ten sets, tt). Leaving out the gm cells' own named nets as
+well is too much. The ten sets then went into gmin stepping for 400 s.
+
+Common-mode seeds shared between codes
+--------------------------------------
+
+Each code of the cmfb bench now runs one deck that sweeps the three nodes in
+turn. Between sweeps the breaks are altered in place (1 Gohm and 1 F to inj at
+the node under test, 1 ohm and no capacitor at the other two). The phase
+margins are the same as from one deck a node to the last printed digit at tt
+and slow_cold. Two ways of cutting further failed. Seeding codes 0 and 31 from
+the closed filter at code 16 put code 0 into gmin stepping and made code 31
+defeat gmin and source stepping and fall back to a transient (tt). Each code
+therefore keeps its own closed filter. A closed filter with the breaks of all
+three nodes in place (at 1 ohm) failed its cold start at band code 3,
+slow_cold, already at code 0, where the filter with node in's breaks alone
+converges, and every band-3 code then took the switch transient from band
+code 0. The seed deck keeps node in's breaks alone. KLU on the closed filter
+at band code 3, tt, also defeated gmin stepping and fell back to a transient,
+so the common-mode decks keep the default solver.
+
+One mismatch deck for every band code
+-------------------------------------
+
+The mismatch bench first ran band codes 0, 1 and 3 in one deck, with the band
+sources altered in place. The operating point at band code 1, started from
+band code 0's seed, went into gmin stepping with singular-matrix warnings at
+the off sections' well nets. With a seed without the section nodes, band
+code 0's operating point was still unsolved after 80 s. A second operating
+point of the ten sets in one run also took about four times the first (20 s
+against 5 s, tt), with or without an AC analysis in between. Each band code now has its own deck,
+seeded from one set's operating point at that band code. The decks differ
+only in the band parameter, so every copy keeps its mismatch draw. Section A
+over the main section then spreads by 0.20% to 0.22% over the 70 copies of a
+sample, well under the 0.95% to 1.7% of one copy's Gm, which shows that most
+of a copy's error lies in the bias leg that main and sections share.
+
+Gm and output conductance come from one sweep point at 1 Hz, with the output
+pair driven 90 degrees from the input. Gm is the real part of the output
+current and the output conductance the negative imaginary part. The output
+capacitance adds a few ppm to Gm at 1 Hz. The band-0 figures agree with the
+two runs at 1 kHz within 0.03% (gm_mismatch, tt, both samples).
+
+Cost of the transient, loop and mismatch benches
+------------------------------------------------
+
+The overload and band_switch transients start from the operating point, and
+their logs fail the bench on a fallback as before. Start-up keeps its own
+benches. The overload windows are two periods long, the plain run is 3 ms
+long and its window begins 1 ms after its tone starts, and the largest step
+is 10 us. The recovery excess moved by 0.014 dB at slow_cold and 0.022 dB at
+fast_hot against the earlier deck. The band edges start at 1.5 ms, still
+1.5 ms apart and on zero crossings of the tone, with a largest step of 10 us,
+and the recovery moved by 0.3 us at tt and slow_cold.
+
+The table gives the CPU time of one ``signoff sim`` run of each bench (user
+time, signoff's own steps included) on a shared machine. The runs at tt were
+made one after the other at a load of three to seven. The runs at slow_cold
+were made before and after side by side, and the two gm_mismatch runs (two
+samples at tt each) one after the other, all at a load near ten, which slows
+every run. gm_mismatch after the change also covers band codes 1 and 3.
+
+============  =========  ==========  =========  ==========
+bench         tt before  tt after    slow_cold  slow_cold
+                                     before     after
+============  =========  ==========  =========  ==========
+overload      119 s      33 s        175 s      41 s
+band_switch   77 s       34 s        95 s       39 s
+cmfb          138 s      81 s        212 s      171 s
+gm_mismatch   385 s      243 s
+============  =========  ==========  =========  ==========
+
+At slow_cold 60 s to 80 s of the cmfb bench go to the cold start at band
+code 3, code 31, which fails, and to its switch transient from band code 0.
