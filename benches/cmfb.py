@@ -1,7 +1,7 @@
-from corner import Corner, report, simulate
+from corner import Corner, lean_seed, report, simulate
 from netlists import require_extracted_core
 from wholefilter import BAND_NETS, LOAD_FARADS, SOURCE_OHMS, band_pin_sources, trim_pins
-from loops import broken_filter, closed_loop_nodeset, lean_seed
+from loops import broken_filter, closed_loop_nodeset
 from model import measure, spice
 
 NODES = {"in": ("n1p", "n1n"), "mid": ("n2p", "n2n"), "out": ("outp", "outn")}

@@ -106,3 +106,28 @@ def printed_nodeset(log, where):
     """.nodeset lines from the node voltages that `print all` wrote after an operating point."""
     pairs = re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE)
     return nodeset_lines([node for node, _ in pairs], [value for _, value in pairs], where)
+
+
+# inner nodes of the gm cell's R_D chains and the unnamed nets of the extracted core
+FOLLOWER_NODE = re.compile(r"\.(rd(_[ab]|_bb)?\d+|net_\S+)$")
+
+
+def lean_seed(nodeset):
+    """.nodeset lines of the filter's own nets only, without device internals and the nodes in FOLLOWER_NODE.
+
+    In every iteration that holds a seed, ngspice clears each seeded row
+    against every node of the circuit, so a seed of all 1,800 nodes took
+    2.4 s of a 2.7 s operating point. The nodes left out follow at once
+    from their neighbours.
+    """
+    kept = []
+    for line in nodeset.splitlines():
+        match = re.fullmatch(r"\.nodeset v\((\S+)\)=\S+", line)
+        if not match:
+            raise RuntimeError(f"not a nodeset line: {line!r}")
+        node = match.group(1)
+        if node.count(".") < 2 and not FOLLOWER_NODE.search(node):
+            kept.append(line)
+    if not kept:
+        raise RuntimeError("no node of the seed is kept")
+    return "\n".join(kept)

@@ -2,11 +2,9 @@ import re
 
 import numpy as np
 
-from corner import Corner, printed_nodeset, report, simulate
+from corner import Corner, lean_seed, printed_nodeset, report, simulate
 from wholefilter import MID_CODE
 from blocks import INSTANCES, block_netlist, mismatch_figures, spread_pct
-from loops import lean_seed
-
 from model import spice
 
 # filter sets in one run: 10 input, 20 unit and 40 gyrator copies

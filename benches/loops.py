@@ -17,10 +17,6 @@ def break_lines(net):
 BREAK_OPTIONS = ".options rshunt=1e13"
 
 
-# inner nodes of the gm cell's R_D chains and the unnamed nets of the extracted core
-FOLLOWER_NODE = re.compile(r"\.(rd(_[ab]|_bb)?\d+|net_\S+)$")
-
-
 # sense inputs of each common-mode loop: leaf cmfb by position, gyrator core by pin name
 CORE_SENSE_PINS = (("smid_p", "smid_n"), ("sin_p", "sin_n"))
 
@@ -74,24 +70,3 @@ def closed_loop_nodeset(corner, name, title, circuit, band):
     closed = re.sub(r"^cbreak_\S+ .*$\n?", "", closed, flags=re.MULTILINE)
     log = solve_at_band(corner, name, f"{title}, breaks closed", closed, band, "\n.control\nop\nprint all\n.endc\n")
     return printed_nodeset(log, name)
-
-
-def lean_seed(nodeset):
-    """.nodeset lines of the filter's own nets only, without device internals and the nodes in FOLLOWER_NODE.
-
-    In every iteration that holds a seed, ngspice clears each seeded row
-    against every node of the circuit, so a seed of all 1,800 nodes took
-    2.4 s of a 2.7 s operating point. The nodes left out follow at once
-    from their neighbours.
-    """
-    kept = []
-    for line in nodeset.splitlines():
-        match = re.fullmatch(r"\.nodeset v\((\S+)\)=\S+", line)
-        if not match:
-            raise RuntimeError(f"not a nodeset line: {line!r}")
-        node = match.group(1)
-        if node.count(".") < 2 and not FOLLOWER_NODE.search(node):
-            kept.append(line)
-    if not kept:
-        raise RuntimeError("no node of the seed is kept")
-    return "\n".join(kept)

@@ -4,14 +4,21 @@ import numpy as np
 
 from corner import Corner, report, simulate
 from netlists import core_capacitors, require_extracted_core
-from wholefilter import SOURCE_OHMS, filter_top, solve_at_band
+from wholefilter import SOURCE_OHMS, filter_top, solve_at_band, tone_response
 from blocks import INSTANCES, model_elements, noise_currents, sizing
 from trimming import band_trim, trim_search
 from model import ladder, measure, spice, trim
 
-# band codes 1 to 3, each with its own code; band code 3 also gets noise and the model's edge
+# band codes 1 to 3, each with its own code; band code 3 also gets noise, THD and the model's edge
 BANDS = (1, 2, 3)
 NOISE_BAND = 3
+
+# THD at band code 3 at four times the band-0 tone, settled from the operating point for about 0.25 ms
+THD_TONE_HZ = 4e3
+THD_PERIODS = 4
+THD_STOP_S = 1.5e-3
+THD_STEP_S = 0.5e-6
+THD_PEAK_V = 0.1
 # printed name of each band figure, with {k} for the band code
 BAND_FIGURES = {"ripple_db": "ripple_band{k}_db", "atten_db": "atten_band{k}_db", "edge_khz": "edge_band{k}_khz",
                 "mask_margin_db": "mask_margin_band{k}_db", "code": "code_band{k}"}
@@ -85,4 +92,8 @@ data = spice.read_wrdata(corner.folder / f"noise_band{NOISE_BAND}.dat", ["onoise
 band_gain = 10 ** (band_found["passband_db"] / 20)
 printed[f"input_band{NOISE_BAND}_uvrms"] = measure.input_noise_uvrms(data["frequency"], data["onoise_spectrum"],
                                                                      band_gain, f_hi=ripple_hz)
+
+time, vout, _ = tone_response(corner, band_code, f"thd_band{NOISE_BAND}", THD_TONE_HZ, THD_PEAK_V, THD_STOP_S,
+                              THD_STEP_S, band=NOISE_BAND)
+printed[f"thd_band{NOISE_BAND}_dbc"] = measure.thd_dbc(time, vout, THD_TONE_HZ, THD_PERIODS)
 report(printed)

@@ -4,9 +4,9 @@ import numpy as np
 
 from corner import Corner, report
 from netlists import require_extracted_core
-from wholefilter import tone_response, tone_sequence_response
+from wholefilter import tone_sequence_response
 from blocks import large_signal_inputs
-from trimming import band_trim, trim_search
+from trimming import trim_search
 from model import large_signal, measure, spice
 
 PEAK_V = 0.1
@@ -18,13 +18,6 @@ STEP_S = 0.5e-6
 # starts from the last one's steady state and settles for about 0.75 ms
 TONES = ((1e3, 3, 2), (4e3, 6, 3), (6.5e3, 10, 5), (7e3, 10, 5))
 THD_HZ, _, THD_PERIODS = TONES[0]
-
-# band code 3 at four times the tone
-BAND = 3
-BAND_TONE_HZ = 4e3
-BAND_PERIODS = 4
-BAND_STOP_S = 1.5e-3
-BAND_STEP_S = 0.5e-6
 
 
 def tone_label(tone):
@@ -75,10 +68,4 @@ found["model_thd_dbc"] = model["thd_dbc"]
 found["model_hd3_dbc"] = model["hd3_dbc"]
 found["model_gain_large_db"] = model["gain_db"]
 
-# band code 3 at its own code
-band_code = band_trim(corner, BAND, code, held=False)["code"]
-band_time, band_out, _ = tone_response(corner, band_code, f"thd_band{BAND}", BAND_TONE_HZ, PEAK_V, BAND_STOP_S,
-                                       BAND_STEP_S, band=BAND)
-found[f"thd_band{BAND}_dbc"] = measure.thd_dbc(band_time, band_out, BAND_TONE_HZ, BAND_PERIODS)
-found[f"code_band{BAND}"] = band_code
 report(found)

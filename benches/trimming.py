@@ -1,4 +1,3 @@
-import json
 import shutil
 
 import numpy as np
@@ -39,6 +38,8 @@ def trim_search(corner):
 
     # held code at the corner
     if tester is corner:
+        if code not in table:
+            model_edges([code])
         held_table, held_mims = table, mims
         shutil.copyfile(corner.folder / f"trim_{code}.dat", corner.folder / "trimmed_response.dat")
         figures = dict(candidates[code])

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cmfb  # noqa: E402
+import corner  # noqa: E402
 import loops  # noqa: E402
 
 
@@ -22,18 +23,18 @@ def test_lean_seed_keeps_the_filter_nets_only():
                ".nodeset v(xgyr_a.net_3_46_21_22)=4.4e-01", ".nodeset v(xgm_in.xrd1.n1)=7e-01",
                ".nodeset v(xgyr_b.x35.dt)=1.2e+00"]
     seed = "\n".join(kept[:3] + dropped[:4] + kept[3:] + dropped[4:])
-    assert loops.lean_seed(seed).splitlines() == kept
+    assert corner.lean_seed(seed).splitlines() == kept
 
 
 def test_lean_seed_keeps_a_net_that_only_ends_like_a_chain():
     seed = ".nodeset v(xtrim.ord1)=1\n.nodeset v(card7)=2"
-    assert loops.lean_seed(seed) == seed
+    assert corner.lean_seed(seed) == seed
 
 
 @pytest.mark.parametrize("seed", ["", ".nodeset v(xgm_in.rd3)=1", "v(vcm)=0.44", ".nodeset v(vcm) 0.44"])
 def test_lean_seed_refuses_garbled_or_empty_seeds(seed):
     with pytest.raises(RuntimeError):
-        loops.lean_seed(seed)
+        corner.lean_seed(seed)
 
 
 # loop breaks
