@@ -10,6 +10,9 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # codes 0 and 31 are the ends of the trim range, printed with a suffix
 CODES = {16: "", 0: "_code0", 31: "_code31"}
 
+# band codes of the stack deck; band code 3 is printed with a suffix before the code's
+BANDS = {0: "", 3: "_band3"}
+
 # stack instance of each gm kind: sizing, gm and cmfb bias legs, largest full-scale swing per side at its node
 KINDS = {"unit": ("unit", "gl1", "cl1", 0.018),
          "gyrator": ("gyrator", "ga2", "ca2", 0.037),
@@ -46,8 +49,20 @@ def least(figures, pattern):
     return min(found)
 
 
+def worst_offset(figures, pattern):
+    """Largest magnitude of the signed figures whose names match pattern, which must match at least one."""
+    found = {name: value for name, value in figures.items() if re.fullmatch(pattern, name)}
+    if not found:
+        raise ValueError(f"no figure matches {pattern}")
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError(f"{', '.join(bad)} not finite")
+    return max(abs(value) for value in found.values())
 
-def netlist_text(lrd):
+
+
+def bias_text():
+    """Supply, band and code sources, and the two bias and trim sets that every fixture draws on."""
     text = f"""
 vsup vdd 0 {{vdd}}
 .param code=16 band=0
@@ -67,8 +82,54 @@ xtrim2 t0 t1 t2 t3 t4 iref2 gs2 gl2 ga3 ga4 gb3 gb4 cs2 cl2 ca3 ca4 cb3 cb4 band
 """
     for leg in ("gb1", "gb2", "cb1", "cb2", "ga4", "gb3", "gb4", "ca4", "cb3", "cb4"):
         text += f"xspare_{leg} {leg} {leg} vdd vdd {gm_bias_diode()}\n"
+    return text
 
-    text += f"""
+
+def stack_fixtures(lrd):
+    """Every gm kind with its cmfb, outputs held apart by its node's swing around the common mode its cmfb sets.
+
+    The ac part of each swing source gives the output conductance there.
+    """
+    text = ""
+    for kind, (sizing, gm_leg, cm_leg, swing) in KINDS.items():
+        text += f"""
+vsw_{kind} sw_{kind} 0 dc {2 * swing} ac 1
+xgs_{kind} vcm vcm outp_{kind} outn_{kind} cmc_{kind} {gm_leg} vcm {BAND_LINES} vdd 0 gm {lrd[sizing]}
+xcs_{kind} outp_{kind} outn_{kind} vcm cmc_{kind} {cm_leg} {BAND_LINES} vdd 0 cmfb
+esp_{kind} outp_{kind} mid_{kind} sw_{kind} 0 0.5
+esn_{kind} mid_{kind} outn_{kind} sw_{kind} 0 0.5
+"""
+    return text
+
+
+def stack_netlist_text(lrd):
+    """The stack fixtures alone on their bias, for the operating points at every band code.
+
+    The band-3 operating point of the whole characterisation deck fails from a cold start at slow_cold, where
+    this deck of the same fixtures converges; it is also a tenth of the size.
+    """
+    return bias_text() + "\n* every gm kind at its node's swing\n" + stack_fixtures(lrd)
+
+
+def summary(figures):
+    """Worst figures over the kinds, band codes and codes of the per-kind figures.
+
+    Least stack margin and cascode vds (U_T) and G / g_out, and the largest magnitude of the output common mode
+    less vcm (mV) at each band code and over all of them.
+    """
+    kinds = "|".join(KINDS)
+    bands = "|".join(band_suffix for band_suffix in BANDS.values() if band_suffix)
+    found = {"stack_margin_ut": least(figures, rf"stack_margin_({kinds})_ut({bands})?(_code\d+)?"),
+             "cascode_vds_ut": least(figures, rf"cascode_vds_({kinds})_ut({bands})?(_code\d+)?"),
+             "gm_over_gout_min": least(figures, rf"gm_over_gout_({kinds})(_code\d+)?")}
+    for band, band_suffix in BANDS.items():
+        found[f"cm_offset_band{band}_mv"] = worst_offset(figures, rf"cm_offset_({kinds})_mv{band_suffix}(_code\d+)?")
+    found["cm_offset_mv"] = worst_offset(figures, rf"cm_offset_({kinds})_mv({bands})?(_code\d+)?")
+    return found
+
+
+def netlist_text(lrd):
+    text = bias_text() + f"""
 * the output holds sit on a buffered copy of vcm, because their dc currents would pull the reference, which has
 * about 1 Mohm of output resistance
 evcmo vcmo 0 vcm 0 1
@@ -104,17 +165,9 @@ xci outpi outni vcm cmci c_in {BAND_LINES} vdd 0 cmfb
 vopi outpi vcmo 0
 voni outni vcmo 0
 
-* every gm kind with its outputs held apart by its node's swing around the common mode its cmfb sets
-* the ac part of each swing source gives the output conductance there
+* every gm kind at its node's swing, for its output conductance; the stack deck measures its operating point
 """
-    for kind, (sizing, gm_leg, cm_leg, swing) in KINDS.items():
-        text += f"""
-vsw_{kind} sw_{kind} 0 dc {2 * swing} ac 1
-xgs_{kind} vcm vcm outp_{kind} outn_{kind} cmc_{kind} {gm_leg} vcm {BAND_LINES} vdd 0 gm {lrd[sizing]}
-xcs_{kind} outp_{kind} outn_{kind} vcm cmc_{kind} {cm_leg} {BAND_LINES} vdd 0 cmfb
-esp_{kind} outp_{kind} mid_{kind} sw_{kind} 0 0.5
-esn_{kind} mid_{kind} outn_{kind} sw_{kind} 0 0.5
-"""
+    text += stack_fixtures(lrd)
 
     text += """
 * common-mode loops, broken at the cmfb sense inputs by a series source in each
@@ -142,25 +195,19 @@ def control_text():
                     "let headroom_v = v(vdd) - max(v(xgu.srcp), v(xgu.srcn))",
                     "let load_drain_v = v(xgl1.dropp)",
                     "let cascode_vds_v = (v(outpl1) + v(outnl1)) / 2 - v(xgl1.dropp)",
-                    "let cm_offset_mv = 1000 * ((v(outpl1) + v(outnl1)) / 2 - v(vcm))",
-                    "let cm_offset_gyrator_mv = 1000 * ((v(outpy3) + v(outny3)) / 2 - v(vcm))",
+                    "let cm_rest_unit_mv = 1000 * ((v(outpl1) + v(outnl1)) / 2 - v(vcm))",
+                    "let cm_rest_gyrator_mv = 1000 * ((v(outpy3) + v(outny3)) / 2 - v(vcm))",
                     "let i_gm_ua = -1e6 * i(vddgu)",
                     "let i_cmfb_ua = -1e6 * i(vddcu)",
                     "let ibias_unit_na = 1e9 * @n.xgu.xbias.nsg13_lv_pmos[ids]",
                     "let vcm_v = v(vcm)"]
-        names = ["headroom_v", "load_drain_v", "cascode_vds_v", "cm_offset_mv", "cm_offset_gyrator_mv",
+        names = ["headroom_v", "load_drain_v", "cascode_vds_v", "cm_rest_unit_mv", "cm_rest_gyrator_mv",
                  "i_gm_ua", "i_cmfb_ua", "ibias_unit_na", "vcm_v"]
         for kind in KINDS:
             control.append(f"let headroom_{kind}_v = v(vdd) - max(v(xgs_{kind}.srcp), v(xgs_{kind}.srcn))")
             names.append(f"headroom_{kind}_v")
         for name in names:
             control.append(f'echo "{name}{suffix} = $&{name}"')
-        for kind in KINDS:
-            for device, polarity in STACK.items():
-                for quantity in ("vds", "vdss"):
-                    vector = f"{quantity}_{kind}_{device}"
-                    control.append(f"let {vector} = @n.xgs_{kind}.{device}.nsg13_lv_{polarity}mos[{quantity}]")
-                    control.append(f'echo "{vector}{suffix} = $&{vector}"')
         for instance in ("xgu", "xgg", "xgi"):
             control.append(f"let rpair_{instance} = 1 / @n.{instance}.xpairp.nsg13_lv_pmos[gm]"
                            f" + 1 / @n.{instance}.xpairn.nsg13_lv_pmos[gm]")
@@ -202,11 +249,35 @@ def control_text():
     return "\n".join(control)
 
 
+def stack_control_text():
+    """Operating points of the stack deck at every code and band code: common mode less vcm and the stack."""
+    control = [".control"]
+    for code, suffix in CODES.items():
+        for band, band_suffix in BANDS.items():
+            tag = f"{band_suffix}{suffix}"
+            control += [f"alterparam code={code}", f"alterparam band={band}", "reset", "op"]
+            for kind in KINDS:
+                vector = f"cm_offset_{kind}_mv"
+                control.append(f"let {vector} = 1000 * ((v(outp_{kind}) + v(outn_{kind})) / 2 - v(vcm))")
+                control.append(f'echo "{vector}{tag} = $&{vector}"')
+                for device, polarity in STACK.items():
+                    for quantity in ("vds", "vdss"):
+                        vector = f"{quantity}_{kind}_{device}"
+                        control.append(f"let {vector} = @n.xgs_{kind}.{device}.nsg13_lv_{polarity}mos[{quantity}]")
+                        control.append(f'echo "{vector}{tag} = $&{vector}"')
+            control.append("destroy all")
+    control.append(".endc")
+    return "\n".join(control)
+
+
 def main():
     corner = Corner()
     thermal_voltage = BOLTZMANN_OVER_Q * (corner.temp + 273.15)
+    lengths = gm_lengths()
     log = simulate(corner, "gm_block", "gm and cmfb block characterisation",
-                   netlist_text(gm_lengths()) + "\n" + control_text(), filter_cells=False)
+                   netlist_text(lengths) + "\n" + control_text(), filter_cells=False)
+    log += simulate(corner, "gm_block_stack", "gm and cmfb output stacks at band codes 0 and 3",
+                    stack_netlist_text(lengths) + "\n" + stack_control_text(), filter_cells=False)
 
     printed = {name: spice.printed_value(log, name) for name in re.findall(r"^(\w+) = \S+\s*$", log, re.MULTILINE)}
     figures = {name: value for name, value in printed.items() if not name.startswith(("vds_", "vdss_"))}
@@ -218,20 +289,19 @@ def main():
             data = spice.read_wrdata(corner.folder / f"gm_block_{loop}_{code}.dat", [loop])
             figures[f"{label}{suffix}"] = measure.phase_margin_deg(data["frequency"], data[loop])
 
-        # output stack of every kind at its swing
+        # output stack of every kind at its swing, at each band code
         for kind in KINDS:
-            devices = {device: (printed[f"vds_{kind}_{device}{suffix}"], printed[f"vdss_{kind}_{device}{suffix}"])
-                       for device in STACK}
-            margin, cascode = stack_figures(devices, thermal_voltage)
-            figures[f"stack_margin_{kind}_ut{suffix}"] = margin
-            figures[f"cascode_vds_{kind}_ut{suffix}"] = cascode
+            for band_suffix in BANDS.values():
+                tag = f"{band_suffix}{suffix}"
+                devices = {device: (printed[f"vds_{kind}_{device}{tag}"], printed[f"vdss_{kind}_{device}{tag}"])
+                           for device in STACK}
+                margin, cascode = stack_figures(devices, thermal_voltage)
+                figures[f"stack_margin_{kind}_ut{tag}"] = margin
+                figures[f"cascode_vds_{kind}_ut{tag}"] = cascode
             figures[f"gm_over_gout_{kind}{suffix}"] = (1e3 * figures[f"gm_{kind}_us{suffix}"]
                                                        / figures[f"gout_{kind}_ns{suffix}"])
 
-    kinds = "|".join(KINDS)
-    figures["stack_margin_ut"] = least(figures, rf"stack_margin_({kinds})_ut(_code\d+)?")
-    figures["cascode_vds_ut"] = least(figures, rf"cascode_vds_({kinds})_ut(_code\d+)?")
-    figures["gm_over_gout_min"] = least(figures, rf"gm_over_gout_({kinds})(_code\d+)?")
+    figures.update(summary(figures))
 
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -81,6 +81,83 @@ def test_least_refuses_when_nothing_matches():
         gm_block.least({"gm_unit_us": 1.0}, r"stack_margin_(unit)_ut")
 
 
+def test_worst_offset_takes_the_largest_magnitude_with_either_sign():
+    figures = {"cm_offset_unit_mv": 3.0, "cm_offset_gyrator_mv_band3": -12.5, "cm_offset_input_mv_code31": 7.0,
+               "cm_offset_other_mv": 100.0}
+    assert gm_block.worst_offset(figures, r"cm_offset_(unit|gyrator|input)_mv(_band3)?(_code\d+)?") == 12.5
+
+
+def test_worst_offset_takes_the_worst_in_either_order():
+    pattern = r"cm_offset_(unit|gyrator)_mv(_band3)?"
+    for first, second in ((4.0, -9.0), (-9.0, 4.0), (9.0, -4.0), (-4.0, 9.0)):
+        figures = {"cm_offset_unit_mv": first, "cm_offset_gyrator_mv_band3": second}
+        assert gm_block.worst_offset(figures, pattern) == 9.0
+
+
+def test_worst_offset_refuses_when_nothing_matches():
+    with pytest.raises(ValueError, match="no figure"):
+        gm_block.worst_offset({"cm_rest_unit_mv": 1.0}, r"cm_offset_(unit)_mv")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_worst_offset_refuses_a_garbled_figure(value):
+    figures = {"cm_offset_unit_mv": 1.0, "cm_offset_input_mv_band3": value}
+    with pytest.raises(ValueError, match="cm_offset_input_mv_band3"):
+        gm_block.worst_offset(figures, r"cm_offset_(unit|input)_mv(_band3)?")
+
+
+def block_figures(stack=2.0, cascode=6.0, ratio=200.0, offset=1.0):
+    """Per-kind figures of one gm_block run, every one at the same value."""
+    figures = {}
+    for kind in gm_block.KINDS:
+        for code_suffix in gm_block.CODES.values():
+            figures[f"gm_over_gout_{kind}{code_suffix}"] = ratio
+            for band_suffix in gm_block.BANDS.values():
+                tag = band_suffix + code_suffix
+                figures[f"stack_margin_{kind}_ut{tag}"] = stack
+                figures[f"cascode_vds_{kind}_ut{tag}"] = cascode
+                figures[f"cm_offset_{kind}_mv{tag}"] = offset
+    return figures
+
+
+def test_summary_of_even_figures():
+    found = gm_block.summary(block_figures())
+    assert found == {"stack_margin_ut": 2.0, "cascode_vds_ut": 6.0, "gm_over_gout_min": 200.0,
+                     "cm_offset_band0_mv": 1.0, "cm_offset_band3_mv": 1.0, "cm_offset_mv": 1.0}
+
+
+def test_summary_covers_band_code_3():
+    figures = block_figures()
+    figures["stack_margin_gyrator_ut_band3_code31"] = 0.5
+    figures["cascode_vds_input_ut_band3_code0"] = 3.0
+    figures["cm_offset_unit_mv_band3_code0"] = -18.0
+    figures["cm_offset_input_mv_code31"] = 4.0
+    found = gm_block.summary(figures)
+    assert found["stack_margin_ut"] == 0.5
+    assert found["cascode_vds_ut"] == 3.0
+    assert found["cm_offset_band0_mv"] == 4.0
+    assert found["cm_offset_band3_mv"] == 18.0
+    assert found["cm_offset_mv"] == 18.0
+
+
+def test_summary_refuses_a_missing_band():
+    figures = {name: value for name, value in block_figures().items() if "_band3" not in name}
+    with pytest.raises(ValueError, match="no figure"):
+        gm_block.summary(figures)
+
+
+def test_stack_deck_prints_every_figure_that_main_reads():
+    control = gm_block.stack_control_text()
+    for kind in gm_block.KINDS:
+        for band_suffix in gm_block.BANDS.values():
+            for code_suffix in gm_block.CODES.values():
+                tag = band_suffix + code_suffix
+                assert f'echo "cm_offset_{kind}_mv{tag} = ' in control
+                for device in gm_block.STACK:
+                    assert f'echo "vds_{kind}_{device}{tag} = ' in control
+                    assert f'echo "vdss_{kind}_{device}{tag} = ' in control
+
+
 # gm parameters read from the filter netlists
 
 import netlists  # noqa: E402
