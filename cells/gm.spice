@@ -87,8 +87,10 @@ xcascp_a outp vcas dropp_a vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68
 xloadp_a dropp_a load_a vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcascn_a outn vcas dropn_a vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xloadn_a dropn_a load_a vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xloadon_a load_a band0 cmc vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, because an off pass at cmc leaks a few nA at fast_hot and moves the output common mode
-xloadoff_a load_a band0_n vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the pass and shunt at the load gates are of minimum length, where the halo keeps their off leakage and their gate
+* tunnelling into cmc lowest; a long pass tunnels 10 nA from band0 into cmc at fast_hot
+xloadon_a load_a band0 cmc vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xloadoff_a load_a band0_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * section b, on with band1, twice section a with its R_D as two chains in parallel
 xtailon_b tail_b band1_n ibias vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -148,8 +150,8 @@ xcascp_b outp vcas dropp_b vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps
 xloadp_b dropp_b load_b vss vss sg13_lv_nmos w=4u l=20u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xcascn_b outn vcas dropn_b vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xloadn_b dropn_b load_b vss vss sg13_lv_nmos w=4u l=20u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xloadon_b load_b band1 cmc vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xloadoff_b load_b band1_n vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadon_b load_b band1 cmc vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xloadoff_b load_b band1_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * estimated wire loads, about 0.1 fF per um of route
 * plain capacitors, because they stand for routing and not for a device

@@ -7,7 +7,7 @@ xtrim trim0 trim1 trim2 trim3 trim4 iref g_src g_load g_a1 g_a2 g_b1 g_b2
 + c_src c_load c_a1 c_a2 c_b1 c_b2 band0 band1 band0_n band1_n vdd vss trim
 
 * input conversion, untrimmed
-xgm_in inp inn n1p n1n cmc_in g_in vcm band0 band0_n band1 band1_n vdd vss gm lrd=2219u lpair=8u ltail=10u lref=20u ; at 2 i_b: short tails for headroom, long pair for g_out, long replica to lift the load drains
+xgm_in inp inn n1p n1n cmc_in g_in vcm band0 band0_n band1 band1_n vdd vss gm lrd=2219u lpair=8u ltail=10u ; at 2 i_b: short tails for headroom, long pair for g_out; the replica as in every gm, whose load drains the cmfb's diode copies
 xcm_in n1p n1n vcm cmc_in c_in band0 band0_n band1 band1_n vdd vss cmfb
 
 * source termination

@@ -674,3 +674,97 @@ from 7.146 kHz to 7.045 kHz, and the function_tt row, which judges the
 response at code 16 and tt, kept 0.090 dB of margin against 0.317 dB before
 (sign-off run on 4223307). The row is met. After trim every corner keeps
 0.30 dB or more, and the held codes moved up by one (18, 28 and 7).
+
+Output common mode at band code 3
+---------------------------------
+
+gm_block holds the outputs of the unit, gyrator and input gm apart by their
+node's full-scale swing and prints each one's output common mode less vcm at
+codes 0, 16 and 31 and band codes 0 and 3. On 29f7c47 the worst was 13.6 mV
+at band code 0 and 104 mV at band code 3, against the plan's 5 mV per unit
+of band code + 1. Operating points of the single devices showed three
+errors between the cmc line and the loads, each repeated in every section
+while the sense pairs keep their band-0 transconductance.
+
+* The cmfb diode had its drain at cmc (0.31 V at slow_cold) and the loads
+  theirs at the replica's 0.16 V. At the same gate the diode carried 5%
+  more than a load, and the outputs rose until the sense pairs made up the
+  difference (+11 mV at band code 0, +44 mV at band code 3).
+* The passes at the switched load and diode gates (0.5 um by 10 um) tunnel
+  10 nA each from their gates into cmc at fast_hot and 1.32 V. At band code
+  3 the four of them put 44 nA into the 380 nA of the cmc diodes at code 0,
+  which pulled the outputs 104 mV low.
+* Off, the same passes leak 1.2 nA out of cmc at fast_hot, four of them at
+  band code 0 (+8 to +10 mV), and the 1 um shunts 3.8 nA at band code 3.
+
+Every diode leg of the cmfb now has a cascode (16 um by 1 um) whose gate
+comes from a copy of the gm's cascode replica at a quarter of its current:
+one bias unit into a 4 um by 1 um diode over three 0.5 um by 20 um devices
+in series. Its drain then follows the load drains over code, corner and
+supply. The 60 um are 4.6 times the gm's 13 um rather than 4, which puts
+the diode drains about 10 mV above the load drains and cancels most of what
+the tails and fixed legs lose at low drain voltage. Where cmc lies below the
+load drains (fast_hot, low codes) the cascode runs in triode and the diode
+stays up to 40 mV short of them, which sets the remaining negative offset at
+fast_hot and band code 3. The passes and shunts are now 0.6 um by 0.13 um.
+At minimum length the halo raises their threshold, so off they leak 0.36 nA
+at fast_hot, and on they tunnel 0.05 nA (single device at 0.2 V, 1.32 V).
+gin's replica was 20 um long, which put its load drains 60 mV above what
+the cmfb's copy gives; gin now has the common 13 um, which leaves its least
+margin above vdss at 2.2 U_T and its G / g_out as it was (189 at tt).
+
+gm_block, ``signoff sim signoff/patgyr.toml gm_block --corner C --at
+vdd=1.08,1.32``, on 29f7c47 (before) and on the fix (after); the margin is
+the least of the k = 1 and k = 3 common-mode loops of the block bench:
+
+==================  ========  ========  ========  ========  ============  =========
+corner and supply   band 0,   band 0,   band 3,   band 3,   least margin  loop
+                    before    after     before    after     above vdss    margin
+                    (mV)      (mV)      (mV)      (mV)      after (U_T)   after
+==================  ========  ========  ========  ========  ============  =========
+tt, 1.08 V          6.63      2.44      21.4      6.63      1.18          74.6
+tt, 1.32 V          7.89      3.81      25.5      13.4      1.18          75.2
+slow_cold, 1.08 V   11.8      1.24      46.6      2.93      1.35          75.6
+slow_cold, 1.32 V   13.6      2.24      54.3      7.88      1.36          76.3
+fast_hot, 1.08 V    9.32      1.34      13.7      12.9      1.08          72.5
+fast_hot, 1.32 V    10.2      2.36      104       4.96      1.09          72.9
+==================  ========  ========  ========  ========  ============  =========
+
+The block loops lost 1.8 to 2.6 deg to the cascodes' drain capacitance on
+cmc (75.1 to 78.1 deg before), and the cmfb draws a bias unit more, 10% of
+its current. The worst offset after the fix is 13.4 mV at band code 3 (gin,
+tt, 1.32 V) and 3.8 mV at band code 0. In the filter the loops moved by
+about 1 deg (cmfb bench at slow_cold on the extracted core,
+``signoff sim signoff/patgyr.toml cmfb --corner slow_cold``):
+
+==========  ===============  ===============
+node        band 0, before   band 0, after
+            and band 3       and band 3
+==========  ===============  ===============
+in          103.6, 104.6     103.1, 105.8
+mid         82.3, 80.8       81.1, 81.7
+out         107.3, 107.6     107.4, 108.7
+==========  ===============  ===============
+
+The core holds the cascodes and the replica in a column of their own east
+of the band legs' trunks, which takes its area from 67,605 to 71,717 um2
+(signoff run of the core: DRC clean, LVS match, core loops at least
+83.6 deg).
+
+The first form of the band-3 figures switched the band of the whole block
+deck, and its operating point at slow_cold, 1.08 V, band code 3 and code 16
+defeated gmin and source stepping (the gm fixtures whose outputs are held).
+A deck of the stack fixtures alone converges at every corner, code and band
+code, so gm_block runs that deck beside its own, which takes the bench from
+about 245 to 325 CPU-s over the three corners and two supplies.
+
+Drawing the minimum-length switches
+-----------------------------------
+
+The kit's generator draws a 0.13 um device with its gate contacts' Metal2
+within M2.b of the source and drain vias, and with the bottom gate contact
+dropped its guard ring comes within pSD.j of the gate. The gate switches
+are therefore drawn with both gate contacts and no generator vias, and the
+script stacks source and drain up to Metal4 below the top gate contact's
+Metal2. The cascodes' lone bottom gate contacts and the last replica
+device's source pad were under M2.d (signoff DRC) and are drawn up to it.

@@ -28,7 +28,16 @@ set diode_w 2.0
 set diode_l 20.0
 set switch_w 0.5
 set switch_l 1.0
-set pass_l 10.0
+# pass and shunt at the switched gates of the loads and cmfb diodes
+set gate_sw_w 0.6
+set gate_sw_l 0.13
+# cascodes of the cmfb diodes and their replica
+set dcas_w 16.0
+set dcas_l 1.0
+set casrep_w 4.0
+set casrep_l 1.0
+set rep_w 0.5
+set rep_l 20.0
 set mim_side 29.22
 
 # floorplan: sections b and a west of the main section, then the strap bus, the cmfb and the MIM field
@@ -46,6 +55,9 @@ set mos {guard 1 viagate 50}
 set stack {guard 1 viagate 50 viasrc 0 viadrn 0}
 # switch rows: every finger its own device
 set switch {guard 1 viagate 50 doverlap 0}
+# minimum-length gate switches: both gate contacts, or the ring comes within pSD.j of the gate, and no
+# generator vias, which would lie within M2.b of each other
+set short {guard 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 1}
 
 # drawing helpers, all in um
 
@@ -198,6 +210,57 @@ proc gate_stub {name xend} {
     hwire m3 $y $x $xend
 }
 
+# minimum-length gate switch: source and drain stacked up to Metal4 below the top gate contact's Metal2, since
+# a Metal2 wire beside that contact would break M2.b
+proc short_switch {name x y} {
+    global gate_sw_w gate_sw_l short
+    place $name sg13_lv_nmos $x $y w $gate_sw_w l $gate_sw_l {*}$short
+    lassign [pin $name/G] xg yg
+    # gate contacts up to M1.d
+    foreach y [list $yg [expr {$yg - $gate_sw_w - 0.44}]] {
+        rect m1 [expr {$xg - 0.215}] [expr {$y - 0.105}] [expr {$xg + 0.215}] [expr {$y + 0.105}]
+    }
+    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+    rect m2 [expr {$xg - 0.145}] [expr {$yg - 0.1}] [expr {$xg + 0.145}] [expr {$yg + 0.1}]
+    foreach terminal {S D} {
+        lassign [pin $name/$terminal] xt yt
+        set yv [expr {$yt - 0.04}]
+        rect via1 [expr {$xt - 0.1}] [expr {$yv - 0.1}] [expr {$xt + 0.1}] [expr {$yv + 0.1}]
+        foreach metal {m2 m3} {
+            rect $metal [expr {$xt - 0.15}] [expr {$yv - 0.24}] [expr {$xt + 0.15}] [expr {$yv + 0.24}]
+        }
+        rect via2 [expr {$xt - 0.1}] [expr {$yv - 0.1}] [expr {$xt + 0.1}] [expr {$yv + 0.1}]
+        rect via3 [expr {$xt - 0.1}] [expr {$yv - 0.1}] [expr {$xt + 0.1}] [expr {$yv + 0.1}]
+        rect m4 [expr {$xt - 0.15}] [expr {$yv - 0.24}] [expr {$xt + 0.15}] [expr {$yv + 0.24}]
+    }
+}
+
+# a long finger's bottom gate contact, which nothing joins, drawn up to M2.d; G is its top contact
+proc bottom_gate {terminal width} {
+    lassign [pin $terminal] x y
+    set y [expr {$y - $width - 0.44}]
+    vwire m2 $x [expr {$y - 0.145}] [expr {$y + 0.6}] 0.2
+}
+
+# a gate switch's gate up to a Metal3 track
+proc switch_gate {name ytrack} {
+    lassign [pin $name/G] x y
+    vwire m2 $x [expr {$y - 0.1}] $ytrack 0.2
+    via via2 $x $ytrack
+}
+
+# a gate switch's source or drain up to a Metal3 track on Metal4
+proc switch_up {name terminal ytrack} {
+    lassign [pin $name/$terminal] x y
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.28}] [expr {$x + 0.15}] [expr {$ytrack + 0.15}]
+    via via3 $x $ytrack
+}
+
+# a gate switch's source tied to its guard ring
+proc switch_ring {name} {
+    tie_ring $name/S [ring_right $name]
+}
+
 # a short gate's contacts joined on Metal2, since the lone bottom one is under M2.d
 proc join_gates {name fingers} {
     for {set i 0} {$i < $fingers} {incr i} {
@@ -312,7 +375,7 @@ proc m5_lines {vdd_y} {
 # switches of the tail and well lines at the head and of the sources and load gates at the foot
 proc section {tag units y0 x0 band band_n ibias} {
     global mos stack switch tail_w tail_l pair_w pair_l pair_ng casc_w casc_l load_w load_l
-    global rd_w rd_l rd_segments switch_w switch_l pass_l foot loads_floor line taps shared_west cmc_far
+    global rd_w rd_l rd_segments switch_w switch_l foot loads_floor line taps shared_west cmc_far
 
     if {$units == 1} {
         set order {p n}
@@ -493,29 +556,29 @@ proc section {tag units y0 x0 band band_n ibias} {
     hwire m3 [dict get $head_y band] $trunk_band [px $name/G5]
     hwire m3 [dict get $head_y ibias] $trunk_ibias [px $name/S1]
 
-    # foot switches: holdp, holdn, loadoff in one row, the long loadon beside it
+    # foot switches: holdp, holdn in one row, the short loadon and loadoff beside it
     set name ${tag}_hold
-    place $name sg13_lv_nmos [expr {$x0 + 3.5}] [expr {$y0 + $foot}] w $switch_w l $switch_l nf 3 {*}$switch
+    place $name sg13_lv_nmos [expr {$x0 + 3.5}] [expr {$y0 + $foot}] w $switch_w l $switch_l nf 2 {*}$switch
     rail_taps $name bottom
-    join_gates $name 3
+    join_gates $name 2
     set pass ${tag}_pass
-    place $pass sg13_lv_nmos [expr {$x0 + 11.5}] [expr {$y0 + $foot}] w $switch_w l $pass_l {*}$switch
-    rail_taps $pass bottom
-    join_gates $pass 1
-    foreach {terminal net} {D0 srcp G0 band_n S0 vcm S1 vcm G1 band_n D1 srcn D2 load G2 band_n S2 vss} {
-        if {$net eq "vss"} {
-            tie_via $name/$terminal [expr {$y0 + $foot - 0.45}]
-        } else {
-            drop $name/$terminal [dict get $foot_y $net]
-        }
+    set shunt ${tag}_shunt
+    short_switch $pass [expr {$x0 + 11.5}] [expr {$y0 + $foot}]
+    short_switch $shunt [expr {$x0 + 14.5}] [expr {$y0 + $foot}]
+    foreach device [list $pass $shunt] {rail_taps $device bottom}
+    foreach {terminal net} {D0 srcp G0 band_n S0 vcm S1 vcm G1 band_n D1 srcn} {
+        drop $name/$terminal [dict get $foot_y $net]
     }
-    drop $pass/D [dict get $foot_y load]
-    drop $pass/G [dict get $foot_y band]
-    drop $pass/S $cmc_y
+    switch_up $pass D [dict get $foot_y load]
+    switch_gate $pass [dict get $foot_y band]
+    switch_up $pass S $cmc_y
+    switch_up $shunt D [dict get $foot_y load]
+    switch_gate $shunt [dict get $foot_y band_n]
+    switch_ring $shunt
     if {![info exists cmc_far]} {
         set cmc_far [px $pass/S]
     }
-    hwire m3 [dict get $foot_y band_n] $trunk_band_n [px $name/G2]
+    hwire m3 [dict get $foot_y band_n] $trunk_band_n [px $shunt/G]
     hwire m3 [dict get $foot_y band] $trunk_band [px $pass/G]
     hwire m3 [dict get $foot_y vcm] $trunk_vcm [px $name/S1]
     hwire m3 [dict get $foot_y srcp] [px $name/D0] $trunk_srcp
@@ -527,7 +590,7 @@ proc section {tag units y0 x0 band band_n ibias} {
     via via2 [px ${tag}_load/G2] $y
     hwire m3 $y $x_load [px ${tag}_load/G2]
     set y_foot [dict get $foot_y load]
-    hwire m3 $y_foot [px $name/D2] $x_load
+    hwire m3 $y_foot [px $pass/D] $x_load
     via via3 $x_load $y
     via via3 $x_load $y_foot
     trunk $x_load $y_foot $y
@@ -785,14 +848,13 @@ proc cmfb {tag y0 vdd_y cmc_y outp outn ibias} {
     set trunk_sensen [expr {$cmfb_x + 2.7}]
     set x_dev [expr {$cmfb_x + 4.0}]
 
-    # diode on the rail, gate and drain joined at the gate contact
+    # diode on the rail, its gate on cmc, its drain on Metal3 east at its own height to its cascode
     place ${tag}_diode sg13_lv_nmos $x_dev [expr {$y0 + $foot}] w $diode_w l $diode_l {*}$mos
     tie_ring ${tag}_diode/S [ring_right ${tag}_diode]
     rail_taps ${tag}_diode bottom
     lassign [pin ${tag}_diode/D] xd yd
     set yg [py ${tag}_diode/G]
-    vwire m2 $xd $yd [expr {$yg + 0.145}] 0.2
-    hwire m2 $yg [expr {$xd - 0.1}] [px ${tag}_diode/G] 0.29
+    via via2 $xd $yd
 
     # Cb: vss, cmc, vcm, outp, outn; cmc on the line that comes in from the transconductor
     set cb [expr {$cmc_y - 0.6}]
@@ -863,9 +925,10 @@ proc cmfb {tag y0 vdd_y cmc_y outp outn ibias} {
     vwire m2 $xg $vss [py ${tag}_deg/G1]
     via via2 $xg $vss
 
-    # diode drain up to cmc
-    vwire m2 $xd $yg $cmc 0.2
-    via via2 $xd $cmc
+    # diode gate up to cmc
+    set xg [px ${tag}_diode/G]
+    vwire m2 $xg $yg $cmc 0.2
+    via via2 $xg $cmc
 
     # tracks
     set x_vss [expr {$cmfb_x + 3.3}]
@@ -921,13 +984,13 @@ proc cmfb {tag y0 vdd_y cmc_y outp outn ibias} {
     trunk $trunk_refp [dict get $node_y refp] [py ${tag}_mirror/D3]
     trunk $trunk_refn [dict get $node_y refn] [py ${tag}_mirror/D8]
     trunk $trunk_sensen [dict get $node_y sensen] [py ${tag}_mirror/D9]
-    return [list $trunk_cmc $deg_top]
+    return [list $trunk_cmc $deg_top $xd $yd]
 }
 
 # band legs of a cmfb: fixed legs beside the bias stack on its rows, diode legs above the
 # degeneration, their switches between, every line on a trunk east of the fixed legs
 proc cmfb_bands {tag y0 vdd_y trunk_cmc deg_top ibias} {
-    global stack switch mirror_w mirror_l diode_w diode_l switch_w switch_l pass_l taps
+    global stack switch mirror_w mirror_l diode_w diode_l switch_w switch_l taps band_trunk band_ends
 
     # fixed legs: b b a a b b b b a a b b between dummies
     set name ${tag}_fixed
@@ -946,7 +1009,7 @@ proc cmfb_bands {tag y0 vdd_y trunk_cmc deg_top ibias} {
 
     set trunk [dict create]
     set x [expr {$right + 1.0}]
-    foreach net [list cmc fixed_a fixed_b diode_a diode_b $ibias band0 band0_n band1 band1_n] {
+    foreach net [list cmc fixed_a fixed_b diode_a diode_b $ibias band0 band0_n band1 band1_n dd_a dd_b] {
         dict set trunk $net $x
         set x [expr {$x + 0.6}]
     }
@@ -981,8 +1044,8 @@ proc cmfb_bands {tag y0 vdd_y trunk_cmc deg_top ibias} {
     foreach i {1 2 3} {tie_ring $name/S$i $left}
     foreach i {0 4} {tie_stacked_dummy $name $i $left $right}
     foreach i {1 2 3} kind {a b b} {
-        stub $name/D$i [dict get $trunk cmc]
-        dict lappend ends cmc [py $name/D$i]
+        stub $name/D$i [dict get $trunk dd_$kind]
+        dict lappend ends dd_$kind [py $name/D$i]
         gate_stub $name/G$i [dict get $trunk diode_$kind]
         dict lappend ends diode_$kind [py $name/G$i]
     }
@@ -994,24 +1057,20 @@ proc cmfb_bands {tag y0 vdd_y trunk_cmc deg_top ibias} {
     hwire m3 $y [strap vss] [expr {$left - 0.15}]
     to_strap vss $y
 
-    # diode switches on the diode ring, joined by straps no wider than 0.3 um (M1.e): diodeoff_a, diodeoff_b, then the long diodeon_a, diodeon_b
+    # diode switches on the diode ring, each ring joined to it by a strap no wider than 0.3 um (M1.e):
+    # diodeoff_a, diodeoff_b, diodeon_a, diodeon_b
     set low [expr {[ring_top $name] + 0.6}]
-    set off ${tag}_diodeoff
-    place $off sg13_lv_nmos $left $low w $switch_w l $switch_l nf 2 {*}$switch
-    set on ${tag}_diodeon
-    place $on sg13_lv_nmos [expr {[lindex [bbox $off] 2] + 1.46}] $low w $switch_w l $pass_l nf 2 {*}$switch
-    join_gates $off 2
-    join_gates $on 2
-    vwire m1 [expr {[ring_left $on] + 1.0}] [ring_top $name] [ring_bottom $on]
-    set y [expr {([ring_top $name] + [ring_bottom $off]) / 2.0}]
-    foreach terminal {S0 S1} {
-        vwire m1 [px $off/$terminal] [ring_top $name] [ring_bottom $off]
-        tie_via $off/$terminal $y
+    set x $left
+    foreach switch_name {diodeoff_a diodeoff_b diodeon_a diodeon_b} {
+        set device ${tag}_$switch_name
+        short_switch $device $x $low
+        vwire m1 [expr {[ring_left $device] + 0.75}] [ring_top $name] [ring_bottom $device]
+        set x [expr {$x + 3.0}]
     }
-    hwire m2 $y [px $off/S0] [px $off/S1]
+    foreach kind {a b} {switch_ring ${tag}_diodeoff_$kind}
 
     # tracks between the diode switches and the fixed-leg switches
-    set y [expr {[ring_top $on] + 0.45}]
+    set y [expr {[ring_top ${tag}_diodeon_a] + 0.45}]
     set track [dict create]
     foreach net [list diode_a diode_b cmc band0 band0_n band1 band1_n fixed_a fixed_b $ibias] {
         dict set track $net $y
@@ -1026,31 +1085,136 @@ proc cmfb_bands {tag y0 vdd_y trunk_cmc deg_top ibias} {
     }
 
     set reach [dict create]
-    foreach {name pins} [list $off {D0 diode_a G0 band0_n S0 vss S1 vss G1 band1_n D1 diode_b} \
-                             $on {D0 diode_a G0 band0 S0 cmc S1 cmc G1 band1 D1 diode_b} \
-                             $row [list D0 fixed_a G0 band0 S0 vdd S1 $ibias G1 band0_n D1 fixed_a \
-                                       D2 fixed_b G2 band1_n S2 $ibias S3 vdd G3 band1 D3 fixed_b]] {
-        foreach {terminal net} $pins {
-            if {$net ni {vss vdd}} {
-                drop $name/$terminal [dict get $track $net]
-                dict lappend reach $net [px $name/$terminal]
-            }
+    foreach {kind band} {a band0 b band1} {
+        set off ${tag}_diodeoff_$kind
+        set on ${tag}_diodeon_$kind
+        switch_up $off D [dict get $track diode_$kind]
+        switch_gate $off [dict get $track ${band}_n]
+        switch_up $on D [dict get $track diode_$kind]
+        switch_gate $on [dict get $track $band]
+        switch_up $on S [dict get $track cmc]
+        foreach {device terminal net} [list $off D diode_$kind $off G ${band}_n $on D diode_$kind $on G $band $on S cmc] {
+            dict lappend reach $net [px $device/$terminal]
         }
+    }
+    foreach {terminal net} [list D0 fixed_a G0 band0 S1 $ibias G1 band0_n D1 fixed_a \
+                                D2 fixed_b G2 band1_n S2 $ibias G3 band1 D3 fixed_b] {
+        drop $row/$terminal [dict get $track $net]
+        dict lappend reach $net [px $row/$terminal]
     }
     dict for {net y} $track {
         hwire m3 $y [tcl::mathfunc::min {*}[dict get $reach $net]] [dict get $trunk $net]
         dict lappend ends $net $y
     }
 
-    dict for {net x} $trunk {
-        set ys [dict get $ends $net]
+    # the trunks are drawn once the diodes' cascodes have added their ends
+    set band_trunk $trunk
+    set band_ends $ends
+    return [expr {$east + 0.2}]
+}
+
+# the band legs' trunks, from their lowest to their highest connection
+proc band_trunks {vdd_y} {
+    global taps band_trunk band_ends
+    dict for {net x} $band_trunk {
+        set ys [dict get $band_ends $net]
         foreach y $ys {via via3 $x $y}
         if {[dict exists $taps $net]} {
             lappend ys [m5_y $vdd_y $net]
         }
         trunk $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     }
-    return [expr {$east + 0.2}]
+}
+
+# cascodes of the cmfb diodes and their replica, in a column east of the band legs' trunks: the cascodes on the
+# vss rail beside the replica's diode-connected cascode, their tracks above, the replica's three long devices in
+# series above those, and its mirror unit on the vdd rail
+proc cmfb_casc {tag y0 vdd_y x0 xd yd ibias} {
+    global switch mos foot dcas_w dcas_l casrep_w casrep_l rep_w rep_l mirror_w mirror_l band_trunk band_ends
+
+    # cascodes: dummy, dcas, dcas_a, dcas_b, dcas_b, dummy
+    set row ${tag}_dcas
+    place $row sg13_lv_nmos [expr {$x0 + 0.46}] [expr {$y0 + $foot}] w $dcas_w l $dcas_l nf 6 {*}$switch
+    foreach i {0 1 2 3 4 5} {bottom_gate $row/G$i $dcas_w}
+    rail_taps $row bottom
+    tie_dummy $row 0
+    tie_dummy $row 5
+    tie_ring $row/D0 [ring_left $row]
+    tie_ring $row/D5 [ring_right $row]
+
+    # the replica's cascode, a diode on the rail
+    set cr ${tag}_casrep
+    place $cr sg13_lv_nmos [expr {[ring_right $row] + 0.8}] [expr {$y0 + $foot}] w $casrep_w l $casrep_l {*}$mos
+    bottom_gate $cr/G $casrep_w
+    rail_taps $cr bottom
+    lassign [pin $cr/D] x y
+    set yg [py $cr/G]
+    vwire m2 $x $y [expr {$yg + 0.145}] 0.2
+    hwire m2 $yg [expr {$x - 0.1}] [px $cr/G] 0.29
+
+    # tracks: droprep, dd_a, dd_b, cmc, vcasd
+    set y [expr {max([ring_top $row], [ring_top $cr]) + 0.45}]
+    set track [dict create]
+    foreach net {droprep dd_a dd_b cmc vcasd} {
+        dict set track $net $y
+        set y [expr {$y + 0.6}]
+    }
+    foreach i {1 2 3 4} net {dd dd_a dd_b dd_b} {
+        drop $row/D$i [dict get $track cmc]
+        drop $row/G$i [dict get $track vcasd]
+        if {$net ne "dd"} {drop $row/S$i [dict get $track $net]}
+    }
+    drop $row/S1 $yd
+    hwire m3 $yd $xd [px $row/S1]
+    drop $cr/G [dict get $track vcasd]
+    drop $cr/S [dict get $track droprep]
+    foreach {net far} [list cmc [px $row/D4] dd_a [px $row/S2] dd_b [px $row/S4]] {
+        set y [dict get $track $net]
+        hwire m3 $y [dict get $band_trunk $net] $far
+        dict lappend band_ends $net $y
+    }
+
+    # replica's long devices: rep1 (droprep to rep1), rep2 mirrored (rep1 to rep2), rep3 (rep2 to vss)
+    set y [expr {[dict get $track vcasd] + 0.9}]
+    foreach i {1 2 3} {
+        set name ${tag}_rep$i
+        # rep3's source goes to its ring on Metal1, without a Metal2 pad under M2.d
+        place $name sg13_lv_nmos [expr {$x0 + 0.46}] $y w $rep_w l $rep_l {*}$mos {*}[expr {$i == 3 ? "viasrc 0" : ""}]
+        if {$i == 2} {
+            select cell $name
+            sideways
+            select clear
+            align $name west [expr {$x0 + 0.46}]
+        }
+        set below [expr {$i == 1 ? "$row" : "${tag}_rep[expr {$i - 1}]"}]
+        vwire m1 [expr {[ring_left $name] + 3.0}] [ring_top $below] [ring_bottom $name]
+        set y [expr {[ring_top $name] + 0.6}]
+    }
+    drop ${tag}_rep1/D [dict get $track droprep]
+    vwire m2 [px ${tag}_rep1/S] [py ${tag}_rep1/S] [py ${tag}_rep2/D] 0.2
+    vwire m2 [px ${tag}_rep2/S] [py ${tag}_rep2/S] [py ${tag}_rep3/D] 0.2
+    tie_ring ${tag}_rep3/S [ring_right ${tag}_rep3]
+    set xg [px ${tag}_rep1/G]
+    vwire m2 $xg [dict get $track vcasd] [py ${tag}_rep3/G] 0.2
+    via via2 $xg [dict get $track vcasd]
+    set y [dict get $track droprep]
+    hwire m3 $y [px ${tag}_rep1/D] [px $cr/S]
+
+    # the replica's mirror unit on the vdd rail, its drain on the vcasd trunk at the column's east side
+    set tr ${tag}_tailrep
+    place $tr sg13_lv_pmos [expr {$x0 + 0.46}] $y0 w $mirror_w l $mirror_l {*}$mos
+    align $tr north $vdd_y
+    rail_taps $tr top
+    tie_ring $tr/S [ring_right $tr]
+    set x_v [expr {$x0 + 23.3}]
+    stub $tr/D $x_v
+    gate_stub $tr/G [dict get $band_trunk $ibias]
+    dict lappend band_ends $ibias [py $tr/G]
+    set y [dict get $track vcasd]
+    hwire m3 $y [px $row/G1] $x_v
+    foreach y [list $y [py $tr/D]] {via via3 $x_v $y}
+    trunk $x_v [dict get $track vcasd] [py $tr/D]
+    return [expr {$x_v + 0.5}]
 }
 
 # C_mid and mid's grounded units: 4 by 4 with columns a, a, b, b
@@ -1177,8 +1341,10 @@ proc half {tag y0 inp inn outp outn ibias sensep sensen cbias} {
     set gm_x [expr {$x + 1.0}]
     place_bus $gm_x
     lassign [gm $tag $y0 $inp $inn $outp $outn $ibias] vdd_y cmc_y
-    lassign [cmfb cm_$tag $y0 $vdd_y $cmc_y $sensep $sensen $cbias] trunk_cmc deg_top
+    lassign [cmfb cm_$tag $y0 $vdd_y $cmc_y $sensep $sensen $cbias] trunk_cmc deg_top xd yd
     set east [cmfb_bands cm_$tag $y0 $vdd_y $trunk_cmc $deg_top $cbias]
+    set east [cmfb_casc cm_$tag $y0 $vdd_y [expr {$east + 1.0}] $xd $yd $cbias]
+    band_trunks $vdd_y
     hwire m3 $cmc_y $cmc_far $trunk_cmc
     rails $y0 $vdd_y 0.0 $east
     m5_lines $vdd_y

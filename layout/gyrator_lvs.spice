@@ -68,8 +68,8 @@ xcascp_a outp vcas dropp_a vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68
 xloadp_a dropp_a load_a vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcascn_a outn vcas dropn_a vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xloadn_a dropn_a load_a vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xloadon_a load_a band0 cmc vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xloadoff_a load_a band0_n vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadon_a load_a band0 cmc vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xloadoff_a load_a band0_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtailon_b tail_b band1_n ibias vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtailoff_b tail_b band1 vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtailp_b srcp_b tail_b vdd vdd sg13_lv_pmos w=6u l=14u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -126,8 +126,8 @@ xcascp_b outp vcas dropp_b vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps
 xloadp_b dropp_b load_b vss vss sg13_lv_nmos w=4u l=20u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xcascn_b outn vcas dropn_b vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xloadn_b dropn_b load_b vss vss sg13_lv_nmos w=4u l=20u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xloadon_b load_b band1 cmc vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xloadoff_b load_b band1_n vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadon_b load_b band1 cmc vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xloadoff_b load_b band1_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends gyrator_gm
 
 .subckt gyrator_cmfb outp outn vcm cmc ibias band0 band0_n band1 band1_n vdd vss
@@ -147,19 +147,27 @@ xdegp sensep vss refp vdd sg13_lv_pmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u p
 xsensen vss outn sensen sensen sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrefn cmc vcm refn refn sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdegn sensen vss refn vdd sg13_lv_pmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdiode cmc cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiode dd cmc vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdcas cmc vcasd dd vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xtailrep vcasd ibias vdd vdd sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcasrep vcasd vcasd droprep vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xloadrep1 droprep vcasd rep1 vss sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadrep2 rep1 vcasd rep2 vss sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadrep3 rep2 vcasd vss vss sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfixon_a fixed_a band0_n ibias vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfixoff_a fixed_a band0 vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfixed_a cmc fixed_a vdd vdd sg13_lv_pmos w=4u l=20u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-xdiodeon_a diode_a band0 cmc vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdiodeoff_a diode_a band0_n vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdiode_a cmc diode_a vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiodeon_a diode_a band0 cmc vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdiodeoff_a diode_a band0_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdiode_a dd_a diode_a vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdcas_a cmc vcasd dd_a vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xfixon_b fixed_b band1_n ibias vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfixoff_b fixed_b band1 vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfixed_b cmc fixed_b vdd vdd sg13_lv_pmos w=8u l=20u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xdiodeon_b diode_b band1 cmc vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdiodeoff_b diode_b band1_n vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdiode_b cmc diode_b vss vss sg13_lv_nmos w=4u l=20u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdiodeon_b diode_b band1 cmc vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdiodeoff_b diode_b band1_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdiode_b dd_b diode_b vss vss sg13_lv_nmos w=4u l=20u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdcas_b cmc vcasd dd_b vss sg13_lv_nmos w=32u l=1u ng=2 as=10.88p ad=10.88p ps=65.36u pd=65.36u
 .ends gyrator_cmfb
 
 .subckt gyrator in_p in_n mid_p mid_n smid_p smid_n sin_p sin_n vcm ib_fwd ib_back cb_fwd cb_back band0 band0_n band1 band1_n vdd vss
