@@ -714,7 +714,7 @@ the cmfb's copy gives; gin now has the common 13 um, which leaves its least
 margin above vdss at 2.2 U_T and its G / g_out as it was (189 at tt).
 
 gm_block, ``signoff sim signoff/patgyr.toml gm_block --corner C --at
-vdd=1.08,1.32``, on 29f7c47 (before) and on the fix (after); the margin is
+vdd=1.08,1.32``, on 29f7c47 (before) and on 347b83f (after); the margin is
 the least of the k = 1 and k = 3 common-mode loops of the block bench:
 
 ==================  ========  ========  ========  ========  ============  =========
