@@ -65,16 +65,16 @@ blocks: venv
 		signoff sim signoff/patgyr.toml $$bench --corner $(CORNER) --out build/blocks/$(CORNER)/$$bench || exit 1; \
 	done
 
-# shortest bench of each block at the crossings of the specified ranges, outside CI, and the trimmed
-# bench with its held code at both ends of temperature and supply for each process; every run keeps its
+# shortest bench of each block at the crossings of the specified ranges, outside CI, and the noise
+# bench, which holds the code of every band code, at both ends of temperature and supply for each process; every run keeps its
 # command, output and exit status, so a failure is recorded and the others go on (make -j4 crossings)
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_BENCHES := gm_block cmfb bias_block startup startup_enable trim_block
 HELD_CROSSINGS := $(foreach corner,tt slow_cold fast_hot,$(foreach temp,-20 85,$(foreach vdd,1.08 1.32,\
 	$(corner)_at_$(temp)C_$(vdd)V)))
 CROSSING_RUNS := $(foreach crossing,slow_cold fast_hot_vdd_1.08 fast_hot_passives_wcs slow_cold_passives_bcs,\
-	$(addprefix $(crossing)/,$(CROSSING_BENCHES))) fast_hot_passives_wcs/trimmed slow_cold_passives_bcs/trimmed \
-	$(addsuffix /trimmed,$(HELD_CROSSINGS))
+	$(addprefix $(crossing)/,$(CROSSING_BENCHES))) fast_hot_passives_wcs/noise slow_cold_passives_bcs/noise \
+	$(addsuffix /noise,$(HELD_CROSSINGS))
 
 crossings: $(addprefix build/crossings/,$(addsuffix /status,$(CROSSING_RUNS)))
 	@printf '%s\n' $(CROSSING_RUNS) > build/crossings/runs
