@@ -675,6 +675,37 @@ response at code 16 and tt, kept 0.090 dB of margin against 0.317 dB before
 (sign-off run on 4223307). The row is met. After trim every corner keeps
 0.30 dB or more, and the held codes moved up by one (18, 28 and 7).
 
+MIM re-centred on code 16
+-------------------------
+
+Taking the sections' device capacitance out again would only have brought
+tt back to code 17, where the trim reaches 1.285 times code 16's Gm upwards
+against the 1.30 that the plan asks for. Every MIM unit of the ladder banks
+and of C_mid is now 1.8% smaller on each side (28.7 um in the core), 3.5%
+less MIM on every node, with the unit counts and plate halves kept. The
+runs below are on the common-mode fix with the smaller units
+(``signoff sim signoff/patgyr.toml response --corner tt`` and
+``signoff sim signoff/patgyr.toml trimmed --corner C``, held codes at
+slow_cold and fast_hot without mismatch samples):
+
+===================================  ======  =========  ========
+figure                               tt      slow_cold  fast_hot
+===================================  ======  =========  ========
+-1 dB edge at code 16 (kHz)          7.268   6.048      8.829
+held code, before                    18      28         7
+held code                            16      26         5
+-1 dB edge after trim (kHz)          7.268   7.343      7.206
+margin to the mask after trim (dB)   0.313   0.304      0.321
+Gm at code 0, over code 16           0.737   0.736      0.739
+Gm at code 31, over code 16          1.316   1.318      1.314
+===================================  ======  =========  ========
+
+At tt the response at code 16 keeps 0.313 dB of margin to the mask
+(0.090 dB before), and over ten mismatch samples the least margin after
+trim is 0.293 dB with the edge from 7.221 to 7.376 kHz. The common-mode
+loops at slow_cold lost 0.3 deg or less (cmfb bench, worst 80.9 deg at mid
+and 81.4 deg at band code 3), and the core's area is 71,388 um2.
+
 Output common mode at band code 3
 ---------------------------------
 
