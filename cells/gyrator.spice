@@ -12,24 +12,24 @@ xcm_back sin_p sin_n vcm cmc_back cb_back band0 band0_n band1 band1_n vdd vss cm
 
 * the sense inputs are pins, joined to mid and in one level up, so a bench can open either loop outside the core
 
-* half of c_mid in seven 28.7 um units, 3.5% under 8.96 pF for the band sections' device capacitance
+* half of c_mid in 29.22 um units, the largest square that holds 8.96 pF in seven
 * two groups with swapped plates, so each side sees one bottom plate
-xcmid_a1 mid_p mid_n cap_cmim w=28.7u l=28.7u
-xcmid_a2 mid_p mid_n cap_cmim w=28.7u l=28.7u
-xcmid_a3 mid_p mid_n cap_cmim w=28.7u l=28.7u
-xcmid_a4 mid_p mid_n cap_cmim w=28.7u l=28.7u
-xcmid_a5 mid_p mid_n cap_cmim w=28.7u l=28.7u
-xcmid_a6 mid_p mid_n cap_cmim w=28.7u l=28.7u
-xcmid_a7 mid_p mid_n cap_cmim w=28.7u l=28.7u
-xcmid_b1 mid_n mid_p cap_cmim w=28.7u l=28.7u
-xcmid_b2 mid_n mid_p cap_cmim w=28.7u l=28.7u
-xcmid_b3 mid_n mid_p cap_cmim w=28.7u l=28.7u
-xcmid_b4 mid_n mid_p cap_cmim w=28.7u l=28.7u
-xcmid_b5 mid_n mid_p cap_cmim w=28.7u l=28.7u
-xcmid_b6 mid_n mid_p cap_cmim w=28.7u l=28.7u
-xcmid_b7 mid_n mid_p cap_cmim w=28.7u l=28.7u
+xcmid_a1 mid_p mid_n cap_cmim w=29.22u l=29.22u
+xcmid_a2 mid_p mid_n cap_cmim w=29.22u l=29.22u
+xcmid_a3 mid_p mid_n cap_cmim w=29.22u l=29.22u
+xcmid_a4 mid_p mid_n cap_cmim w=29.22u l=29.22u
+xcmid_a5 mid_p mid_n cap_cmim w=29.22u l=29.22u
+xcmid_a6 mid_p mid_n cap_cmim w=29.22u l=29.22u
+xcmid_a7 mid_p mid_n cap_cmim w=29.22u l=29.22u
+xcmid_b1 mid_n mid_p cap_cmim w=29.22u l=29.22u
+xcmid_b2 mid_n mid_p cap_cmim w=29.22u l=29.22u
+xcmid_b3 mid_n mid_p cap_cmim w=29.22u l=29.22u
+xcmid_b4 mid_n mid_p cap_cmim w=29.22u l=29.22u
+xcmid_b5 mid_n mid_p cap_cmim w=29.22u l=29.22u
+xcmid_b6 mid_n mid_p cap_cmim w=29.22u l=29.22u
+xcmid_b7 mid_n mid_p cap_cmim w=29.22u l=29.22u
 
 * one unit per side to vss, this core's share of the common-mode pole at mid
-xcgnd_p mid_p vss cap_cmim w=28.7u l=28.7u
-xcgnd_n mid_n vss cap_cmim w=28.7u l=28.7u
+xcgnd_p mid_p vss cap_cmim w=29.22u l=29.22u
+xcgnd_n mid_n vss cap_cmim w=29.22u l=29.22u
 .ends gyrator

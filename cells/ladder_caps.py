@@ -4,16 +4,15 @@ from pathlib import Path
 
 # name, plus, minus, units, side in um; each unit is its own instance because lvs adds area and perimeter
 # the grounded units are smaller by the bottom-plate estimate of their node, so each side keeps its capacitance
-# every side is 1.8% under the ladder's value, 3.5% less MIM, for the band sections' device capacitance
 BANKS = (
-    ("c_in", "n1p", "n1n", 24, 28.59),
-    ("c_out", "outp", "outn", 22, 29.38),
-    ("c2_p", "n1p", "outp", 16, 29.27),
-    ("c2_n", "n1n", "outn", 16, 29.27),
-    ("cg_in_p", "n1p", "vss", 3, 24.69),
-    ("cg_in_n", "n1n", "vss", 3, 24.69),
-    ("cg_out_p", "outp", "vss", 3, 23.82),
-    ("cg_out_n", "outn", "vss", 3, 23.82),
+    ("c_in", "n1p", "n1n", 24, 29.10),
+    ("c_out", "outp", "outn", 22, 29.91),
+    ("c2_p", "n1p", "outp", 16, 29.80),
+    ("c2_n", "n1n", "outn", 16, 29.80),
+    ("cg_in_p", "n1p", "vss", 3, 25.13),
+    ("cg_in_n", "n1n", "vss", 3, 25.13),
+    ("cg_out_p", "outp", "vss", 3, 24.25),
+    ("cg_out_n", "outn", "vss", 3, 24.25),
 )
 PORTS = ("n1p", "n1n", "outp", "outn", "vss")
 MAX_SIDE_UM = 30.0

@@ -876,8 +876,8 @@ gm_mismatch   385 s      243 s
 At slow_cold 60 s to 80 s of the cmfb bench go to the cold start at band
 code 3, code 31, which fails, and to its switch transient from band code 0.
 
-MIM re-centred on code 16
--------------------------
+MIM re-centring taken back
+--------------------------
 
 Taking the sections' device capacitance out again would only have brought
 tt back to code 17, where the trim reaches 1.285 times code 16's Gm upwards
@@ -906,6 +906,17 @@ At tt the response at code 16 keeps 0.313 dB of margin to the mask
 trim is 0.293 dB with the edge from 7.221 to 7.376 kHz. The common-mode
 loops at slow_cold lost 0.3 deg or less (cmfb bench, worst 80.9 deg at mid
 and 81.4 deg at band code 3), and the core's area is 71,388 um2.
+
+The cut was taken back. A smaller MIM needs less Gm for the same edge, so
+every corner holds a lower code and less current, where D is larger. At
+fast_hot the held code fell from 7 to 5, the 100 mV tone at 7 kHz was
+compressed by 0.519 dB against 0.418 dB, and the full-scale spread reached
+1.080 dB against the 1 dB of the fullscale_spread row (thd bench, fast_hot,
+fresh-clone CI on 72461e4; 0.953 dB at code 7 without the cut, thd bench on
+dc8f92f). The full-scale spread is the tighter of the two, so tt trims to
+code 18 again, function_tt keeps its small margin at code 16, and the
+typical code stands in signoff/pending until the full-scale compression is
+repaired.
 
 Output common mode at band code 3
 ---------------------------------

@@ -37,18 +37,14 @@ def differential_area(units, plus, minus):
     return sum(float(w) * float(l) for a, b, w, l in units if {a, b} == {plus, minus})
 
 
-# MIM left of the ladder's values once the band sections' device capacitance is on every node
-MIM_SHARE = 0.965
-
-
 def test_unit_areas_hold_the_ladder_values():
     # areas of the single capacitors that the units replace, in um2
     core = mim_units("gyrator")
     top = mim_units("ladder_caps")
-    assert differential_area(core, "mid_p", "mid_n") == pytest.approx(MIM_SHARE * 2 * 77.3**2, rel=0.002)
-    assert differential_area(top, "n1p", "n1n") == pytest.approx(MIM_SHARE * 142.6**2, rel=0.002)
-    assert differential_area(top, "outp", "outn") == pytest.approx(MIM_SHARE * 140.3**2, rel=0.002)
-    assert differential_area(top, "n1p", "outp") == pytest.approx(MIM_SHARE * 119.2**2, rel=0.002)
+    assert differential_area(core, "mid_p", "mid_n") == pytest.approx(2 * 77.3**2, rel=0.002)
+    assert differential_area(top, "n1p", "n1n") == pytest.approx(142.6**2, rel=0.002)
+    assert differential_area(top, "outp", "outn") == pytest.approx(140.3**2, rel=0.002)
+    assert differential_area(top, "n1p", "outp") == pytest.approx(119.2**2, rel=0.002)
 
 
 def test_ladder_caps_refuses_a_unit_too_large(monkeypatch):
