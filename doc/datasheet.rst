@@ -226,10 +226,11 @@ noise density falls as 1 / sqrt(k + 1) while the band widens by k + 1, and
 the flicker share of the band falls, so the integrated noise at band code 3
 lies below band code 0's.
 
-Each band code is trimmed at the trim condition from band code 0's trim
-table, scaled for every transconductor by one characterisation of the band
-at code 16, and held at the corner. The held codes are below, with the
--1 dB edge that band code 0's held code gives in each other band.
+Each band code keeps a code of its own, found at test as band code 0's is.
+At the trim condition the transistors check band code 0's code and its two
+neighbours at the band code and keep the edge nearest (k + 1) 7.3 kHz. The
+search fails when the target lies beyond the edges of those three codes.
+The codes are held at the corner, as band code 0's is.
 
 .. list-table::
    :header-rows: 1
@@ -239,33 +240,12 @@ at code 16, and held at the corner. The held codes are below, with the
      - band code 1
      - band code 2
      - band code 3
-     - edge at band code 0's code, bands 1 to 3
-   * - tt
-     - 18
-     - 18
-     - 18
-     - 18
-     - 14.68, 22.05, 29.42 kHz
-   * - slow_cold
-     - 28
-     - 28
-     - 27
-     - 27
-     - 14.80, 22.25, 29.70 kHz
-   * - fast_hot
-     - 7
-     - 7
-     - 7
-     - 7
-     - 14.46, 21.71, 28.96 kHz
-
-Band code 0's code holds every other band within 3% of its target at every
-corner, at most 1.7% high (band code 3, slow_cold).
+BAND_CODE_ROWS
 
 .. image:: bands.png
 
 Response of the four band codes at tt, each at its own trim code, from the
-sign-off run's bands bench.
+bands bench of the sign-off run on 4223307, before the common-mode repair.
 
 When band0 or band1 changes while the filter runs, the output common mode
 steps by up to 27 mV (fast_hot) and is back within 5 mV of its new settled

@@ -1011,3 +1011,34 @@ are therefore drawn with both gate contacts and no generator vias, and the
 script stacks source and drain up to Metal4 below the top gate contact's
 Metal2. The cascodes' lone bottom gate contacts and the last replica
 device's source pad were under M2.d (signoff DRC) and are drawn up to it.
+
+Reference operating point at band code 3
+----------------------------------------
+
+The startup and startup_enable decks divide the current after start-up by
+the current of a plain ``.op``. After the common-mode repair that ``.op``
+falls back to ngspice's transient at band code 3 at slow_cold and ends with
+the bias off, although the bias itself starts there: 15.449 uA 150 us to
+200 us after both ramps and after en, against 15.450 uA from an ``.op``
+solved with KLU (fresh-clone CI on 7fa9b03, and the ``.op`` of the same
+deck run by hand). Three attempts left a fallback somewhere:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - attempt
+     - result
+   * - the transient's options (gear, tight abstol and chgtol) set after
+       the ``.op``
+     - converged at every corner before the common-mode repair, and falls
+       back at slow_cold after it
+   * - KLU in place of the sparse solver
+     - converges at slow_cold (15.450 uA) and falls back at tt, band code 3
+   * - ``.nodeset`` of every bias and trim line at vdd - 0.5 V
+     - converges at tt and fast_hot and falls back at slow_cold
+
+KLU also leaves the operating_point deck falling back at slow_cold, band
+code 2, and at tt, band code 3. The failure follows the solver's path, as in
+the operating_point deck, so both band-3 start-up rows stand in
+signoff/pending with the figures above.
