@@ -66,7 +66,7 @@ blocks: venv
 	done
 
 # shortest bench of each block at the crossings of the specified ranges, outside CI, and the noise
-# bench, which holds the code of every band code, at both ends of temperature and supply for each process; every run keeps its
+# bench, which holds the codes of band codes 0 and 3, at both ends of temperature and supply for each process; every run keeps its
 # command, output and exit status, so a failure is recorded and the others go on (make -j4 crossings)
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_BENCHES := gm_block cmfb bias_block startup startup_enable trim_block

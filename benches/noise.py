@@ -9,8 +9,8 @@ from blocks import INSTANCES, model_elements, noise_currents, sizing
 from trimming import band_trim, trim_search
 from model import ladder, measure, spice, trim
 
-# band codes 1 to 3, each with its own code; band code 3 also gets noise, THD and the model's edge
-BANDS = (1, 2, 3)
+# band code 3 with its own code, with noise, THD and the model's edge; band codes 1 and 2 are in the thd bench
+BANDS = (3,)
 NOISE_BAND = 3
 
 # THD at band code 3 at four times the band-0 tone, settled from the operating point for about 0.25 ms

@@ -6,7 +6,7 @@ from corner import Corner, report
 from netlists import require_extracted_core
 from wholefilter import tone_sequence_response
 from blocks import large_signal_inputs
-from trimming import trim_search
+from trimming import band_trim, trim_search
 from model import large_signal, measure, spice
 
 PEAK_V = 0.1
@@ -18,6 +18,9 @@ STEP_S = 0.5e-6
 # starts from the last one's steady state and settles for about 0.75 ms
 TONES = ((1e3, 3, 2), (4e3, 6, 3), (6.5e3, 10, 5), (7e3, 10, 5))
 THD_HZ, _, THD_PERIODS = TONES[0]
+
+# band codes 1 and 2 at their own codes; band code 3 is in the noise bench
+BANDS = (1, 2)
 
 
 def tone_label(tone):
@@ -67,5 +70,11 @@ model = large_signal.tone_figures(record, THD_HZ, PEAK_V, THD_PERIODS)
 found["model_thd_dbc"] = model["thd_dbc"]
 found["model_hd3_dbc"] = model["hd3_dbc"]
 found["model_gain_large_db"] = model["gain_db"]
+
+for band in BANDS:
+    held = band_trim(corner, band, code)
+    found[f"edge_band{band}_khz"] = held["edge_khz"]
+    found[f"mask_margin_band{band}_db"] = held["mask_margin_db"]
+    found[f"code_band{band}"] = held["code"]
 
 report(found)

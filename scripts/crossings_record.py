@@ -148,8 +148,8 @@ def document(runs, stretch):
             "The netlists of each run are named in its row below.", ""]
     out += ["The noise testbench also runs at both ends of temperature and supply for the process and "
             "passives of each locked corner (crossings named CORNER_at_TEMP_VDD), with the code that the trim at "
-            "27 C and 1.2 V chose for each band code held there, as a part keeps its codes after the production "
-            "trim. Its figures give the held edge, ripple and mask margin of band code 0 and of band codes 1 to 3 "
+            "27 C and 1.2 V chose for band codes 0 and 3 held there, as a part keeps its codes after the production "
+            "trim. Its figures give the held edge, ripple and mask margin of band code 0 and of band code 3 "
             "(``edge_band3_khz`` and so on) with their codes.", ""]
     out += table(["crossing", "conditions"],
                  [[crossing, conditions.get(crossing, held_conditions(crossing))] for crossing in crossings])

@@ -52,8 +52,9 @@ def response(runs, output):
 
 def bands(runs, output):
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    folder = run_folder(runs, "noise", "tt")
+    # band codes 1 and 2 are held by the thd bench, band code 3 by the noise bench
     for band in range(4):
+        folder = run_folder(runs, "noise" if band in (0, 3) else "thd", "tt")
         name = "trimmed_response.dat" if band == 0 else f"trimmed_band{band}.dat"
         data = spice.read_wrdata(folder / name, ["gain"])
         axes.semilogx(data["frequency"], data["gain"], label=f"band code {band}")
