@@ -771,9 +771,23 @@ all. The search then takes about 80 CPU-s at slow_cold against about 200
 CPU-s for the 32-code table, with the same held code and figures (trimmed
 bench, slow_cold: code 28, edge 7.371 kHz, ripple 0.696 dB). The fullscale
 bench is folded into thd, whose tone sequence now opens with the 1 kHz tone
-of the THD row, and the band rows moved into noise, so each corner trims
-band code 0 three times (trimmed, noise, thd) instead of five. The 32-code
+of the THD row, and the band rows moved into noise (band codes 1 and 2 later
+into thd, see Noise bench near the run limit), so each corner trims band
+code 0 three times (trimmed, noise, thd) instead of five. The 32-code
 table stays for the records, in the trim_table bench, which no row uses.
+
+Noise bench near the run limit
+------------------------------
+
+With the band rows of band codes 1, 2 and 3 in it, the noise bench took
+570 s at slow_cold in a fresh-clone CI run on 7fa9b03, against the plan's
+600 s for a single run, while thd took about 300 s. Band codes 1 and 2 now
+check their codes in the thd bench, which trims band code 0 once already,
+and noise keeps band code 3 with its noise, THD and model edge. The thd
+bench at tt then took 303 s with band codes 1 and 2 (``signoff sim
+signoff/patgyr.toml thd --corner tt`` on a3cd1ad), with the same codes and
+figures as before (band code 1: code 18, 14.684 kHz, 0.319 dB; band code 2:
+code 18, 22.055 kHz, 0.294 dB).
 
 Tone sequence from the operating point
 --------------------------------------
