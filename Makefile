@@ -67,7 +67,8 @@ blocks: venv
 
 # shortest bench of each block at the crossings of the specified ranges, outside CI, and the noise
 # bench, which holds the codes of band codes 0 and 3, at both ends of temperature and supply for each process; every run keeps its
-# command, output and exit status, so a failure is recorded and the others go on (make -j4 crossings)
+# command, output and exit status, so a failure is recorded and the others go on (make -j4 crossings); the record
+# lists what moved against the record that it replaces
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_BENCHES := gm_block cmfb bias_block startup startup_enable trim_block
 HELD_CROSSINGS := $(foreach corner,tt slow_cold fast_hot,$(foreach temp,-20 85,$(foreach vdd,1.08 1.32,\

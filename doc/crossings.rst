@@ -1250,6 +1250,90 @@ Rows of the sign-off configuration that these testbenches carry, as ``signoff si
      - 0.2857
      - met on the schematic
 
+What moved
+----------
+
+This record against the one that it replaced, for the same bench, figure and run folder (917 figures compared; folders and figures in only one of the two are not). Listed is each figure that moved by more than 5% of the larger of its two values in some folder, or of 10% of its largest value in any folder where that is larger, with the folder where it moved most, at most 12 for each bench, the largest first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - folder
+     - before
+     - after
+   * - gm_block
+     - cm_offset_mv
+     - fast_hot_passives_wcs_vdd_1.08
+     - -0.3001
+     - 7.949
+   * - gm_block
+     - cm_offset_gyrator_mv
+     - slow_cold_vdd_1.08
+     - 11.54
+     - -0.03882
+   * - gm_block
+     - cm_offset_gyrator_mv_code0
+     - slow_cold_passives_bcs_vdd_1.08
+     - 10.66
+     - 0.01911
+   * - gm_block
+     - cm_offset_gyrator_mv_code31
+     - slow_cold_vdd_1.08
+     - 13.13
+     - 0.09494
+   * - gm_block
+     - gm_over_gout_unit_code0
+     - fast_hot_passives_wcs_vdd_1.08
+     - 141.4
+     - 66.06
+   * - gm_block
+     - gout_unit_ns_code0
+     - fast_hot_passives_wcs_vdd_1.08
+     - 4.575
+     - 9.771
+   * - gm_block
+     - gm_over_gout_min
+     - fast_hot_passives_wcs_vdd_1.08
+     - 137.2
+     - 66.06
+   * - gm_block
+     - gm_over_gout_gyrator_code0
+     - fast_hot_passives_wcs_vdd_1.08
+     - 137.2
+     - 67.28
+   * - gm_block
+     - gout_gyrator_ns_code0
+     - fast_hot_passives_wcs_vdd_1.08
+     - 7.075
+     - 14.4
+   * - gm_block
+     - gm_over_gout_unit
+     - fast_hot_passives_wcs_vdd_1.08
+     - 175.5
+     - 86.44
+   * - gm_block
+     - gout_unit_ns
+     - fast_hot_passives_wcs_vdd_1.08
+     - 5.018
+     - 10.18
+   * - gm_block
+     - gm_over_gout_gyrator
+     - fast_hot_passives_wcs_vdd_1.08
+     - 167.5
+     - 87.53
+   * - startup_enable
+     - held_ua
+     - fast_hot_passives_wcs
+     - 0.4174
+     - 0.5178
+   * - startup_enable
+     - held
+     - fast_hot_passives_wcs
+     - -4.174e-07
+     - -5.178e-07
+
 Figures
 -------
 

@@ -97,6 +97,79 @@ def read_run(folder, name):
     return run
 
 
+# a figure has moved when it changed by more than this share of the larger magnitude of before and after
+MOVED_SHARE = 0.05
+# a change is judged against at least this share of the figure's largest magnitude over every folder of both
+# records, so a figure that crosses zero in one folder (an offset of a few uV) is not listed as a move
+MOVED_FLOOR = 0.1
+# largest moves listed for each bench
+MOVED_MOST = 12
+
+
+def read_figures(text):
+    """Figures section of a record typed out by this script: {bench: {figure: {column: cell}}}."""
+    start = text.find("\nFigures\n-------\n")
+    if start < 0:
+        raise ValueError("the earlier record has no Figures section")
+    lines = text[start:].splitlines()[4:]
+    tables, bench, row = {}, None, None
+    for index, line in enumerate(lines):
+        underline = lines[index + 1] if index + 1 < len(lines) else ""
+        if line.strip() and underline and set(underline) == {"~"}:
+            bench, row = line.strip(), None
+            tables[bench] = []
+        elif line.startswith("   * - ") or line == "   * -":
+            if bench is None:
+                raise ValueError("the earlier record has a table row before any bench heading")
+            row = [line[len("   * - "):]]
+            tables[bench].append(row)
+        elif (line.startswith("     - ") or line == "     -") and row is not None:
+            row.append(line[len("     - "):])
+    figures = {}
+    for bench, rows in tables.items():
+        figures[bench] = {}
+        if not rows:
+            continue
+        columns, *rows = rows
+        for row in rows:
+            if len(row) != len(columns):
+                raise ValueError(f"the earlier record's row {row[0]} of {bench} has {len(row) - 1} cells "
+                                 f"for {len(columns) - 1} columns")
+            figures[bench][row[0]] = dict(zip(columns[1:], row[1:]))
+    return figures
+
+
+def moved(before, after):
+    """Figures that moved by more than MOVED_SHARE between two records, the largest first in each bench:
+    rows of bench, figure, column, before, after, and the number of figures compared."""
+    rows, compared = [], 0
+    for bench, names in after.items():
+        found = []
+        for name, cells in names.items():
+            earlier = before.get(bench, {}).get(name, {})
+            pairs = []
+            for column, cell in cells.items():
+                try:
+                    pairs.append((column, float(cell), float(earlier.get(column)), earlier.get(column), cell))
+                except (TypeError, ValueError):
+                    continue
+            largest = max((max(abs(new), abs(old)) for _, new, old, _, _ in pairs), default=0.0)
+            worst = None
+            for column, new_value, old_value, old, cell in pairs:
+                compared += 1
+                scale = max(abs(new_value), abs(old_value), MOVED_FLOOR * largest)
+                if scale == 0:
+                    continue
+                share = abs(new_value - old_value) / scale
+                if share > MOVED_SHARE and (worst is None or share > worst[0]):
+                    worst = (share, column, old, cell)
+            if worst:
+                found.append((worst[0], [bench, name, worst[1], worst[2], worst[3]]))
+        found.sort(key=lambda entry: -entry[0])
+        rows += [row for _, row in found[:MOVED_MOST]]
+    return rows, compared
+
+
 def number(text):
     try:
         return f"{float(text):.4g}"
@@ -129,7 +202,7 @@ def held_conditions(crossing):
     return f"process and passives of {corner}, {vdd} V, {temp} C, code held from 27 C and 1.2 V"
 
 
-def document(runs, stretch):
+def document(runs, stretch, previous=None):
     crossings = list(dict.fromkeys(run["crossing"] for run in runs))
     conditions = {}
     for run in runs:
@@ -176,22 +249,38 @@ def document(runs, stretch):
             for run in runs for name, where, value, status in run["rows"]]
     out += table(["bench", "row", "kind", "where", "value", "status"], rows) if rows else ["No row was judged.", ""]
 
-    out += ["Figures", "-------", ""]
-    out += ["Every figure that each run printed, four significant digits, one column for each run folder. "
-            "An empty cell means that the run printed no such figure.", ""]
+    figures = {}
     for bench in dict.fromkeys(run["bench"] for run in runs):
         columns = {}
         for run in runs:
             if run["bench"] == bench:
                 columns.update(run["cases"])
         names = list(dict.fromkeys(name for figures in columns.values() for name in figures))
+        figures[bench] = {name: {case: ", ".join(number(value) for value in columns[case].get(name, []))
+                                 for case in columns} for name in names}
+
+    out += ["What moved", "----------", ""]
+    if previous is None:
+        out += ["No earlier record was at this place, so nothing was compared.", ""]
+    else:
+        rows, compared = moved(previous, figures)
+        out += [f"This record against the one that it replaced, for the same bench, figure and run folder "
+                f"({compared} figures compared; folders and figures in only one of the two are not). Listed is "
+                f"each figure that moved by more than {MOVED_SHARE:.0%} of the larger of its two values in some "
+                f"folder, or of {MOVED_FLOOR:.0%} of its largest value in any folder where that is larger, with "
+                f"the folder where it moved most, at most {MOVED_MOST} for each bench, the largest first.", ""]
+        out += table(["bench", "figure", "folder", "before", "after"], rows) if rows else ["No figure moved.", ""]
+
+    out += ["Figures", "-------", ""]
+    out += ["Every figure that each run printed, four significant digits, one column for each run folder. "
+            "An empty cell means that the run printed no such figure.", ""]
+    for bench, names in figures.items():
         out += [bench, "~" * len(bench), ""]
         if not names:
             out += ["No figure was printed.", ""]
             continue
-        rows = [[name, *(", ".join(number(value) for value in columns[case].get(name, [])) for case in columns)]
-                for name in names]
-        out += table(["figure", *columns], rows)
+        columns = list(next(iter(names.values())))
+        out += table(["figure", *columns], [[name, *cells.values()] for name, cells in names.items()])
     return "\n".join(out).rstrip() + "\n", failed
 
 
@@ -209,8 +298,14 @@ def main(argv):
     if malformed:
         sys.exit(f"crossings_record: run names not CROSSING/BENCH: {' '.join(malformed)}")
 
+    previous = None
+    if record.is_file():
+        try:
+            previous = read_figures(record.read_text())
+        except ValueError as error:
+            sys.exit(f"crossings_record: {record}: {error}; move it away to start a new record")
     runs = [read_run(folder / name, name) for name in names]
-    text, failed = document(runs, stretch_rows(config))
+    text, failed = document(runs, stretch_rows(config), previous)
     record.write_text(text)
     print(f"crossings_record: {len(runs)} runs, {len(failed)} failed, written to {record}")
     for run in failed:
