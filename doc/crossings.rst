@@ -20,25 +20,25 @@ The noise testbench also runs at both ends of temperature and supply for the pro
      - ff, 1.32 V, 85 C, res wcs, cap wcs, hbt wcs
    * - slow_cold_passives_bcs
      - ss, 1.08 V, -20 C, res bcs, cap bcs, hbt bcs
-   * - tt_at_-20C_1.08V
+   * - tt_at\_-20C_1.08V
      - process and passives of tt, 1.08 V, -20 C, code held from 27 C and 1.2 V
-   * - tt_at_-20C_1.32V
+   * - tt_at\_-20C_1.32V
      - process and passives of tt, 1.32 V, -20 C, code held from 27 C and 1.2 V
    * - tt_at_85C_1.08V
      - process and passives of tt, 1.08 V, 85 C, code held from 27 C and 1.2 V
    * - tt_at_85C_1.32V
      - process and passives of tt, 1.32 V, 85 C, code held from 27 C and 1.2 V
-   * - slow_cold_at_-20C_1.08V
+   * - slow_cold_at\_-20C_1.08V
      - process and passives of slow_cold, 1.08 V, -20 C, code held from 27 C and 1.2 V
-   * - slow_cold_at_-20C_1.32V
+   * - slow_cold_at\_-20C_1.32V
      - process and passives of slow_cold, 1.32 V, -20 C, code held from 27 C and 1.2 V
    * - slow_cold_at_85C_1.08V
      - process and passives of slow_cold, 1.08 V, 85 C, code held from 27 C and 1.2 V
    * - slow_cold_at_85C_1.32V
      - process and passives of slow_cold, 1.32 V, 85 C, code held from 27 C and 1.2 V
-   * - fast_hot_at_-20C_1.08V
+   * - fast_hot_at\_-20C_1.08V
      - process and passives of fast_hot, 1.08 V, -20 C, code held from 27 C and 1.2 V
-   * - fast_hot_at_-20C_1.32V
+   * - fast_hot_at\_-20C_1.32V
      - process and passives of fast_hot, 1.32 V, -20 C, code held from 27 C and 1.2 V
    * - fast_hot_at_85C_1.08V
      - process and passives of fast_hot, 1.08 V, 85 C, code held from 27 C and 1.2 V
@@ -190,12 +190,12 @@ A run passes when ``signoff sim`` exits with 0, which it does only when every bi
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner slow_cold_passives_bcs --samples 0 -j 1 --out build/crossings/slow_cold_passives_bcs/noise/sim``
    * - noise
-     - tt_at_-20C_1.08V
+     - tt_at\_-20C_1.08V
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner tt --at temp=-20 --at vdd=1.08 --samples 0 -j 1 --out build/crossings/tt_at_-20C_1.08V/noise/sim``
    * - noise
-     - tt_at_-20C_1.32V
+     - tt_at\_-20C_1.32V
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner tt --at temp=-20 --at vdd=1.32 --samples 0 -j 1 --out build/crossings/tt_at_-20C_1.32V/noise/sim``
@@ -210,12 +210,12 @@ A run passes when ``signoff sim`` exits with 0, which it does only when every bi
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner tt --at temp=85 --at vdd=1.32 --samples 0 -j 1 --out build/crossings/tt_at_85C_1.32V/noise/sim``
    * - noise
-     - slow_cold_at_-20C_1.08V
+     - slow_cold_at\_-20C_1.08V
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner slow_cold --at temp=-20 --at vdd=1.08 --samples 0 -j 1 --out build/crossings/slow_cold_at_-20C_1.08V/noise/sim``
    * - noise
-     - slow_cold_at_-20C_1.32V
+     - slow_cold_at\_-20C_1.32V
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner slow_cold --at temp=-20 --at vdd=1.32 --samples 0 -j 1 --out build/crossings/slow_cold_at_-20C_1.32V/noise/sim``
@@ -230,12 +230,12 @@ A run passes when ``signoff sim`` exits with 0, which it does only when every bi
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner slow_cold --at temp=85 --at vdd=1.32 --samples 0 -j 1 --out build/crossings/slow_cold_at_85C_1.32V/noise/sim``
    * - noise
-     - fast_hot_at_-20C_1.08V
+     - fast_hot_at\_-20C_1.08V
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner fast_hot --at temp=-20 --at vdd=1.08 --samples 0 -j 1 --out build/crossings/fast_hot_at_-20C_1.08V/noise/sim``
    * - noise
-     - fast_hot_at_-20C_1.32V
+     - fast_hot_at\_-20C_1.32V
      - PASS
      - bias, cmfb, gm, trim schematic; gyrator extracted
      - ``signoff sim benches/crossings.toml noise --corner fast_hot --at temp=-20 --at vdd=1.32 --samples 0 -j 1 --out build/crossings/fast_hot_at_-20C_1.32V/noise/sim``
@@ -2938,16 +2938,16 @@ noise
    * - figure
      - fast_hot_passives_wcs
      - slow_cold_passives_bcs
-     - tt_temp_-20.0_vdd_1.08
-     - tt_temp_-20.0_vdd_1.32
+     - tt_temp\_-20.0_vdd_1.08
+     - tt_temp\_-20.0_vdd_1.32
      - tt_temp_85.0_vdd_1.08
      - tt_temp_85.0_vdd_1.32
-     - slow_cold_temp_-20.0_vdd_1.08
-     - slow_cold_temp_-20.0_vdd_1.32
+     - slow_cold_temp\_-20.0_vdd_1.08
+     - slow_cold_temp\_-20.0_vdd_1.32
      - slow_cold_temp_85.0_vdd_1.08
      - slow_cold_temp_85.0_vdd_1.32
-     - fast_hot_temp_-20.0_vdd_1.08
-     - fast_hot_temp_-20.0_vdd_1.32
+     - fast_hot_temp\_-20.0_vdd_1.08
+     - fast_hot_temp\_-20.0_vdd_1.32
      - fast_hot_temp_85.0_vdd_1.08
      - fast_hot_temp_85.0_vdd_1.32
    * - ripple_db

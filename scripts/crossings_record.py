@@ -121,10 +121,10 @@ def read_figures(text):
         elif line.startswith("   * - ") or line == "   * -":
             if bench is None:
                 raise ValueError("the earlier record has a table row before any bench heading")
-            row = [line[len("   * - "):]]
+            row = [unescape(line[len("   * - "):])]
             tables[bench].append(row)
         elif (line.startswith("     - ") or line == "     -") and row is not None:
-            row.append(line[len("     - "):])
+            row.append(unescape(line[len("     - "):]))
     figures = {}
     for bench, rows in tables.items():
         figures[bench] = {}
@@ -177,6 +177,16 @@ def number(text):
         return text
 
 
+def plain(text):
+    """Text for a table cell: an underscore that ends a word (tt_at_-20C) would make a reference, so it is escaped;
+    literal text is kept as it is."""
+    return text if text.startswith("``") else re.sub(r"_(?=[^A-Za-z0-9_]|$)", r"\\_", text)
+
+
+def unescape(text):
+    return text.replace("\\_", "_")
+
+
 def table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -184,7 +194,7 @@ def table(header, rows, widths=None):
     lines.append("")
     for row in [header, *rows]:
         for index, cell in enumerate(row):
-            cell = str(cell).replace("\n", " ")
+            cell = plain(str(cell).replace("\n", " "))
             lines.append(f"   {'* -' if index == 0 else '  -'} {cell}".rstrip())
     return lines + [""]
 
@@ -239,7 +249,7 @@ def document(runs, stretch, previous=None):
         out += ["Every run passed.", ""]
     for run in failed:
         status = "no exit status" if run["status"] is None else f"exit status {run['status']}"
-        out += [f"{run['bench']} at {run['crossing']} ({status}):", ""]
+        out += [plain(f"{run['bench']} at {run['crossing']} ({status}):"), ""]
         out += [f"- {literal(message)}" for message in run["messages"]] + [""]
 
     out += ["Rows", "----", ""]

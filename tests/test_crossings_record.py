@@ -56,3 +56,10 @@ def test_a_value_near_zero_is_judged_against_the_figure_s_size():
 def test_figures_in_only_one_record_are_not_compared():
     rows, compared = record.moved({"b": {"f": {"tt": "1"}}}, {"b": {"f": {"ff": "5"}, "h": {"tt": "2"}}})
     assert rows == [] and compared == 0
+
+
+def test_a_run_folder_that_would_make_a_reference_is_escaped_and_read_back():
+    columns = ["tt_at_-20C_1.08V", "slow_cold"]
+    text = figures_section("noise", columns, [["edge_khz", "7.35", "7.37"]])
+    assert "tt_at\\_-20C_1.08V" in text
+    assert record.read_figures(text) == {"noise": {"edge_khz": {"tt_at_-20C_1.08V": "7.35", "slow_cold": "7.37"}}}
