@@ -89,13 +89,17 @@ Operation
 
 With en high the bias starts from the supply ramp, and every transconductor
 settles with its own common-mode feedback to vcm. When en rises with the
-supply already up, the supply current spends at most 44 us below 95% of its
-final value at every corner and at band codes 0 and 3. With en low every bias current stops, vcm falls
-to vss through its resistor and the outputs follow. The whole filter then
-draws 0.038 uA at tt, 0.0024 uA at slow_cold and 0.58 uA at fast_hot, vcm
-sits within 57 mV of vss and the output common mode at 33 to 164 mV (powerdown
-bench, sign-off run). The driver
-of inp and inn must take its common mode from vcm.
+supply already up, the supply current spends at most 41 us below 95% of its
+final value at band code 0 at every corner, and at most 35 us at band code 3
+at tt and fast_hot (see Stability and start-up for slow_cold). With en low
+every bias current stops, vcm falls to vss through its resistor and the
+outputs follow. The whole filter then draws 0.030 uA at tt, 0.0016 uA at
+slow_cold and 0.52 uA at fast_hot, vcm sits within 57 mV of vss and the
+output common mode at 29 to 164 mV (powerdown bench, sign-off run). With the
+band pins high and en low the off sections leak more: 0.039 uA at tt and
+0.97 uA at fast_hot (startup_enable bench before en rises, sign-off run),
+within 1 uA but with 3% to spare at fast_hot. The driver of inp and inn must
+take its common mode from vcm.
 
 vcm is four times the bias current I_B into 1.5 times R_B of the same rppd,
 so it is 6 n U_T ln(8), about 0.44 V at 27 C. It follows U_T and not the
@@ -107,9 +111,9 @@ The output is the load termination, about 1 MOhm, so a sampling converter,
 which draws f_s C from each output, adds load conductance. With 2 pF sampled
 at f_s, taken as 1 / (f_s 2 pF) from each output to vcm beside the 2 pF, the
 mask margin at tt stays at or above 0.2 dB up to 438 kS/s (``make loading``
-on commit 4223307, doc/records/output_loading.csv). It rises from 0.314 dB
+on commit dd32169, doc/records/output_loading.csv). It rises from 0.314 dB
 unloaded to 0.485 dB at 192 kS/s, because the added conductance damps the
-passband, and falls to 0.280 dB at 384 kS/s and -0.141 dB at 768 kS/s. Each
+passband, and falls to 0.280 dB at 384 kS/s and -0.140 dB at 768 kS/s. Each
 other band code at its own converter rate, 24 kS/s times k + 1, keeps a
 margin of 0.349 dB (band code 1 at 48 kS/s), 0.332 dB (band code 2 at
 72 kS/s) and 0.306 dB (band code 3 at 96 kS/s) at its own held code.
@@ -121,18 +125,20 @@ code 16 is the middle of the range. In simulation the model proposes a code
 from the block figures of the corner's process and passives at 27 C and
 1.2 V, the code nearest 7.3 kHz among the proposal and its two neighbours on
 transistors is kept, and the filter is then judged at the corner's own
-temperature and supply with that code held. The held codes are
-18 (tt), 28 (slow_cold) and 7 (fast_hot). Held at their corners, the edges
-lie at 7.322, 7.371 and 7.208 kHz against 7.322, 7.343 and 7.274 kHz at the
-trim condition (sign-off run). ``make crossings`` held the codes of the
-design before its band sections at both ends of temperature and supply
-(Crossings).
+temperature and supply with that code held. The search bisects on the
+model's trim law and characterises only the codes it visits, seven in all
+with codes 0, 16 and 31. The held codes are 18 (tt), 28 (slow_cold) and 7
+(fast_hot). Held at their corners, the edges lie at 7.322, 7.373 and
+7.210 kHz against 7.322, 7.342 and 7.274 kHz at the trim condition (sign-off
+run). ``make crossings`` held the codes of band codes 0 and 3 at both ends
+of temperature and supply (Crossings).
 
 trim4 and trim3 choose one of four segments, each with its own base current
 and LSB unit, and trim2 to trim0 add up to seven units. The unit grows from
 3.6% of the base in the lowest segment to 5.4% in the highest, because Gm
 loses degeneration as its current rises. The sign-off run gives the trim law
-below.
+below: the reach from the sign-off run's trimmed bench, the largest step
+from the datasheet run's trim_table bench, which characterises all 32 codes.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +163,7 @@ below.
 .. image:: trim_law.png
 
 Gm against code for a unit (G) and a gyrator (g) transconductor, from the
-block characterisation of the sign-off run's trimmed bench. The grey lines
-mark 0.75 and 1.30.
+trim_table bench of the datasheet run. The grey lines mark 0.75 and 1.30.
 
 Programmable band
 -----------------
@@ -194,7 +199,7 @@ from two inverters in the trim cell.
      - 7 kHz
      - 11 kHz
      - 24 kS/s
-     - 9.22 uA
+     - 9.52 uA
      - 87.8 uVrms, 100 Hz to 7 kHz
    * - 1
      - 0, 1
@@ -206,7 +211,7 @@ from two inverters in the trim cell.
      - not run
    * - 2
      - 1, 0
-     - 22.05 kHz
+     - 22.06 kHz
      - 21 kHz
      - 33 kHz
      - 72 kS/s
@@ -214,11 +219,11 @@ from two inverters in the trim cell.
      - not run
    * - 3
      - 1, 1
-     - 29.42 kHz
+     - 29.43 kHz
      - 28 kHz
      - 44 kHz
      - 96 kS/s
-     - 20.2 uA
+     - 20.5 uA
      - 74.3 uVrms, 100 Hz to 28 kHz
 
 The supply current and the noise are run at band codes 0 and 3 only. Input
@@ -240,17 +245,38 @@ The codes are held at the corner, as band code 0's is.
      - band code 1
      - band code 2
      - band code 3
-BAND_CODE_ROWS
+   * - tt
+     - 18
+     - 18
+     - 18
+     - 18
+   * - slow_cold
+     - 28
+     - 28
+     - 27
+     - 27
+   * - fast_hot
+     - 7
+     - 7
+     - 7
+     - 7
+
+Codes from the sign-off run: band code 0 from the trimmed bench, band codes
+1 and 2 from the thd bench and band code 3 from the noise bench. Across the
+crossings (``make crossings``) band code 3 holds band code 0's code or the
+one below it.
 
 .. image:: bands.png
 
 Response of the four band codes at tt, each at its own trim code, from the
-bands bench of the sign-off run on 4223307, before the common-mode repair.
+noise bench (band codes 0 and 3) and the thd bench (band codes 1 and 2) of
+the datasheet run (see Sign-off).
 
 When band0 or band1 changes while the filter runs, the output common mode
-steps by up to 27 mV (fast_hot) and is back within 5 mV of its new settled
-value within 24 us at every corner, in both directions of each bit
-(band_switch bench, with a 1 kHz, 100 mV tone running).
+steps by up to 8 mV (fast_hot, band1) and is back within 5 mV of its new
+settled value within 21 us at every corner, in both directions of each bit
+(band_switch bench of the sign-off run, from the operating point with a
+1 kHz, 100 mV tone running).
 
 Characteristics
 ---------------
@@ -283,7 +309,7 @@ gyrator in its netlist is not the extraction.
      - at most 1.0
      - 0.686
      - 0.696
-     - 0.678
+     - 0.677
      - dB
      - extracted core
    * - attenuation from 11 kHz
@@ -296,22 +322,22 @@ gyrator in its netlist is not the extraction.
    * - -1 dB edge after trim
      - 7.081 to 7.519
      - 7.322
-     - 7.371
-     - 7.208
+     - 7.373
+     - 7.210
      - kHz
      - extracted core
    * - -1 dB edge at code 16, before trim
      - reported
      - 7.045
      - 5.839
-     - 8.518
+     - 8.519
      - kHz
      - extracted core
    * - margin to the mask after trim
      - at least 0
      - 0.314
      - 0.304
-     - 0.322
+     - 0.323
      - dB
      - extracted core
    * - margin to the mask at code 16, tt
@@ -332,35 +358,35 @@ gyrator in its netlist is not the extraction.
      - at most -35 (stretch -40)
      - -53.5
      - -60.9
-     - -47.6
+     - -47.5
      - dBc
      - extracted core
    * - supply current
      - at most 50 at tt
-     - 9.22
+     - 9.52
      -
      -
      - uA
      - extracted core
    * - common-mode phase margin, node in
      - at least 45
-     - 102.8
-     - 103.6
-     - 101.3
+     - 102.2
+     - 103.1
+     - 100.2
      - deg
      - extracted core
    * - common-mode phase margin, node mid
      - at least 45
-     - 81.3
-     - 82.3
-     - 80.0
+     - 80.2
+     - 81.1
+     - 78.3
      - deg
      - extracted core
    * - common-mode phase margin, node out
      - at least 45
      - 107.0
-     - 107.3
-     - 106.4
+     - 107.4
+     - 106.2
      - deg
      - extracted core
    * - bias after a 1 us or 1 ms supply ramp, over operating state
@@ -379,49 +405,49 @@ gyrator in its netlist is not the extraction.
      - extracted core
    * - THD 1 ms after a 300 mV overload, less THD without it
      - within 1
-     - -0.001
-     - -0.002
-     - 0.000
+     - -0.014
+     - -0.018
+     - -0.019
      - dB
      - extracted core
    * - spread of the gain of 100 mV tones at 1, 4, 6.5 and 7 kHz
      - at most 1.0
      - 0.665
-     - 0.684
-     - 0.958
+     - 0.685
+     - 0.953
      - dB
      - extracted core
    * - compression of a 100 mV tone at 7 kHz against the AC gain
      - reported
-     - 0.147
+     - 0.148
      - 0.061
-     - 0.420
+     - 0.418
      - dB
      - extracted core
    * - least stack margin above vdss, every gm kind, 1.08 V and 1.32 V
      - at least 0
-     - 1.19
-     - 1.36
-     - 1.10
+     - 1.18
+     - 1.35
+     - 1.08
      - U_T
      - schematic
    * - supply current with en low
      - at most 1
-     - 0.038
-     - 0.0024
-     - 0.577
+     - 0.030
+     - 0.0016
+     - 0.520
      - uA
      - extracted core
    * - model edge against transistors
      - at most 2
-     - 0.12
-     - 0.15
-     - 0.01
+     - 0.13
+     - 0.14
+     - 0.05
      - %
      - model
    * - a-to-b Gm sigma of the gyrator cores
      - at most 1
-     - 0.527
+     - 0.547
      -
      -
      - %
@@ -436,7 +462,8 @@ the block schematics (see Matching). The edge at code 16 has no limit of its
 own, and its spread is what the trim removes.
 
 The band codes have rows of the project's own, each after the band's own
-trim (bands bench) and from the same sign-off run and views. The ripple is
+trim (band code 3 in the noise bench, band codes 1 and 2 in the thd bench)
+and from the same sign-off run and views. The ripple is
 taken to (k + 1) 7 kHz and the attenuation from (k + 1) 11 kHz.
 
 .. list-table::
@@ -453,8 +480,8 @@ taken to (k + 1) 7 kHz and the attenuation from (k + 1) 11 kHz.
    * - band code 3, ripple to 28 kHz
      - at most 1.0
      - 0.733
-     - 0.729
-     - 0.709
+     - 0.728
+     - 0.714
      - dB
      - extracted core
    * - band code 3, attenuation from 44 kHz
@@ -466,16 +493,16 @@ taken to (k + 1) 7 kHz and the attenuation from (k + 1) 11 kHz.
      - extracted core
    * - band code 3, -1 dB edge
      - 28.324 to 30.076
-     - 29.42
-     - 29.07
-     - 28.96
+     - 29.43
+     - 29.09
+     - 28.95
      - kHz
      - extracted core
    * - band code 3, margin to its mask
      - at least 0
      - 0.267
-     - 0.271
-     - 0.291
+     - 0.272
+     - 0.286
      - dB
      - extracted core
    * - band code 3, input-referred noise, 100 Hz to 28 kHz
@@ -494,30 +521,30 @@ taken to (k + 1) 7 kHz and the attenuation from (k + 1) 11 kHz.
      - extracted core
    * - band code 3, supply current
      - at most 50 at tt
-     - 20.2
+     - 20.5
      -
      -
      - uA
      - extracted core
    * - band code 3, common-mode phase margin, worst node
      - at least 45
-     - 80.1
-     - 80.8
+     - 80.7
+     - 81.7
      - 79.4
      - deg
      - extracted core
    * - band code 3, model edge against transistors
      - at most 2
-     - 0.50
-     - 0.32
-     - 0.27
+     - 0.48
+     - 0.29
+     - 0.42
      - %
      - model
    * - band code 1, margin to its mask (14 kHz, 22 kHz)
      - at least 0
      - 0.319
-     - 0.308
-     - 0.326
+     - 0.309
+     - 0.327
      - dB
      - extracted core
    * - band code 1, -1 dB edge
@@ -530,32 +557,77 @@ taken to (k + 1) 7 kHz and the attenuation from (k + 1) 11 kHz.
    * - band code 2, margin to its mask (21 kHz, 33 kHz)
      - at least 0
      - 0.294
-     - 0.291
-     - 0.313
+     - 0.292
+     - 0.310
      - dB
      - extracted core
    * - band code 2, -1 dB edge
      - 21.243 to 22.557
-     - 22.05
+     - 22.06
      - 21.78
      - 21.71
      - kHz
      - extracted core
    * - output common mode after a band pin edge, back within 5 mV
      - at most 200
-     - 21.1
-     - 23.9
-     - 16.7
+     - 19.5
+     - 20.9
+     - 16.8
      - us
      - extracted core
+   * - output common mode of one gm less vcm, worst of unit, gyrator and input gm, codes 0, 16 and 31, band codes 0 and 3, 1.08 V and 1.32 V
+     - at most 20
+     - 13.4
+     - 7.88
+     - 12.9
+     - mV
+     - schematic
+   * - band code 3, bias after a 1 us or 1 ms supply ramp, over operating state
+     - at least 0.95
+     - 1.000
+     - no figure
+     - 1.000
+     -
+     - extracted core
+   * - band code 3, bias 150 us to 200 us after en rises, over operating state
+     - at least 0.95
+     - 1.000
+     - no figure
+     - 1.000
+     -
+     - extracted core
+   * - band codes at which a plain operating point converges, code 16
+     - all of 0 to 3
+     - 0 to 3
+     - 0 and 2
+     - 0 to 3
+     -
+     - extracted core
+   * - band code 3, a-to-b Gm sigma of the gyrator cores
+     - reported
+     - 0.476
+     -
+     -
+     - %
+     - schematic
+
+The common-mode offset row holds each gm with its cmfb at its node's
+full-scale swing (gm_block). The band-3 start-up rows divide the current
+after start-up by the current of a plain ``.op`` of the same deck. At
+slow_cold that ``.op`` falls back to ngspice's transient at band code 3, so
+those rows have no figure there, although the bias starts there (15.449 uA
+150 us to 200 us after both ramps and after en). The operating-point row
+runs a plain ``.op`` at each band code in turn; at slow_cold band codes 1
+and 3 fall back. These three rows are unmet and stand in signoff/pending
+with their attempts (see Operating point in a simulation).
 
 Response
 --------
 
 .. image:: response.png
 
-Response after trim at the three corners. The grey lines mark 7 kHz and
-11 kHz.
+Response after trim at the three corners, from the trimmed bench of the
+datasheet run. The grey lines mark 7 kHz and 11 kHz.
 
 Noise
 -----
@@ -563,21 +635,21 @@ Noise
 .. image:: noise.png
 
 Input-referred noise density at the trimmed code, output noise over the
-passband gain. The model's curve, from each transconductor's fitted white
+passband gain, from the noise bench of the datasheet run. The model's curve, from each transconductor's fitted white
 and flicker noise current and the source resistor, lies on the transistors'
 curve at this scale. The curve is output noise over the passband gain at
 every frequency, so it falls above the band edge with the filter's response.
 
-The block benches give a white noise current of 190 to 267 fA/rtHz for each
-transconductor and flicker corners of 0.69 kHz to 1.93 kHz. The model's
-figures are printed by the sign-off run's noise bench.
+The noise bench's block runs give a white noise current of 190 to 267
+fA/rtHz for each transconductor and flicker corners of 0.69 kHz to
+1.94 kHz. The model's figures are printed by the sign-off run's noise bench.
 
 =========  ==================  ===================  =======
 corner     model, uVrms        transistors, uVrms   ratio
 =========  ==================  ===================  =======
 tt         87.78               87.83                0.999
-slow_cold  98.25               98.27                1.000
-fast_hot   80.53               80.58                0.999
+slow_cold  98.24               98.28                1.000
+fast_hot   80.51               80.56                0.999
 =========  ==================  ===================  =======
 
 Linearity
@@ -586,30 +658,30 @@ Linearity
 .. image:: thd_spectrum.png
 
 Harmonics of a 1 kHz, 100 mV peak tone at fast_hot, the worst corner for
-THD, at the trimmed code, from the sign-off run's thd bench. HD3 dominates,
+THD, at the trimmed code, from the datasheet run's thd bench. HD3 dominates,
 and even harmonics stay below -110 dBc.
 
 The thd bench also solves the model in time with each transconductor's DC
 transfer curve (differential output current against differential input, with
-its cmfb closed) at the same tone and code.
+its cmfb closed) at the same tone and code (sign-off run).
 
 =========  ===============  ====================
 corner     THD model, dBc   THD transistors, dBc
 =========  ===============  ====================
 tt         -53.54           -53.47
 slow_cold  -60.86           -60.86
-fast_hot   -47.23           -47.56
+fast_hot   -47.22           -47.52
 =========  ===============  ====================
 
-The records below (``make large-signal`` on commit 4223307) solve the same
+The records below (``make large-signal`` on commit dd32169) solve the same
 model at fast_hot and the held code 7 over frequency and amplitude, and
 compare it with the transistor transients at 1 kHz and 7 kHz.
 
 =========  ===========  =================  ==========  ================
 frequency  gain, model  gain, transistors  HD3, model  HD3, transistors
 =========  ===========  =================  ==========  ================
-1 kHz      -7.854 dB    -7.854 dB          -47.24 dBc  -47.56 dBc
-7 kHz      -8.870 dB    -8.812 dB          -43.01 dBc  -42.91 dBc
+1 kHz      -7.847 dB    -7.852 dB          -47.22 dBc  -47.52 dBc
+7 kHz      -8.850 dB    -8.805 dB          -42.99 dBc  -42.91 dBc
 =========  ===========  =================  ==========  ================
 
 .. image:: large_signal_frequency.png
@@ -618,8 +690,8 @@ Gain and HD3 of a 100 mV peak tone from 100 Hz to 7 kHz at fast_hot. HD3 is
 worst near the band edge, where node mid peaks at 70 mV, and the gain drops
 0.45 dB below the model's AC response at 7 kHz. Up to 6 kHz the gain at this
 level lies 0.08 dB to 0.15 dB above the AC gain instead. The transistors show
-the same at 1 kHz, where the fullscale bench gives -7.949 dB in AC and
--7.854 dB in the transient. The transistor transient at 7 kHz (edge_tone
+the same at 1 kHz, where the thd bench gives -7.947 dB in AC and -7.852 dB
+in the transient. The transistor transient at 7 kHz (edge_tone
 bench in the same record) gives an AC gain of -8.39 dB, a large-signal gain
 of -8.81 dB, a compression of 0.42 dB and HD3 of -42.9 dBc.
 
@@ -633,19 +705,20 @@ the input-referred noise of the same corner.
 Full-scale passband
 ~~~~~~~~~~~~~~~~~~~
 
-The fullscale bench drives 100 mV peak tones at 1, 4, 6.5 and 7 kHz one
-after another in one transient at the held code and compares each tone's
-gain with the AC gain at the same frequency (sign-off run).
+The thd bench drives 100 mV peak tones at 1, 4, 6.5 and 7 kHz one after
+another in one transient from the operating point at the held code, and
+compares each tone's gain with the AC gain at the same frequency (sign-off
+run). The first tone also gives the THD row.
 
 =========  =========  ==========  ============  ============  ======
 corner     1 kHz, dB  4 kHz, dB   6.5 kHz, dB   7 kHz, dB     spread
 =========  =========  ==========  ============  ============  ======
 tt         -9.619     -10.219     -9.554        -10.060       0.665
-slow_cold  -11.240    -11.847     -11.164       -11.494       0.684
-fast_hot   -7.854     -8.446      -7.940        -8.812        0.958
+slow_cold  -11.240    -11.847     -11.162       -11.493       0.685
+fast_hot   -7.852     -8.443      -7.936        -8.805        0.953
 =========  =========  ==========  ============  ============  ======
 
-The gain at 7 kHz falls 0.147 dB (tt), 0.061 dB (slow_cold) and 0.420 dB
+The gain at 7 kHz falls 0.148 dB (tt), 0.061 dB (slow_cold) and 0.418 dB
 (fast_hot) below the AC gain, because node mid compresses the gyrator pairs,
 and at fast_hot the gain at 1 kHz and 4 kHz lies about 0.09 dB above the AC
 gain. The spread meets the 1 dB row at every corner, but the plan's budgets
@@ -653,17 +726,18 @@ of 0.15 dB of compression and 0.85 dB of spread are not met at fast_hot. This st
 notes record the five attempts that were run and why lower D, which met the
 budget, was not kept.
 
-After a 1 kHz tone at 300 mV peak, three times full scale, for 2 ms, the
-tone steps to 100 mV at a zero crossing at code 16. THD over four periods from
-1 ms after the step is compared with the THD of the same window in a run
-without the overload, in the sign-off run's overload bench.
+After a 1 kHz tone at 300 mV peak, three times full scale, for 2 ms from
+the operating point, the tone steps to 100 mV at a zero crossing at code 16.
+THD over two periods from 1 ms after the step is compared with the THD of
+the same window 1 ms after the start of a run with the 100 mV tone alone, in
+the sign-off run's overload bench.
 
 =========  ===============  ===================  ==========
 corner     THD plain, dBc   THD recovered, dBc   excess, dB
 =========  ===============  ===================  ==========
-tt         -51.05           -51.05               -0.000
-slow_cold  -46.76           -46.76               -0.001
-fast_hot   -55.38           -55.38               0.000
+tt         -50.91           -50.93               -0.014
+slow_cold  -46.66           -46.68               -0.018
+fast_hot   -55.77           -55.79               -0.019
 =========  ===============  ===================  ==========
 
 No oscillation or latch is left after the overload.
@@ -672,64 +746,70 @@ Matching
 --------
 
 Ten fixed-seed mismatch samples at tt, each trimmed by the full search, from
-the sign-off run. The least mask margin is 0.292 dB and the trimmed edge lies
-between 7.227 kHz and 7.331 kHz. The transistor check kept the model's code
-in every sample. The check runs in every
-sample, because the block benches draw their own mismatch and not the
+the sign-off run. The least mask margin is 0.291 dB and the trimmed edge lies
+between 7.271 kHz and 7.371 kHz. The transistor check kept the model's code
+in nine samples and moved sample 2 from code 17 to 18. The check runs in
+every sample, because the block benches draw their own mismatch and not the
 filter's.
 
 ======  ==========  ====  =========  ===============
 sample  model code  code  edge, kHz  model error, %
 ======  ==========  ====  =========  ===============
-1       18          18    7.283      0.52
-2       17          17    7.227      0.07
-3       18          18    7.331      0.38
-4       18          18    7.308      0.05
-5       18          18    7.263      0.64
-6       18          18    7.282      0.21
-7       17          17    7.265      0.40
-8       18          18    7.289      0.56
-9       18          18    7.291      0.31
-10      18          18    7.312      0.49
+1       18          18    7.271      0.11
+2       17          18    7.371      0.12
+3       18          18    7.345      0.02
+4       18          18    7.310      0.07
+5       18          18    7.316      0.18
+6       18          18    7.271      0.63
+7       17          17    7.277      0.26
+8       18          18    7.317      0.13
+9       18          18    7.306      0.33
+10      18          18    7.317      0.12
 ======  ==========  ====  =========  ===============
 
 The mismatch bench places 10 bias and trim sets, 70 transconductors each
 with its own cmfb, in one mismatch sample, so every copy draws its own
-mismatch. Two samples at tt in the sign-off run give these sigmas.
+mismatch. Two samples at tt in the sign-off run give these sigmas. Each
+band code has its own deck with the same draw (band codes 0, 1 and 3).
+Section A is Gm at band code 1 less band code 0 and section B band code 3
+less band code 1, each over band code 0's Gm, over the 70 copies.
 
 =============================================  ==============
 figure                                         sigma, %
 =============================================  ==============
-Gm, unit transconductor                        1.16 to 1.68
-Gm, gyrator transconductor                     0.95 to 1.73
-Gm, input transconductor                       0.40 to 0.44
-output conductance, unit transconductor        2.40 to 2.86
-output conductance, gyrator transconductor     1.92 to 3.29
-output conductance, input transconductor       1.46 to 1.78
-a-to-b Gm, gyrator cores                       0.504 to 0.527
+Gm, unit transconductor                        1.22 to 1.49
+Gm, gyrator transconductor                     1.10 to 1.39
+Gm, input transconductor                       0.33 to 0.41
+output conductance, unit transconductor        2.79
+output conductance, gyrator transconductor     2.30 to 2.65
+output conductance, input transconductor       1.53 to 1.77
+a-to-b Gm, gyrator cores                       0.420 to 0.547
+a-to-b Gm, gyrator cores, band code 3          0.413 to 0.476
+section A over main section                    0.204 to 0.225
+section B over main section                    0.186 to 0.200
 =============================================  ==============
 
 ``make montecarlo`` trimmed 1000 model samples at each corner, at band
-codes 0 and 3, with the sigmas of the mismatch bench (commit 4223307). Every
+codes 0 and 3, with the sigmas of the mismatch bench (commit dd32169). Every
 sample met the specification's limits, at band code 3 with its own mask and
 an edge within 3% of 29.2 kHz.
 
 ==================  ==============  ===============  ================  ==========  =======
 corner              edge mean, kHz  edge sigma, Hz   least margin, dB  codes       yield
 ==================  ==============  ===============  ================  ==========  =======
-tt                  7.298           42               0.258             16 to 19    100%
-slow_cold           7.301           38               0.250             26 to 29    100%
-fast_hot            7.299           41               0.264             5 to 9      100%
-tt, band 3          29.193          168              0.260             16 to 20    100%
-slow_cold, band 3   29.204          151              0.251             26 to 30    100%
-fast_hot, band 3    29.198          164              0.265             6 to 9      100%
+tt                  7.300           42               0.269             16 to 20    100%
+slow_cold           7.300           38               0.260             26 to 30    100%
+fast_hot            7.299           40               0.275             5 to 9      100%
+tt, band 3          29.196          167              0.270             16 to 20    100%
+slow_cold, band 3   29.197          151              0.262             26 to 30    100%
+fast_hot, band 3    29.196          162              0.276             5 to 9      100%
 ==================  ==============  ===============  ================  ==========  =======
 
 The ten transistor samples at tt of the sign-off run gave an edge sigma of
-29 Hz and a least margin of 0.292 dB, against 42 Hz and 0.258 dB from the
-model. The least margin at fast_hot is 0.058 dB under the nominal filter's,
-more than the 0.042 dB left between the full-scale spread at fast_hot and
-its 1 dB row (Full-scale passband).
+32 Hz and a least margin of 0.291 dB, against 42 Hz and 0.269 dB from the
+model. The least margin at fast_hot is 0.048 dB under the nominal filter's,
+about the 0.047 dB left between the full-scale spread at fast_hot and its
+1 dB row (Full-scale passband).
 
 .. image:: montecarlo.png
 
@@ -737,7 +817,7 @@ Blocks
 ------
 
 From the block runs on the schematics of the leaf cells (``make blocks`` at
-each corner, band code 0 with the band sections off). The gm block bench takes every R_D length and device length
+each corner on commit dd32169, band code 0 with the band sections off). The gm block bench takes every R_D length and device length
 from the filter netlists and biases each cell from the filter's own bias and
 trim cells at codes 0, 16 and 31. It runs at 1.08 V and 1.32 V, as the
 stack_margin row does, with its output holds on a buffered copy of vcm, and holds the outputs of the gyrator transconductor
@@ -791,28 +871,28 @@ least over the three kinds and the three codes, the others are at code 16.
      - 0.232
      -
    * - least G over output conductance, every kind and code, band sections off
-     - 190
-     - 226
-     - 89
-     - 61
+     - 189
+     - 224
+     - 109
+     - 77
      -
    * - least cascode vds at full-scale swing, over U_T
      - 6.7
+     - 6.1
      - 6.7
-     - 6.9
-     - 6.6
+     - 6.3
      -
    * - least vds over vdss in every output stack, at that swing
-     - 1.19
-     - 1.36
-     - 1.10
-     - 1.11
+     - 1.18
+     - 1.35
+     - 1.09
+     - 1.08
      - U_T
    * - tail headroom, unit
      - 0.345
      - 0.347
      - 0.563
-     - 0.332
+     - 0.333
      - V
    * - tail headroom, input
      - 0.291
@@ -827,16 +907,16 @@ least over the three kinds and the three codes, the others are at code 16.
      - 160.2
      - nA
    * - common-mode phase margin, three unit loops on 1 pF
-     - 76.5
-     - 77.7
-     - 75.4
-     - 75.4
+     - 74.6
+     - 75.6
+     - 73.0
+     - 72.8
      - deg
    * - input-referred noise of a unit cell, 100 Hz to 7 kHz
-     - 18.5
-     - 17.7
-     - 19.3
-     - 19.3
+     - 18.6
+     - 17.8
+     - 19.4
+     - 19.4
      - uVrms
 
 The bias and trim blocks run at each corner's own supply.
@@ -891,7 +971,7 @@ Stability and start-up
 Each ladder node's common-mode loops are broken at once at every sense input
 that closes them, at codes 0, 16 and 31, and the characteristics give the
 worst margin. The gyrator core alone, biased at code 16 with its ports loaded
-by capacitors only, keeps 84.8 deg (tt), 85.4 deg (slow_cold) and 84.7 deg
+by capacitors only, keeps 84.6 deg (tt), 85.1 deg (slow_cold) and 83.6 deg
 (fast_hot) in the worse of its two loops and of band codes 0 and 3, from the
 core sign-off run.
 
@@ -902,8 +982,9 @@ en and the band pins tied to it, from zero in 1 us and in 1 ms. The
 startup_enable bench holds en low for 1 ms with the supply up, which keeps
 the supply current below 1 uA, and then raises en in 10 us. Each averages
 the supply current from 150 us to 200 us after the ramp or after en and
-divides it by its operating-state value. At slow_cold the current comes
-within 0.1% of its final value about 60 us after a fast ramp or after en.
+divides it by the current of a plain ``.op`` of the same deck. At slow_cold
+the current comes within 0.1% of its final value about 60 us after a fast
+ramp or after en.
 
 .. list-table::
    :header-rows: 1
@@ -923,7 +1004,7 @@ within 0.1% of its final value about 60 us after a fast ramp or after en.
    * -
      - 3
      - 1.000
-     - 1.000
+     - no figure
      - 1.000
    * - bias 150 us to 200 us after en rises, over operating state
      - 0
@@ -933,33 +1014,42 @@ within 0.1% of its final value about 60 us after a fast ramp or after en.
    * -
      - 3
      - 1.000
-     - 1.000
+     - no figure
      - 1.000
    * - time after en below 95% of the final current (us)
      - 0
-     - 31.9
-     - 40.4
-     - 26.3
+     - 32.3
+     - 40.1
+     - 27.2
    * -
      - 3
-     - 34.0
-     - 43.5
-     - 29.9
-   * - supply current in the operating state (uA)
+     - 34.7
+     - no figure
+     - 29.6
+   * - supply current in the operating state, from the ``.op`` (uA)
      - 0
-     - 9.22
-     - 6.93
-     - 12.47
+     - 9.52
+     - 7.16
+     - 12.81
    * -
      - 3
-     - 20.23
-     - 15.21
-     - 27.14
+     - 20.54
+     - falls back
+     - 27.55
+   * - supply current 150 us to 200 us after the ramp (uA)
+     - 3
+     - 20.54
+     - 15.45
+     - 27.55
 
-These figures are from ``signoff sim signoff/patgyr.toml startup
-startup_enable`` at each corner with ``--at band=0`` and ``--at band=3``
-(and ``--at tramp=1u``, ``--at tramp=1m`` for startup) on commit d004596,
-with the extracted core.
+These figures are from the sign-off run's startup and startup_enable
+benches, with the extracted core. At slow_cold and band code 3 the decks'
+``.op`` falls back to ngspice's transient and ends with the bias off, so the
+post script stops and the rows have no figure there; the supply current
+after both ramps and after en is 15.449 uA, and an ``.op`` of the same deck
+solved with KLU gives 15.450 uA. The rows stand in signoff/pending with the
+attempts that the design notes record (Reference operating point at band
+code 3).
 
 The start-up circuit pulls the PMOS gate of the constant-gm core low until
 the core conducts. Without it the core still starts from leakage at tt and
@@ -969,14 +1059,15 @@ design notes give the start-up slips that were run.
 Operating point in a simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A plain ``.op`` of the filter converges at every band code at tt and
-fast_hot and at band codes 0 and 3 at slow_cold. At slow_cold with band
-code 1 or 2 it defeats gmin and source stepping, and ngspice then
-substitutes a 10 us transient that ends mid start-up, with the outputs
-about 0.18 V to 0.2 V below vcm (operating_point bench, which stands in
-signoff/pending). Raised iteration limits and seeds of the bias lines do
-not help. A testbench that needs the operating point at any band code must
-seed it from a transient:
+A plain ``.op`` of the filter at code 16 converges at every band code at tt
+and fast_hot and at band codes 0 and 2 at slow_cold. At slow_cold with band
+code 1 or 3 it defeats gmin and source stepping, and ngspice then
+substitutes a 10 us transient that ends mid start-up, with 1.55 uA and
+3.31 uA drawn and the outputs 178 mV and 260 mV below vcm (operating_point
+bench of the sign-off run, which stands in signoff/pending). Raised
+iteration limits, seeds of the bias lines and the KLU solver each leave at
+least one band code falling back at some corner. A testbench that needs the
+operating point at any band code must seed it from a transient:
 
 1. Run a transient of at least 300 us from a supply ramp (``uic``), with
    the band pins at the code in use and en high.
@@ -998,9 +1089,9 @@ the netlist that ``layout/gyrator_lvs.py`` types out, and the planted layout
 fault caught by LVS.
 
 ==================================  ==========================================
-area                                67,605 um2, 427.4 um by 158.2 um
-extracted wiring capacitance        4,362 fF
-devices                             432, with 160 rppd segments and 16 MIM units
+area                                71,717 um2, 453.4 um by 158.2 um
+extracted wiring capacitance        4,584 fF
+devices                             454, with 160 rppd segments and 16 MIM units
 worst LU.b distance (own check)     8.32 um, limit 20 um
 ==================================  ==========================================
 
@@ -1023,13 +1114,16 @@ degeneration. The section loads and cascodes have rows of their own beside
 the main rows rather than interleaved with them. Tails, loads
 and cascodes of each transconductor stand in symmetric rows with dummies at
 the ends, and the cmfb sense devices take the ends of their row with the
-reference devices in the middle. The MIM field on the east side holds the two
+reference devices in the middle. The cmfb's diode-leg cascodes and their
+replica stand in a column of their own east of the band legs' trunks. The
+MIM field on the east side holds the two
 C_mid halves as columns a a b b with swapped plates (seven units each) and
 one grounded unit from each of mid_p and mid_n.
 
 .. image:: gyrator_layout.png
 
-Layout of the gyrator core from ``scripts/plot_layout.py``.
+Layout of the gyrator core from ``scripts/plot_layout.py`` on the GDS that
+``make layout`` draws on commit dd32169.
 
 Model
 -----
@@ -1038,8 +1132,9 @@ The model in ``model/`` is the ladder's state-space equations with one
 element per transconductor and capacitor. Each transconductor's Gm, output
 admittance, noise current and DC transfer curve, and each capacitor's MIM
 units, come from block benches that run at the same corner as the filter. It
-chooses the trim code, and its -1 dB edge at that code agrees with the
-transistors within 0.16% at every corner. Its noise and THD print beside the
+chooses the trim code, bisecting on its trim law, and its -1 dB edge at
+that code agrees with the transistors within 0.15% at every corner and
+within 0.48% at band code 3. Its noise and THD print beside the
 transistor figures in every sign-off run, and its Monte Carlo and
 large-signal records are above.
 
@@ -1048,24 +1143,43 @@ Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the
 specified ranges: slow_cold, fast_hot at 1.08 V, and rppd and MIM at the
-opposite corner to the transistors. These runs were made before the band
-sections were added and were not run again on them, so they describe the
-filter without its sections. The trimmed bench also ran with its code
-held at both ends of temperature and supply for each process. All 38 runs
-passed (``make crossings`` on commit f8004f8). With the held code the edge
-lies from 7.176 kHz (fast_hot process, 85 C, 1.08 V) to 7.389 kHz (slow_cold
-process, -20 C, 1.32 V), ripple stays at or below 0.697 dB and the mask
-margin at or above 0.303 dB. At ff with wcs passives the gyrator pair at
-code 0 sits 0.96 U_T above vdss and G / g_out is 137, under the plan's 1 U_T
-and 150, with a ripple of 0.694 dB there. The Crossings record gives every
-figure and command, with the startup_enable bench at every crossing.
+opposite corner to the transistors, with the band sections and the
+common-mode repair in place (``make -j8 crossings`` on commit a3cd1ad). The
+noise bench also ran at those two passives crossings and with the codes of
+band codes 0 and 3 held at both ends of temperature and supply for each
+process. 34 of 38 runs passed. The four that failed are the start-up runs
+at band code 3 at slow_cold and at ss with bcs passives, whose reference
+``.op`` falls back to a transient (see Operating point in a simulation); the
+bias ratio at band code 3 there has no figure, as at slow_cold in the
+sign-off run.
+
+With the held codes band code 0's edge lies from 7.147 kHz (fast_hot
+process, 85 C, 1.08 V) to 7.422 kHz (slow_cold process, -20 C, 1.32 V),
+ripple stays at or below 0.702 dB and the mask margin at or above
+0.298 dB. Band code 3's edge lies from 28.68 kHz (slow_cold process, 85 C,
+1.08 V) to 29.77 kHz (tt, -20 C, 1.32 V), within 28.324 to 30.076 kHz, with
+its mask margin at or above 0.251 dB and THD at 4 kHz at or below -39.7 dBc
+(fast_hot process, -20 C, 1.08 V). Against the runs before the band
+sections (commit f8004f8, trimmed bench) band code 0's held edge spread by
+0.06 kHz and its least margin fell by 0.005 dB. At ff with wcs passives the
+unit gm at code 0 sits 0.948 U_T above vdss at 1.08 V (0.96 before), under
+the plan's 1 U_T, and G / g_out of the gyrator gm there fell from 137 to 67,
+since the off sections still conduct (design review, P1); the filter there
+keeps 0.695 dB of ripple and 0.305 dB of margin. The output common-mode
+offset of a gm stays within 12.9 mV at every crossing. The Crossings record
+gives every figure and command and lists what moved against the earlier
+record.
 
 Sign-off
 --------
 
 ``signoff`` is the sign-off command of this machine. Only SIGNOFF PASS, the
-last line of ``signoff run``, is signed off. The figures on this page come
-from the runs below, each made on the commit in its row.
+last line of ``signoff run``, is signed off. The core's configuration ends
+SIGNOFF PASS. The filter's ends SIGNOFF OPEN: 36 of its 39 rows are met, and
+the three that are not (the band-3 start-up rows at slow_cold and the
+operating point) stand in signoff/pending with their attempts, with the
+other open items of the plan. The figures on this page come from the runs
+below, each made on the commit in its row.
 
 .. list-table::
    :header-rows: 1
@@ -1077,47 +1191,54 @@ from the runs below, each made on the commit in its row.
      - commit
    * - sign-off run
      - ``signoff run signoff/patgyr.toml``, in the fresh-clone CI run
-     - characteristics, band rows, start-up, overload, full scale,
-       power-down, stack, matching samples and sigmas, trim law, planted
-       circuit faults, response, band, noise, THD spectrum and trim-law plots
-     - 4223307
+     - characteristics, band rows and codes, start-up, overload, full scale,
+       power-down, stack, common-mode offset, operating point, matching
+       samples and sigmas, trim reach, planted circuit faults
+     - dd32169
    * - core run
      - ``signoff run signoff/gyrator.toml``, in the same CI run
-     - DRC, LVS, core phase margin, area, planted layout fault
-     - 4223307
+     - DRC, LVS, core phase margin, area, wiring, planted layout fault
+     - dd32169
+   * - datasheet run
+     - ``make datasheet``
+     - response, band, noise, THD spectrum and trim-law plots, largest trim
+       step
+     - dd32169
    * - crossings
-     - ``make -j4 crossings``
-     - the Crossings record, before the band sections
-     - f8004f8
+     - ``make -j8 crossings``
+     - the Crossings record
+     - a3cd1ad
    * - block runs
      - ``make blocks CORNER=tt`` (and slow_cold, fast_hot)
      - blocks
-     - 4223307
+     - dd32169
    * - output loading
      - ``make loading``
      - ``doc/records/output_loading.csv``
-     - 4223307
+     - dd32169
    * - Monte Carlo record
      - ``make montecarlo``
      - ``doc/records/montecarlo.csv``, montecarlo.png
-     - 4223307
+     - dd32169
    * - large-signal record
      - ``make large-signal``
      - ``doc/records/large_signal_frequency.csv``,
        ``doc/records/thd_amplitude.csv`` and their plots
-     - 4223307
+     - dd32169
 
-The response, band, noise, THD spectrum and trim-law plots were drawn from
-the sign-off run's folder by ``python3 scripts/plot_datasheet.py`` with that
-folder and doc as arguments. The whole CI run, with an empty HOME in a fresh
-clone, took 28 min 34 s on 8 cores, and the filter's sign-off run in it 24
-min of spec rows and 3.4 min of planted faults. A second fresh-clone CI run
-on commit 444b9b0, which changed documents only, took 31 min 36 s, over the
-plan's 30 minutes, so the CI time stands in signoff/pending.
+The datasheet run's folder gave the plots through ``python3
+scripts/plot_datasheet.py`` with that folder and doc as arguments, as
+``make datasheet`` runs it. The whole CI run, with an empty HOME in a fresh
+clone, took 5,877 s of user and 56 s of system CPU and 16 min 31 s on 8
+cores, as ``.ci/run`` printed it, within the plan's 8,000 CPU-s and 20
+minutes. The filter's sign-off run in it took 701 s for its rows and 193 s
+for its three planted faults, and its longest single run was the thd bench
+at slow_cold (494 s). No bench reads or writes a result outside its own run
+folder.
 
 The last lines of the runs:
 
 .. code-block:: text
 
    SIGNOFF PASS gyrator: 5 passed; not applicable: lock, lef, rebuilt, goals
-   SIGNOFF PASS patgyr: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF OPEN patgyr (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals

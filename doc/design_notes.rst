@@ -1055,4 +1055,46 @@ deck run by hand). Three attempts left a fallback somewhere:
 KLU also leaves the operating_point deck falling back at slow_cold, band
 code 2, and at tt, band code 3. The failure follows the solver's path, as in
 the operating_point deck, so both band-3 start-up rows stand in
-signoff/pending with the figures above.
+signoff/pending with the figures above. The crossings on a3cd1ad show the same at ss
+with bcs passives, where the band-3 start-up runs also stop on the fallback
+of their reference ``.op``, while the filter draws 19.26 uA after both
+ramps and after en alike, and nowhere else.
+
+Verification cost ledger
+------------------------
+
+A fresh clone's ``.ci/run`` with an empty HOME on dd32169 printed 5,877 s of
+user and 56 s of system CPU and 991 s (16 min 31 s) of wall time on 8
+cores, against the plan's 8,000 CPU-s and 20 minutes. The filter's sign-off
+took 701 s for its rows and 193 s for its three planted faults, pytest 37 s,
+and the core's sign-off under a minute. The table gives the wall time of
+each bench's runs, summed over corners, band codes, supplies and samples,
+from the first to the last file that each run folder holds; runs go side by
+side, so the sums exceed the wall time of the whole.
+
+==========================  ====  =======  ============================
+bench                       runs  sum (s)  longest run (s)
+==========================  ====  =======  ============================
+thd                         3     1,154    494 (slow_cold)
+trimmed                     13    1,056    92 (slow_cold)
+noise                       3     701      297 (slow_cold)
+cmfb                        3     514      270 (slow_cold)
+startup                     12    421      75 (slow_cold, band code 3)
+gm_mismatch                 2     355      178 (tt, sample 1)
+gm_block                    6     339      64 (slow_cold, 1.32 V)
+startup_enable              6     271      89 (slow_cold, band code 3)
+operating_point             3     169      101 (slow_cold)
+band_switch                 3     109      40 (slow_cold)
+overload                    3     90       33 (slow_cold)
+powerdown                   3     47       17 (slow_cold)
+supply                      1     35       35 (tt)
+response                    1     7        7 (tt)
+fault c2_unit_count         1     192      192
+fault startup_kick_gate     1     67       67
+fault bias_resistor_length  1     48       48
+==========================  ====  =======  ============================
+
+The benches behind no row (bias_block, trim_block, loading, edge_tone and
+trim_table) are not run in CI. The thd bench at slow_cold is the longest run,
+with its tone sequence and band codes 1 and 2; every run stays under the
+plan's 600 s.

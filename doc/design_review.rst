@@ -397,11 +397,12 @@ for the drawn blocks.
        long, because at 1 um their leakage moved the output common mode by
        26 mV (design notes, Band sections leaking at cmc).
      - gm_block prints G / g_out with the sections off at every corner and
-       both supplies. The least is 61 at fast_hot and 1.08 V and 89 at
-       fast_hot and 1.32 V, against 155 without the sections, since the off
-       pairs still conduct about 6 nS on each side at 1.08 V. The locked
-       rows at band code 0 hold at fast_hot, with 23.1 dB of attenuation
-       (sign-off run).
+       both supplies. The least is 77 at fast_hot and 1.08 V and 109 at
+       fast_hot and 1.32 V (block runs on dd32169; 61 and 89 on 4223307,
+       before the common-mode repair), against 155 without the sections,
+       since the off pairs still conduct. The locked rows at band code 0
+       hold at fast_hot, with 23.1 dB of attenuation (sign-off run on
+       dd32169).
    * - P2
      - The prototype alone spans 0.70 dB over the full-scale tones, which
        used up a spread budget of 0.7 dB, and lowering D in the gyrator gms
@@ -423,10 +424,10 @@ for the drawn blocks.
        of the cmfb sections).
      - Row cm_stability_band3 in the cmfb bench, every node at codes 0, 16
        and 31, and core_loops at band codes 0 and 3 in the core's own
-       configuration. At band code 3 the worst node keeps 80.1, 80.8 and
-       79.4 deg at tt, slow_cold and fast_hot against 81.3, 82.3 and 80.0
-       deg at band code 0 (sign-off run), and the core 84.8, 85.4 and 84.7
-       deg (core run).
+       configuration. At band code 3 the worst node keeps 80.7, 81.7 and
+       79.4 deg at tt, slow_cold and fast_hot against 80.2, 81.1 and 78.3
+       deg at band code 0, and the core 84.6, 85.1 and 83.6 deg (sign-off
+       and core runs on dd32169).
    * - P4
      - With vcm at vdd / 3 and the load drains fixed against vss, the
        cascode kept 164 mV at 1.32 V but 84 mV (2.7 U_T) at 1.08 V, and node
@@ -439,8 +440,186 @@ for the drawn blocks.
        not be split evenly.
      - low
      - C_in is 24 units in two swapped halves. The core with its sections is
-       drawn within the 85,000 um2 budget. The AC rows of band codes 1 to 3
-       share one bench that trims each band from band code 0's table, and
-       noise and THD run at band code 3 only.
-     - ``tests/test_bottom_plates.py``. The core run gives 67,605 um2. The
-       CI time of this landing is in the datasheet's Sign-off section.
+       drawn within the 85,000 um2 budget. The AC rows of band codes 1 and 2
+       sit in the thd bench and band code 3's in the noise bench, each band
+       checked near band code 0's code, and noise and THD run at band code 3
+       only.
+     - ``tests/test_bottom_plates.py``. The core run gives 71,717 um2 on
+       dd32169 (67,605 um2 before the common-mode repair). The CI time is in
+       the datasheet's Sign-off section.
+
+Band revision
+-------------
+
+The revision with the programmable band was reviewed by reading its netlists,
+layout, benches, model and records, and by small decks run at the crossings
+and fresh-clone runs of the project's own decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - The trimmed, noise, thd, fullscale and bands benches handed one
+       32-code characterisation to each other through a store in the build
+       folder. The store outlived the run, was copied into each copy in
+       which a fault was planted, and was keyed on the deck text only, so it
+       could answer for processing that never ran.
+     - high
+     - The store is gone and no result passes between benches or runs. The
+       model's search bisects on the trim law and characterises only the
+       codes it visits and codes 0, 16 and 31; the fullscale bench is part
+       of thd, the band rows sit in the thd and noise benches, and the tone,
+       overload and band-switch transients start from the operating point
+       (design notes, Results kept between benches).
+     - ``tests/test_run_folder.py`` runs a command bench on a small deck and
+       finds nothing written outside its run folder. ``tests/test_trim.py``
+       tests the bisection against the full search and at the ends.
+       The fresh-clone ``.ci/run`` with an empty HOME on dd32169
+       took 5,877 CPU-s of user time and 16 min 31 s on 8 cores, its longest
+       run 494 s (thd at slow_cold); the design notes keep its ledger
+       (Verification cost ledger).
+   * - B2
+     - One gyrator gm with its cmfb sat up to 46.6 mV above vcm at band
+       code 3 against 11.7 mV at band code 0 (slow_cold, 1.08 V), and the
+       filter's output 52 mV below vcm at band code 3, fast_hot, 1.32 V.
+     - medium
+     - Every cmfb diode leg has a cascode biased from a copy of the gm's
+       cascode replica, so its drain follows the loads' drains, and the
+       switch passes and shunts at the load and diode gates are 0.6 um by
+       0.13 um, which cuts their gate tunnelling and their off leakage into
+       cmc (design notes, Output common mode at band code 3).
+     - gm_block prints the offset and the stack of the unit, gyrator and
+       input gm at band codes 0 and 3 and codes 0, 16 and 31, and the row
+       cm_offset holds the worst at 20 mV with vdd at 1.08 V and 1.32 V at
+       every corner. Worst 13.4 mV (gin, band code 3, code 0,
+       tt, 1.32 V), 3.8 mV at band code 0, and a least stack margin of
+       1.08 U_T (fast_hot, 1.08 V) in the sign-off run on dd32169; at most
+       12.9 mV at the crossings (``make crossings`` on a3cd1ad).
+   * - B3
+     - The off sections' capacitance took the untrimmed typical edge to
+       7.045 kHz, the held codes to 18, 28 and 7, and function_tt to
+       0.090 dB of margin.
+     - medium
+     - Every MIM unit 1.8% smaller on a side brought tt back to code 16
+       with 0.313 dB of margin at code 16, but at fast_hot the held code
+       fell to 5 and the full-scale spread reached 1.080 dB against the
+       1 dB of fullscale_spread, so the cut was taken back (design notes,
+       MIM re-centring taken back).
+     - function_tt and the tt code in the sign-off run. In the sign-off run on dd32169 tt trims to
+       code 18, and function_tt is met with 0.090 dB of margin at code 16. The
+       typical code stands in signoff/pending (typical_code) until the
+       full-scale compression is repaired.
+   * - B4
+     - Start-up at band codes 1 to 3 had no row, and a cold ``.op`` of the
+       filter at band code 3, slow_cold, fell back to a transient that ended
+       with the outputs at 0.118 V.
+     - medium
+     - The startup and startup_enable decks take the band code, with rows at
+       band code 3 at every corner for both ramps and en. The operating_point
+       deck runs a plain ``.op`` at band codes 0 to 3 and fails on a
+       fallback; the attempts to make it converge are in the design notes
+       (Operating point of the top level), and the datasheet gives
+       integrators the seed that converges.
+     - Rows startup_band3, startup_enable_band3 and operating_point.
+       In the sign-off run on dd32169 both band-3
+       start-up rows are met at tt and fast_hot (bias ratio 1.000). At
+       slow_cold the bias starts (15.449 uA 150 us to 200 us after the ramp
+       or after en), but the decks' reference ``.op`` falls back to a
+       transient, so the rows have no figure there. The operating_point deck
+       falls back at slow_cold at band codes 1 and 3 (1.55 uA and 3.31 uA,
+       outputs 178 mV and 260 mV below vcm). All three stand in
+       signoff/pending with their attempts.
+   * - B5
+     - The crossings record predated the sections, and band code 3 had no
+       crossing runs.
+     - low
+     - ``make crossings`` runs the noise bench, which holds the codes of band
+       codes 0 and 3, at both ends of temperature and supply for each
+       process.
+     - The crossings record. ``make -j8 crossings`` on a3cd1ad: 34 of 38 runs
+       passed, and the four that failed are the band-3 start-up runs at
+       slow_cold and at ss with bcs passives, for the reason of B4. With the
+       held codes band code 3's edge lies from 28.68 to 29.77 kHz with at
+       least 0.251 dB of margin, and band code 0's from 7.147 to 7.422 kHz
+       with at least 0.298 dB. The record lists what moved against the
+       record before the band sections.
+
+Verification cost
+-----------------
+
+The plan's verification cost, one code for every band and the typical code
+were reviewed by reading and hand calculation against the CI timings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - One stored code for every band does not fit band code 3's window at
+       ss with wcs passives, -20 C and 1.32 V (30.04 kHz against 30.076
+       kHz, with nothing left for mismatch).
+     - high
+     - Each band code keeps a code of its own. At the trim condition the
+       transistors check band code 0's code and its two neighbours at the
+       band code and keep the edge nearest (k + 1) 7.3 kHz; the search fails
+       when the target lies beyond the edges of the three.
+     - The band rows at every corner, the crossings at band code 3 with the
+       held codes, and gm_mismatch at band code 3. In the sign-off run on dd32169 the codes of
+       band codes 1, 2 and 3 are 18, 18, 18 (tt), 28, 27, 27 (slow_cold)
+       and 7, 7, 7 (fast_hot), and the least band margin is 0.267 dB (band
+       code 3, tt). At ss with wcs passives, -20 C and 1.32 V band code 3
+       holds code 27 at 29.26 kHz (crossings on a3cd1ad). gm_mismatch at
+       band code 3 gives an a-to-b sigma of 0.413% and 0.476% in its two
+       samples, and each section over the main section spreads by 0.19% to
+       0.23%.
+   * - V2
+     - With nothing shared the benches made 25 trim searches, and about
+       1,800 CPU-s lay in benches that the named means do not touch.
+     - medium
+     - Each search bisects; one command bench per corner trims once for
+       several rows (trimmed, noise, thd); transients start from the
+       operating point; start-up windows end at 200 us; the mismatch and
+       common-mode benches seed only named nets.
+     - ``.ci/run`` prints its CPU and wall time, and the design notes keep
+       the per-bench ledger of one fresh-clone run (Verification cost
+       ledger). On dd32169: 5,877 CPU-s of user time, 16 min
+       31 s, longest run 494 s.
+   * - V3
+     - Starting the transients from the operating point removes the only
+       start-up coverage at band codes 1 to 3, and a converging ``.op``
+       tests the simulator and not the chip.
+     - medium
+     - Start-up rows at band code 3, the largest load on the bias lines, at
+       every corner, both ramps and en; the ``.op`` deck is a check of its
+       own.
+     - startup and startup_enable at band code 3 (see B4).
+   * - V4
+     - A fixed leg that only tracks supply cannot hold 20 mV at band code 3;
+       the band-0 error per unit had to fall about three times.
+     - medium
+     - The error was found in the cmfb diode's drain voltage and in the
+       passes at cmc, and repaired there (see B2).
+     - gm_block at band codes 0 and 3, codes 0, 16 and 31, both supplies,
+       every corner, with the row cm_offset (see B2).
+   * - V5
+     - Subtracting only the sections' capacitance would return tt to code
+       17, where the upward reach is 1.285; and a bisecting search no longer
+       characterises codes 0 and 31.
+     - low
+     - The search characterises codes 0, 16 and 31 in one run for the reach
+       figures. The MIM cut was run and taken back (see B3).
+     - The trimmed bench's tt code, untrimmed edge and reach figures.
+       Gm at codes 0 and 31 over code 16 is 0.737 and
+       1.316 at tt (sign-off run on dd32169), within the plan's reach; tt
+       trims to code 18 (see B3).

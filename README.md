@@ -18,51 +18,57 @@ Each ladder node is fully differential and carries about 3 pF per side to vss, w
 
 ## Results
 
-From the sign-off runs `signoff run signoff/patgyr.toml` and `signoff run signoff/gyrator.toml`, whose last lines are SIGNOFF PASS (the datasheet's Sign-off section names the commit and every other run). The trim code is searched at 27 C and 1.2 V with each corner's process and passives and then held at the corner's own temperature and supply, as a part keeps its code after the production trim. In the whole-filter rows both gyrator instances are the extracted core (devices, MIM units and wiring capacitance from Magic), while gin, gsrc, gload, their cmfb, bias and trim are schematics with junction areas and estimated wire loads.
+From the sign-off runs `signoff run signoff/patgyr.toml` and `signoff run signoff/gyrator.toml` in a fresh-clone CI run on commit dd32169. The core's last line is SIGNOFF PASS. The filter's is SIGNOFF OPEN: 36 of its 39 rows are met, and the band-3 start-up rows at slow_cold and the operating-point row stand in `signoff/pending` with their attempts (the datasheet's Sign-off section names every run). The trim code is searched at 27 C and 1.2 V with each corner's process and passives and then held at the corner's own temperature and supply, as a part keeps its code after the production trim. In the whole-filter rows both gyrator instances are the extracted core (devices, MIM units and wiring capacitance from Magic), while gin, gsrc, gload, their cmfb, bias and trim are schematics with junction areas and estimated wire loads; the rows of single gm blocks are on schematics.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| ripple after trim (dB) | at most 1.0 | 0.686 | 0.696 | 0.678 | extracted core |
+| ripple after trim (dB) | at most 1.0 | 0.686 | 0.696 | 0.677 | extracted core |
 | attenuation from 11 kHz after trim (dB) | at least 20 | 23.15 | 23.13 | 23.14 | extracted core |
-| -1 dB edge after trim, held code (kHz) | 7.081 to 7.519 | 7.322 | 7.371 | 7.208 | extracted core |
-| -1 dB edge at the trim condition, 27 C and 1.2 V (kHz) | | 7.322 | 7.343 | 7.274 | extracted core |
-| -1 dB edge at code 16, before trim (kHz) | reported | 7.045 | 5.839 | 8.518 | extracted core |
+| -1 dB edge after trim, held code (kHz) | 7.081 to 7.519 | 7.322 | 7.373 | 7.210 | extracted core |
+| -1 dB edge at the trim condition, 27 C and 1.2 V (kHz) | | 7.322 | 7.342 | 7.274 | extracted core |
+| -1 dB edge at code 16, before trim (kHz) | reported | 7.045 | 5.839 | 8.519 | extracted core |
 | held trim code | | 18 | 28 | 7 | extracted core |
-| margin to the mask after trim (dB) | at least 0 | 0.314 | 0.304 | 0.322 | extracted core |
+| margin to the mask after trim (dB) | at least 0 | 0.314 | 0.304 | 0.323 | extracted core |
+| margin to the mask at code 16 (dB) | at least 0 at tt | 0.090 | | | extracted core |
 | input-referred noise, 100 Hz to 7 kHz (uVrms) | at most 150 | 87.8 | 98.3 | 80.6 | extracted core, .noise |
-| THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -53.5 | -60.9 | -47.6 | extracted core |
-| spread of 100 mV tones from 1 kHz to 7 kHz (dB) | at most 1.0 | 0.665 | 0.684 | 0.958 | extracted core |
-| supply current (uA) | at most 50 at tt | 9.22 | | | extracted core |
-| supply current with en low (uA) | at most 1 | 0.038 | 0.0024 | 0.577 | extracted core |
-| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.19 | 1.36 | 1.10 | schematic |
-| common-mode phase margin, worst node (deg) | at least 45 | 81.3 | 82.3 | 80.0 | extracted core |
-| common-mode phase margin, core alone, band codes 0 and 3 (deg) | at least 45 | 84.8 | 85.4 | 84.7 | extracted core |
+| THD, 1 kHz, 100 mV peak (dBc) | at most -35 | -53.5 | -60.9 | -47.5 | extracted core |
+| spread of 100 mV tones from 1 kHz to 7 kHz (dB) | at most 1.0 | 0.665 | 0.685 | 0.953 | extracted core |
+| supply current (uA) | at most 50 at tt | 9.52 | | | extracted core |
+| supply current with en low (uA) | at most 1 | 0.030 | 0.0016 | 0.520 | extracted core |
+| least stack margin above vdss, 1.08 V and 1.32 V (U_T) | at least 0 | 1.18 | 1.35 | 1.08 | schematic |
+| output common mode of one gm less vcm, band codes 0 and 3 (mV) | at most 20 | 13.4 | 7.88 | 12.9 | schematic |
+| common-mode phase margin, worst node (deg) | at least 45 | 80.2 | 81.1 | 78.3 | extracted core |
+| common-mode phase margin, core alone, band codes 0 and 3 (deg) | at least 45 | 84.6 | 85.1 | 83.6 | extracted core |
 | bias after a supply ramp, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
 | bias after en rises with the supply up, over operating state | at least 0.95 | 1.000 | 1.000 | 1.000 | extracted core |
-| THD excess 1 ms after overload (dB) | within 1 | -0.001 | -0.002 | 0.000 | extracted core |
-| model edge against transistors (%) | at most 2 | 0.12 | 0.15 | 0.01 | model against extracted core |
-| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.527 | | | schematic, two mismatch samples |
-| band code 3: ripple to 28 kHz (dB) | at most 1.0 | 0.733 | 0.729 | 0.709 | extracted core |
+| band code 3: bias after a supply ramp and after en | at least 0.95 | 1.000 | no figure, pending | 1.000 | extracted core |
+| plain operating point at band codes 0 to 3 | all converge | all | 0 and 2 only, pending | all | extracted core |
+| THD excess 1 ms after overload (dB) | within 1 | -0.014 | -0.018 | -0.019 | extracted core |
+| model edge against transistors (%) | at most 2 | 0.13 | 0.14 | 0.05 | model against extracted core |
+| a-to-b Gm sigma of the gyrator cores (%) | at most 1 | 0.547 | | | schematic, two mismatch samples |
+| band code 3: ripple to 28 kHz (dB) | at most 1.0 | 0.733 | 0.728 | 0.714 | extracted core |
 | band code 3: attenuation from 44 kHz (dB) | at least 20 | 23.16 | 23.11 | 23.18 | extracted core |
-| band code 3: -1 dB edge after its trim (kHz) | 28.324 to 30.076 | 29.42 | 29.07 | 28.96 | extracted core |
+| band code 3: -1 dB edge after its trim (kHz) | 28.324 to 30.076 | 29.43 | 29.09 | 28.95 | extracted core |
 | band code 3: input-referred noise, 100 Hz to 28 kHz (uVrms) | at most 150 | 74.3 | 80.7 | 69.2 | extracted core, .noise |
 | band code 3: THD, 4 kHz, 100 mV peak (dBc) | at most -35 | -53.4 | -60.0 | -47.1 | extracted core |
-| band code 3: supply current (uA) | at most 50 at tt | 20.2 | | | extracted core |
-| band code 3: common-mode phase margin, worst node (deg) | at least 45 | 80.1 | 80.8 | 79.4 | extracted core |
-| band code 3: model edge against transistors (%) | at most 2 | 0.50 | 0.32 | 0.27 | model against extracted core |
-| band codes 1 and 2: least mask margin (dB) | at least 0 | 0.294 | 0.291 | 0.313 | extracted core |
-| band codes 1 and 2: -1 dB edge (kHz) | within 3% of 14.6 and 21.9 | 14.68, 22.05 | 14.80, 21.78 | 14.46, 21.71 | extracted core |
-| band switch: output common mode back within 5 mV (us) | at most 200 | 21.1 | 23.9 | 16.7 | extracted core |
+| band code 3: supply current (uA) | at most 50 at tt | 20.5 | | | extracted core |
+| band code 3: common-mode phase margin, worst node (deg) | at least 45 | 80.7 | 81.7 | 79.4 | extracted core |
+| band code 3: model edge against transistors (%) | at most 2 | 0.48 | 0.29 | 0.42 | model against extracted core |
+| band codes 1 and 2: least mask margin (dB) | at least 0 | 0.294 | 0.292 | 0.310 | extracted core |
+| band codes 1 and 2: -1 dB edge (kHz) | within 3% of 14.6 and 21.9 | 14.68, 22.06 | 14.80, 21.78 | 14.46, 21.71 | extracted core |
+| band switch: output common mode back within 5 mV (us) | at most 200 | 19.5 | 20.9 | 16.8 | extracted core |
 
-Over ten mismatch samples at tt the least mask margin is 0.292 dB and the trimmed edge lies from 7.227 kHz to 7.331 kHz. The full-scale spread meets its row, but the plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.42 dB at 7 kHz); it stands in `signoff/pending` with the attempts that the design notes record. A converter sampling up to 438 kS/s on the outputs keeps 0.2 dB of mask margin at tt, and each band code keeps at least 0.306 dB at its own converter rate of 24 kS/s times k + 1 (`make loading`).
+At slow_cold and band code 3 the bias starts (15.449 uA after both ramps and after en), but the start-up decks' reference `.op` falls back to ngspice's transient there, so those rows have no figure; a plain `.op` of the filter falls back at slow_cold at band codes 1 and 3. The datasheet says what a testbench must seed. Over ten mismatch samples at tt the least mask margin is 0.291 dB and the trimmed edge lies from 7.271 kHz to 7.371 kHz. The full-scale spread meets its row, but the plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.42 dB at 7 kHz); it stands in `signoff/pending` with the attempts that the design notes record, and so does the plan's typical code of 16 (tt holds code 18). A converter sampling up to 438 kS/s on the outputs keeps 0.2 dB of mask margin at tt, and each band code keeps at least 0.306 dB at its own converter rate of 24 kS/s times k + 1 (`make loading` on dd32169).
+
+The fresh-clone CI run with an empty HOME took 5,877 s of user CPU and 16 min 31 s on 8 cores, within the plan's 8,000 CPU-s and 20 minutes; no bench reads or writes a result outside its own run folder.
 
 | gyrator core | value |
 |---|---|
-| area | 67,605 um2 (427.4 um by 158.2 um), within the 85,000 um2 budget |
-| extracted wiring capacitance | 4,362 fF |
-| DRC errors, LVS | 0, match |
+| area | 71,717 um2 (453.4 um by 158.2 um), within the 85,000 um2 budget |
+| extracted wiring capacitance | 4,584 fF |
+| DRC errors, LVS | 0, match (346 devices, 19 ports) |
 
-Area, DRC and LVS come from the core sign-off run. The wiring capacitance is summed over the gyrator in the extracted netlist that the sign-off run of the filter simulates.
+Area, DRC, LVS and the wiring capacitance come from the core sign-off run.
 
 The datasheet in doc/ gives the plots, the mismatch samples, the model records, the block figures, the crossings and the layout. `signoff/pending` lists what is not met or not built, and `make test` prints it.
 
@@ -105,4 +111,4 @@ The model records run with `make montecarlo` (needs a full sign-off run first) a
 
 ## Tools
 
-The project needs ngspice (45), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make, rsync and Python 3 with venv. The Makefile makes a venv in .venv with numpy, scipy, matplotlib, pytest and klayout from PyPI on first use. It also needs `signoff`, the sign-off command of this machine, which runs the benches at the locked corners, checks DRC and LVS of the drawn core and judges every row of the specification. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice (45), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make, rsync, GNU time (which `.ci/run` uses to print its own CPU and wall time) and Python 3 with venv. The Makefile makes a venv in .venv with numpy, scipy, matplotlib, pytest and klayout from PyPI on first use. It also needs `signoff`, the sign-off command of this machine, which runs the benches at the locked corners, checks DRC and LVS of the drawn core and judges every row of the specification. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
