@@ -66,7 +66,7 @@ blocks: venv
 	done
 
 # shortest bench of each block at the crossings of the specified ranges, outside CI, and the noise
-# bench, which holds the codes of band codes 0 and 3, at both ends of temperature and supply for each process; every run keeps its
+# bench, which holds the codes of band codes 0, 1 and 3, at both ends of temperature and supply for each process; every run keeps its
 # command, output and exit status, so a failure is recorded and the others go on (make -j4 crossings); the record
 # lists what moved against the record that it replaces
 CROSSING_CONFIG := benches/crossings.toml

@@ -9,8 +9,9 @@ from blocks import INSTANCES, model_elements, noise_currents, sizing
 from trimming import band_trim, trim_search
 from model import ladder, measure, spice, trim
 
-# band code 3 with its own code, with noise, THD and the model's edge; band codes 1 and 2 are in the thd bench
-BANDS = (3,)
+# band codes 1 and 3 at their own codes, band code 3 with noise, THD and the model's edge; band code 2 is in
+# the thd bench, which splits the band checks so that neither bench runs near 600 s at slow_cold
+BANDS = (1, 3)
 NOISE_BAND = 3
 
 # THD at band code 3 at four times the band-0 tone, settled from the operating point for about 0.25 ms

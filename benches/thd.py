@@ -19,8 +19,8 @@ STEP_S = 0.5e-6
 TONES = ((1e3, 3, 2), (4e3, 6, 3), (6.5e3, 10, 5), (7e3, 10, 5))
 THD_HZ, _, THD_PERIODS = TONES[0]
 
-# band codes 1 and 2 at their own codes; band code 3 is in the noise bench
-BANDS = (1, 2)
+# band code 2 at its own code; band codes 1 and 3 are in the noise bench
+BANDS = (2,)
 
 
 def tone_label(tone):

@@ -5,7 +5,7 @@ Crossings
 
 The locked corners pair ss transistors with rppd and MIM at wcs, 1.08 V and -20 C, and ff transistors with rppd and MIM at bcs, 1.32 V and 85 C. The specification's ranges also allow the crossings below, where the shortest testbench of each block is run once outside CI by ``make crossings``. The crossings of passives against transistors are corners of ``benches/crossings.toml``, which includes the sign-off configuration. Schematics are simulated with their estimated wire loads, and a drawn cell from its extraction once its layout is built. The netlists of each run are named in its row below.
 
-The noise testbench also runs at both ends of temperature and supply for the process and passives of each locked corner (crossings named CORNER_at_TEMP_VDD), with the code that the trim at 27 C and 1.2 V chose for band codes 0 and 3 held there, as a part keeps its codes after the production trim. Its figures give the held edge, ripple and mask margin of band code 0 and of band code 3 (``edge_band3_khz`` and so on) with their codes.
+The noise testbench also runs at both ends of temperature and supply for the process and passives of each locked corner (crossings named CORNER_at_TEMP_VDD), with the code that the trim at 27 C and 1.2 V chose for each band code that it checks held there, as a part keeps its codes after the production trim. Its figures give the held edge, ripple and mask margin of band code 0 and of band code 3 (``edge_band3_khz`` and so on) with their codes.
 
 .. list-table::
    :header-rows: 1

@@ -262,7 +262,7 @@ The codes are held at the corner, as band code 0's is.
      - 7
 
 Codes from the sign-off run: band code 0 from the trimmed bench, band codes
-1 and 2 from the thd bench and band code 3 from the noise bench. Across the
+1 and 3 from the noise bench and band code 2 from the thd bench. Across the
 crossings (``make crossings``) band code 3 holds band code 0's code or the
 one below it.
 
@@ -462,7 +462,7 @@ the block schematics (see Matching). The edge at code 16 has no limit of its
 own, and its spread is what the trim removes.
 
 The band codes have rows of the project's own, each after the band's own
-trim (band code 3 in the noise bench, band codes 1 and 2 in the thd bench)
+trim (band codes 1 and 3 in the noise bench, band code 2 in the thd bench)
 and from the same sign-off run and views. The ripple is
 taken to (k + 1) 7 kHz and the attenuation from (k + 1) 11 kHz.
 

@@ -789,6 +789,16 @@ signoff/patgyr.toml thd --corner tt`` on a3cd1ad), with the same codes and
 figures as before (band code 1: code 18, 14.684 kHz, 0.319 dB; band code 2:
 code 18, 22.055 kHz, 0.294 dB).
 
+In the next two fresh-clone CI runs the thd bench at slow_cold then took
+494 s (on dd32169) and 585 s (on a1653f3, with the same figures), the second
+within 15 s of the 600 s. At slow_cold each band check costs about 130 s,
+since the plain operating point at band codes 1 and 2 fails there for some
+codes and the deck reruns from a switch transient. Band code 1 moved back to
+the noise bench, so noise holds band codes 1 and 3 and thd band code 2. Run
+side by side at slow_cold (``signoff sim signoff/patgyr.toml noise --corner
+slow_cold`` and the same for thd, at once), noise took 373 s and thd 364 s,
+with the same codes and figures.
+
 Tone sequence from the operating point
 --------------------------------------
 

@@ -440,8 +440,8 @@ for the drawn blocks.
        not be split evenly.
      - low
      - C_in is 24 units in two swapped halves. The core with its sections is
-       drawn within the 85,000 um2 budget. The AC rows of band codes 1 and 2
-       sit in the thd bench and band code 3's in the noise bench, each band
+       drawn within the 85,000 um2 budget. The AC rows of band codes 1 and 3
+       sit in the noise bench and band code 2's in the thd bench, each band
        checked near band code 0's code, and noise and THD run at band code 3
        only.
      - ``tests/test_bottom_plates.py``. The core run gives 71,717 um2 on

@@ -229,11 +229,15 @@ def document(runs, stretch, previous=None):
             "``benches/crossings.toml``, which includes the sign-off configuration. Schematics are simulated "
             "with their estimated wire loads, and a drawn cell from its extraction once its layout is built. "
             "The netlists of each run are named in its row below.", ""]
+    # band codes whose own code the noise runs printed (code_band3 and so on), besides band code 0
+    bands = sorted({int(match.group(1)) for run in runs if run["bench"] == "noise" for figures in run["cases"].values()
+                    for name in figures for match in [re.fullmatch(r"code_band(\d+)", name)] if match})
+    others = " and ".join(str(band) for band in bands) or "none"
     out += ["The noise testbench also runs at both ends of temperature and supply for the process and "
             "passives of each locked corner (crossings named CORNER_at_TEMP_VDD), with the code that the trim at "
-            "27 C and 1.2 V chose for band codes 0 and 3 held there, as a part keeps its codes after the production "
-            "trim. Its figures give the held edge, ripple and mask margin of band code 0 and of band code 3 "
-            "(``edge_band3_khz`` and so on) with their codes.", ""]
+            "27 C and 1.2 V chose for each band code that it checks held there, as a part keeps its codes after "
+            "the production trim. Its figures give the held edge, ripple and mask margin of band code 0 and of "
+            f"band code{'s' if len(bands) > 1 else ''} {others} (``edge_band3_khz`` and so on) with their codes.", ""]
     out += table(["crossing", "conditions"],
                  [[crossing, conditions.get(crossing, held_conditions(crossing))] for crossing in crossings])
 

@@ -52,9 +52,9 @@ def response(runs, output):
 
 def bands(runs, output):
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    # band codes 1 and 2 are held by the thd bench, band code 3 by the noise bench
+    # band code 2 is held by the thd bench, band codes 1 and 3 by the noise bench
     for band in range(4):
-        folder = run_folder(runs, "noise" if band in (0, 3) else "thd", "tt")
+        folder = run_folder(runs, "thd" if band == 2 else "noise", "tt")
         name = "trimmed_response.dat" if band == 0 else f"trimmed_band{band}.dat"
         data = spice.read_wrdata(folder / name, ["gain"])
         axes.semilogx(data["frequency"], data["gain"], label=f"band code {band}")
