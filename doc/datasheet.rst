@@ -1194,11 +1194,11 @@ below, each made on the commit in its row.
      - characteristics, band rows and codes, start-up, overload, full scale,
        power-down, stack, common-mode offset, operating point, matching
        samples and sigmas, trim reach, planted circuit faults
-     - dd32169
+     - 33d9494
    * - core run
      - ``signoff run signoff/gyrator.toml``, in the same CI run
      - DRC, LVS, core phase margin, area, wiring, planted layout fault
-     - dd32169
+     - 33d9494
    * - datasheet run
      - ``make datasheet``
      - response, band, noise, THD spectrum and trim-law plots, largest trim
@@ -1229,12 +1229,14 @@ below, each made on the commit in its row.
 The datasheet run's folder gave the plots through ``python3
 scripts/plot_datasheet.py`` with that folder and doc as arguments, as
 ``make datasheet`` runs it. The whole CI run, with an empty HOME in a fresh
-clone, took 5,877 s of user and 56 s of system CPU and 16 min 31 s on 8
+clone, took 6,038 s of user and 54 s of system CPU and 16 min 59 s on 8
 cores, as ``.ci/run`` printed it, within the plan's 8,000 CPU-s and 20
-minutes. The filter's sign-off run in it took 701 s for its rows and 193 s
-for its three planted faults, and its longest single run was the thd bench
-at slow_cold (494 s). No bench reads or writes a result outside its own run
-folder.
+minutes. The filter's sign-off run in it took 719 s for its rows and 196 s
+for its three planted faults, and its longest single run was the noise bench
+at slow_cold (398 s). No bench reads or writes a result outside its own run
+folder. The records on dd32169 ran before band code 1 moved from the thd
+bench to the noise bench; a fresh-clone CI run on dd32169 printed every
+value of both sign-off runs as on 33d9494.
 
 The last lines of the runs:
 

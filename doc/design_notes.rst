@@ -797,7 +797,8 @@ codes and the deck reruns from a switch transient. Band code 1 moved back to
 the noise bench, so noise holds band codes 1 and 3 and thd band code 2. Run
 side by side at slow_cold (``signoff sim signoff/patgyr.toml noise --corner
 slow_cold`` and the same for thd, at once), noise took 373 s and thd 364 s,
-with the same codes and figures.
+with the same codes and figures, and in the fresh-clone CI on 33d9494 398 s
+and 394 s, with every printed value of the sign-off as on dd32169.
 
 Tone sequence from the operating point
 --------------------------------------
@@ -1073,10 +1074,10 @@ ramps and after en alike, and nowhere else.
 Verification cost ledger
 ------------------------
 
-A fresh clone's ``.ci/run`` with an empty HOME on dd32169 printed 5,877 s of
-user and 56 s of system CPU and 991 s (16 min 31 s) of wall time on 8
+A fresh clone's ``.ci/run`` with an empty HOME on 33d9494 printed 6,038 s of
+user and 54 s of system CPU and 1,019 s (16 min 59 s) of wall time on 8
 cores, against the plan's 8,000 CPU-s and 20 minutes. The filter's sign-off
-took 701 s for its rows and 193 s for its three planted faults, pytest 37 s,
+took 719 s for its rows and 196 s for its three planted faults, pytest 41 s,
 and the core's sign-off under a minute. The table gives the wall time of
 each bench's runs, summed over corners, band codes, supplies and samples,
 from the first to the last file that each run folder holds; runs go side by
@@ -1085,26 +1086,28 @@ side, so the sums exceed the wall time of the whole.
 ==========================  ====  =======  ============================
 bench                       runs  sum (s)  longest run (s)
 ==========================  ====  =======  ============================
-thd                         3     1,154    494 (slow_cold)
-trimmed                     13    1,056    92 (slow_cold)
-noise                       3     701      297 (slow_cold)
-cmfb                        3     514      270 (slow_cold)
-startup                     12    421      75 (slow_cold, band code 3)
-gm_mismatch                 2     355      178 (tt, sample 1)
-gm_block                    6     339      64 (slow_cold, 1.32 V)
-startup_enable              6     271      89 (slow_cold, band code 3)
-operating_point             3     169      101 (slow_cold)
-band_switch                 3     109      40 (slow_cold)
-overload                    3     90       33 (slow_cold)
+trimmed                     13    1,133    97 (slow_cold)
+thd                         3     1,037    394 (slow_cold)
+noise                       3     922      398 (slow_cold)
+cmfb                        3     521      265 (slow_cold)
+startup                     12    417      70 (slow_cold, band code 3)
+gm_block                    6     342      64 (slow_cold, 1.32 V)
+gm_mismatch                 2     334      168 (tt, sample 2)
+startup_enable              6     257      79 (slow_cold, band code 3)
+operating_point             3     152      93 (slow_cold)
+band_switch                 3     101      36 (slow_cold)
+overload                    3     100      39 (slow_cold)
 powerdown                   3     47       17 (slow_cold)
-supply                      1     35       35 (tt)
-response                    1     7        7 (tt)
-fault c2_unit_count         1     192      192
-fault startup_kick_gate     1     67       67
-fault bias_resistor_length  1     48       48
+supply                      1     44       44 (tt)
+response                    1     8        8 (tt)
+fault c2_unit_count         1     195      195
+fault startup_kick_gate     1     65       65
+fault bias_resistor_length  1     47       47
 ==========================  ====  =======  ============================
 
 The benches behind no row (bias_block, trim_block, loading, edge_tone and
-trim_table) are not run in CI. The thd bench at slow_cold is the longest run,
-with its tone sequence and band codes 1 and 2; every run stays under the
-plan's 600 s.
+trim_table) are not run in CI. Every run stays under the plan's 600 s; the
+longest are noise and thd at slow_cold, each with a band check. Two earlier
+fresh-clone runs, with band codes 1 and 2 both in thd, took 5,877 and 6,627
+CPU-s and 16 min 31 s and 18 min 26 s, with thd at slow_cold at 494 s and
+585 s (dd32169 and a1653f3; see Noise bench near the run limit).

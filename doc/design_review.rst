@@ -402,7 +402,7 @@ for the drawn blocks.
        before the common-mode repair), against 155 without the sections,
        since the off pairs still conduct. The locked rows at band code 0
        hold at fast_hot, with 23.1 dB of attenuation (sign-off run on
-       dd32169).
+       33d9494).
    * - P2
      - The prototype alone spans 0.70 dB over the full-scale tones, which
        used up a spread budget of 0.7 dB, and lowering D in the gyrator gms
@@ -427,7 +427,7 @@ for the drawn blocks.
        configuration. At band code 3 the worst node keeps 80.7, 81.7 and
        79.4 deg at tt, slow_cold and fast_hot against 80.2, 81.1 and 78.3
        deg at band code 0, and the core 84.6, 85.1 and 83.6 deg (sign-off
-       and core runs on dd32169).
+       and core runs on 33d9494).
    * - P4
      - With vcm at vdd / 3 and the load drains fixed against vss, the
        cascode kept 164 mV at 1.32 V but 84 mV (2.7 U_T) at 1.08 V, and node
@@ -445,7 +445,7 @@ for the drawn blocks.
        checked near band code 0's code, and noise and THD run at band code 3
        only.
      - ``tests/test_bottom_plates.py``. The core run gives 71,717 um2 on
-       dd32169 (67,605 um2 before the common-mode repair). The CI time is in
+       33d9494 (67,605 um2 before the common-mode repair). The CI time is in
        the datasheet's Sign-off section.
 
 Band revision
@@ -480,9 +480,9 @@ and fresh-clone runs of the project's own decks.
      - ``tests/test_run_folder.py`` runs a command bench on a small deck and
        finds nothing written outside its run folder. ``tests/test_trim.py``
        tests the bisection against the full search and at the ends.
-       The fresh-clone ``.ci/run`` with an empty HOME on dd32169
-       took 5,877 CPU-s of user time and 16 min 31 s on 8 cores, its longest
-       run 494 s (thd at slow_cold); the design notes keep its ledger
+       The fresh-clone ``.ci/run`` with an empty HOME on 33d9494
+       took 6,038 CPU-s of user time and 16 min 59 s on 8 cores, its longest
+       run 398 s (noise at slow_cold); the design notes keep its ledger
        (Verification cost ledger).
    * - B2
      - One gyrator gm with its cmfb sat up to 46.6 mV above vcm at band
@@ -499,7 +499,7 @@ and fresh-clone runs of the project's own decks.
        cm_offset holds the worst at 20 mV with vdd at 1.08 V and 1.32 V at
        every corner. Worst 13.4 mV (gin, band code 3, code 0,
        tt, 1.32 V), 3.8 mV at band code 0, and a least stack margin of
-       1.08 U_T (fast_hot, 1.08 V) in the sign-off run on dd32169; at most
+       1.08 U_T (fast_hot, 1.08 V) in the sign-off run on 33d9494; at most
        12.9 mV at the crossings (``make crossings`` on a3cd1ad).
    * - B3
      - The off sections' capacitance took the untrimmed typical edge to
@@ -511,7 +511,7 @@ and fresh-clone runs of the project's own decks.
        fell to 5 and the full-scale spread reached 1.080 dB against the
        1 dB of fullscale_spread, so the cut was taken back (design notes,
        MIM re-centring taken back).
-     - function_tt and the tt code in the sign-off run. In the sign-off run on dd32169 tt trims to
+     - function_tt and the tt code in the sign-off run. In the sign-off run on 33d9494 tt trims to
        code 18, and function_tt is met with 0.090 dB of margin at code 16. The
        typical code stands in signoff/pending (typical_code) until the
        full-scale compression is repaired.
@@ -527,7 +527,7 @@ and fresh-clone runs of the project's own decks.
        (Operating point of the top level), and the datasheet gives
        integrators the seed that converges.
      - Rows startup_band3, startup_enable_band3 and operating_point.
-       In the sign-off run on dd32169 both band-3
+       In the sign-off run on 33d9494 both band-3
        start-up rows are met at tt and fast_hot (bias ratio 1.000). At
        slow_cold the bias starts (15.449 uA 150 us to 200 us after the ramp
        or after en), but the decks' reference ``.op`` falls back to a
@@ -575,7 +575,7 @@ were reviewed by reading and hand calculation against the CI timings.
        band code and keep the edge nearest (k + 1) 7.3 kHz; the search fails
        when the target lies beyond the edges of the three.
      - The band rows at every corner, the crossings at band code 3 with the
-       held codes, and gm_mismatch at band code 3. In the sign-off run on dd32169 the codes of
+       held codes, and gm_mismatch at band code 3. In the sign-off run on 33d9494 the codes of
        band codes 1, 2 and 3 are 18, 18, 18 (tt), 28, 27, 27 (slow_cold)
        and 7, 7, 7 (fast_hot), and the least band margin is 0.267 dB (band
        code 3, tt). At ss with wcs passives, -20 C and 1.32 V band code 3
@@ -593,8 +593,10 @@ were reviewed by reading and hand calculation against the CI timings.
        common-mode benches seed only named nets.
      - ``.ci/run`` prints its CPU and wall time, and the design notes keep
        the per-bench ledger of one fresh-clone run (Verification cost
-       ledger). On dd32169: 5,877 CPU-s of user time, 16 min
-       31 s, longest run 494 s.
+       ledger). On 33d9494: 6,038 CPU-s of user time, 16 min
+       59 s, longest run 398 s. Two earlier fresh-clone runs took 5,877 and
+       6,627 CPU-s and 16 min 31 s and 18 min 26 s (dd32169 and a1653f3,
+       band code 1 still in the thd bench).
    * - V3
      - Starting the transients from the operating point removes the only
        start-up coverage at band codes 1 to 3, and a converging ``.op``
@@ -621,5 +623,5 @@ were reviewed by reading and hand calculation against the CI timings.
        figures. The MIM cut was run and taken back (see B3).
      - The trimmed bench's tt code, untrimmed edge and reach figures.
        Gm at codes 0 and 31 over code 16 is 0.737 and
-       1.316 at tt (sign-off run on dd32169), within the plan's reach; tt
+       1.316 at tt (sign-off run on 33d9494), within the plan's reach; tt
        trims to code 18 (see B3).
