@@ -189,26 +189,21 @@ def scaled_table(table, gm_scale, gout_scale):
 # trim
 
 def trim_sample(table, target_khz=trim.TARGET_KHZ, f_hi=trim.RIPPLE_HZ):
-    """Code nearest the target by bisection, with its gain in dB and edge."""
-    gains, edges = {}, {}
+    """Code nearest the target by the trim search's bisection, with its gain in dB and edge.
 
-    def edge(code):
-        if code not in edges:
+    A sample whose target lies beyond either end keeps the end code, which
+    counts as a trim failure.
+    """
+    gains = {}
+
+    def edges_at(codes):
+        found = {}
+        for code in codes:
             gains[code] = trim.model_gain_db(elements_at(table, code))
-            edges[code] = measure.edge_hz(trim.SWEEP_HZ, gains[code], f_hi) / 1e3
-        return edges[code]
+            found[code] = measure.edge_hz(trim.SWEEP_HZ, gains[code], f_hi) / 1e3
+        return found
 
-    # relies on the edge rising with code, which check_table ensures for the trimmed gms
-    low, high = 0, trim.CODES
-    while low < high:
-        middle = (low + high) // 2
-        if edge(middle) >= target_khz:
-            high = middle
-        else:
-            low = middle + 1
-
-    candidates = [code for code in (low - 1, low) if 0 <= code < trim.CODES]
-    code = min(candidates, key=lambda code: abs(edge(code) - target_khz))
+    code, edges = trim.nearest_code(edges_at, target_khz, first_codes=(0, trim.CODES - 1))
     return code, gains[code], edges[code]
 
 

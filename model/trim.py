@@ -132,17 +132,22 @@ class BisectResult:
 
 # codes characterised before bisecting: the ends of the reach and the mid code
 FIRST_CODES = (0, CODES // 2, CODES - 1)
-# a bisection of 32 codes needs five halvings; more means the law is not monotonic
-MOST_VISITS = len(FIRST_CODES) + 5
+# a bisection of 32 codes needs five halvings past the first codes; more means the law is not monotonic
+HALVINGS = 5
+MOST_VISITS = len(FIRST_CODES) + HALVINGS
 
 
-def bisect(edges_at, target_khz=TARGET_KHZ):
-    """Code whose model -1 dB edge lies nearest the target, visiting only the codes a bisection needs.
+def nearest_code(edges_at, target_khz=TARGET_KHZ, first_codes=FIRST_CODES):
+    """Code whose model -1 dB edge lies nearest the target, by bisection on a law that rises with the code.
 
     edges_at(codes) returns a mapping from each code asked for to its model
     edge in kHz, so a caller characterises a batch of codes in one run. The
-    first batch is FIRST_CODES; every later call asks for one code.
+    first batch is first_codes, which holds codes 0 and 31; every later call
+    asks for one code. Beyond either end the end code is returned. Returns
+    the code and the edge of every code visited.
     """
+    if 0 not in first_codes or CODES - 1 not in first_codes:
+        raise ValueError(f"bisect: the first codes {first_codes} must hold codes 0 and {CODES - 1}")
     edges = {}
 
     def visit(codes):
@@ -161,14 +166,16 @@ def bisect(edges_at, target_khz=TARGET_KHZ):
         if falling:
             raise ValueError(f"bisect: the model edge does not rise with the code at codes {falling}")
 
-    visit(FIRST_CODES)
+    visit(first_codes)
     low, high = 0, CODES - 1
-    if not edges[low] < target_khz < edges[high]:
-        raise RuntimeError(f"trim out of range: {target_khz} kHz lies outside the model edges "
-                           f"{edges[low]:.3f} to {edges[high]:.3f} kHz of codes {low} and {high}")
+    if target_khz <= edges[low]:
+        return low, edges
+    if target_khz >= edges[high]:
+        return high, edges
+    most = len(first_codes) + HALVINGS
     while high - low > 1:
-        if len(edges) >= MOST_VISITS:
-            raise RuntimeError(f"bisect: no pair of codes found in {MOST_VISITS} visits")
+        if len(edges) >= most:
+            raise RuntimeError(f"bisect: no pair of codes found in {most} visits")
         middle = (low + high + 1) // 2
         if middle not in edges:
             visit([middle])
@@ -176,8 +183,13 @@ def bisect(edges_at, target_khz=TARGET_KHZ):
             low = middle
         else:
             high = middle
+    return min((low, high), key=lambda candidate: abs(edges[candidate] - target_khz)), edges
 
-    code = min((low, high), key=lambda candidate: abs(edges[candidate] - target_khz))
+
+def bisect(edges_at, target_khz=TARGET_KHZ):
+    """The trim search's code: nearest_code from FIRST_CODES, which fails at or beyond either end."""
+    code, edges = nearest_code(edges_at, target_khz)
     if code in (0, CODES - 1):
-        raise RuntimeError(f"trim out of range: nearest model edge to {target_khz} kHz is at code {code}")
+        raise RuntimeError(f"trim out of range: nearest model edge to {target_khz} kHz is at code {code}, "
+                           f"model edges {edges[0]:.3f} to {edges[CODES - 1]:.3f} kHz at codes 0 and {CODES - 1}")
     return BisectResult(code, edges)

@@ -178,3 +178,17 @@ def test_bisect_fails_on_a_missing_or_garbled_edge(bad):
 
     with pytest.raises(ValueError, match="bisect"):
         trim.bisect(edges_at)
+
+
+@pytest.mark.parametrize("answer, expected", [(-3, 0), (0, 0), (31, 31), (40, 31), (12, 12)])
+def test_nearest_code_keeps_the_end_codes(answer, expected):
+    calls = []
+    code, edges = trim.nearest_code(counted(geometric_edges(answer, 0.1), calls), first_codes=(0, 31))
+    assert code == expected
+    assert calls[0] == [0, 31]
+    assert len(edges) <= 2 + trim.HALVINGS
+
+
+def test_nearest_code_needs_both_ends_first():
+    with pytest.raises(ValueError, match="codes 0 and 31"):
+        trim.nearest_code(counted(geometric_edges(12, 0.0), []), first_codes=(0, 16))
