@@ -52,11 +52,14 @@ def response(runs, output):
 
 def bands(runs, output):
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    # band code 2 is held by the thd bench, band codes 1 and 3 by the noise bench
     for band in range(4):
-        folder = run_folder(runs, "thd" if band == 2 else "noise", "tt")
         name = "trimmed_response.dat" if band == 0 else f"trimmed_band{band}.dat"
-        data = spice.read_wrdata(folder / name, ["gain"])
+        # each band code's response lies in the bench that checks its code, noise or thd
+        found = [run_folder(runs, bench, "tt") / name for bench in ("noise", "thd")]
+        found = [path for path in found if path.is_file()]
+        if not found:
+            sys.exit(f"plot_datasheet: no {name} in the noise or thd run at tt")
+        data = spice.read_wrdata(found[0], ["gain"])
         axes.semilogx(data["frequency"], data["gain"], label=f"band code {band}")
     axes.set_xlim(1e3, 2e5)
     axes.set_ylim(-50, -5)
