@@ -42,7 +42,7 @@ set mim_side 29.22
 
 # floorplan: sections b and a west of the main section, then the strap bus, the cmfb and the MIM field
 set field_y 12.0
-set field_pitch 31.62
+set field_pitch [expr {$mim_side + 2.4}]
 # ring centre line of the devices on the vss rail, above each half's foot
 set foot 1.2
 # ring bottom of the six-unit load stacks, above the foot tracks of the sections
@@ -1244,8 +1244,8 @@ proc field {} {
 }
 
 proc field_wiring {} {
-    global field_x field_y field_pitch
-    set plate 30.42
+    global field_x field_y field_pitch mim_side
+    set plate [expr {$mim_side + 1.2}]
     set gap [expr {$field_pitch - $plate}]
     set top [expr {$field_y + 3 * $field_pitch + $plate}]
 
