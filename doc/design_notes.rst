@@ -1111,3 +1111,6 @@ longest are noise and thd at slow_cold, each with a band check. Two earlier
 fresh-clone runs, with band codes 1 and 2 both in thd, took 5,877 and 6,627
 CPU-s and 16 min 31 s and 18 min 26 s, with thd at slow_cold at 494 s and
 585 s (dd32169 and a1653f3; see Noise bench near the run limit).
+A later fresh-clone run on cec53be, with the same benches, printed 6,235 s
+of user CPU and 1,078 s (17 min 58 s) of wall time, with thd at slow_cold
+the longest run at 446 s and the same 36 of 39 spec items met.
