@@ -451,9 +451,10 @@ for the drawn blocks.
 Band revision
 -------------
 
-The revision with the programmable band was reviewed by reading its netlists,
-layout, benches, model and records, and by small decks run at the crossings
-and fresh-clone runs of the project's own decks.
+Findings of the plan's design review (Review of the band revision), which
+read the band revision's netlists, layout, benches, model and records and ran
+small decks at the crossings and the project's own decks from a fresh clone.
+Each row gives the fix made here and the test or run that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -553,8 +554,9 @@ and fresh-clone runs of the project's own decks.
 Verification cost
 -----------------
 
-The plan's verification cost, one code for every band and the typical code
-were reviewed by reading and hand calculation against the CI timings.
+Findings of the plan's design review (Review of the verification-cost plan),
+which read the plan's verification cost, one code for every band and the
+typical code and checked them by hand calculation against the CI timings.
 
 .. list-table::
    :header-rows: 1
