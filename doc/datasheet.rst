@@ -1236,7 +1236,10 @@ for its three planted faults, and its longest single run was the noise bench
 at slow_cold (398 s). No bench reads or writes a result outside its own run
 folder. The records on dd32169 ran before band code 1 moved from the thd
 bench to the noise bench; a fresh-clone CI run on dd32169 printed every
-value of both sign-off runs as on 33d9494.
+value of both sign-off runs as on 33d9494. A later fresh-clone CI run of the
+same benches on fcc03e9 printed 6,703 s of user CPU and 21 min 13 s of wall
+time, over the plan's 20 minutes, with noise at slow_cold its longest run
+(516 s); the wall time stands in signoff/pending (ci_time).
 
 The last lines of the runs:
 

@@ -1114,3 +1114,12 @@ CPU-s and 16 min 31 s and 18 min 26 s, with thd at slow_cold at 494 s and
 A later fresh-clone run on cec53be, with the same benches, printed 6,235 s
 of user CPU and 1,078 s (17 min 58 s) of wall time, with thd at slow_cold
 the longest run at 446 s and the same 36 of 39 spec items met.
+
+The next fresh-clone run, on fcc03e9 with the same netlists and benches,
+printed 6,703 s of user CPU and 1,273 s (21 min 13 s) of wall time, over
+the plan's 20 minutes. Every bench took about a fifth longer: summed as in
+the table, trimmed 1,387 s, thd 1,349 s, noise 1,192 s and cmfb 612 s, with
+noise at slow_cold the longest run at 516 s and thd at slow_cold at 500 s.
+The filter's spec rows took 922 s and its faults 228 s, where signoff runs
+each fault on 2 jobs and c2_unit_count reruns the trimmed bench at three
+corners. The wall time stands in signoff/pending (ci_time).

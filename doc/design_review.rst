@@ -484,7 +484,9 @@ Each row gives the fix made here and the test or run that holds it.
        The fresh-clone ``.ci/run`` with an empty HOME on 33d9494
        took 6,038 CPU-s of user time and 16 min 59 s on 8 cores, its longest
        run 398 s (noise at slow_cold); the design notes keep its ledger
-       (Verification cost ledger).
+       (Verification cost ledger). The run on fcc03e9 took 6,703 CPU-s
+       and 21 min 13 s, over the 20 minutes, and the wall time stands in
+       signoff/pending (ci_time).
    * - B2
      - One gyrator gm with its cmfb sat up to 46.6 mV above vcm at band
        code 3 against 11.7 mV at band code 0 (slow_cold, 1.08 V), and the
