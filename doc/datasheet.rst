@@ -657,9 +657,9 @@ Linearity
 
 .. image:: thd_spectrum.png
 
-Harmonics of a 1 kHz, 100 mV peak tone at fast_hot, the worst corner for
-THD, at the trimmed code, from the datasheet run's thd bench. HD3 dominates,
-and even harmonics stay below -110 dBc.
+Harmonics of a 1 kHz, 100 mV peak tone at fast_hot, the worst of the three
+corners for THD, at the trimmed code, from the datasheet run's thd bench.
+HD3 dominates, and even harmonics stay below -110 dBc.
 
 The thd bench also solves the model in time with each transconductor's DC
 transfer curve (differential output current against differential input, with
@@ -672,6 +672,9 @@ tt         -53.54           -53.47
 slow_cold  -60.86           -60.86
 fast_hot   -47.22           -47.52
 =========  ===============  ====================
+
+With ff transistors and bcs passives at -20 C and 1.08 V the THD is worse.
+It meets the -35 dBc row there and fails the -40 dBc stretch row.
 
 The records below (``make large-signal`` on commit dd32169) solve the same
 model at fast_hot and the held code 7 over frequency and amplitude, and
@@ -721,8 +724,10 @@ fast_hot   -7.852     -8.443      -7.936        -8.805        0.953
 The gain at 7 kHz falls 0.148 dB (tt), 0.061 dB (slow_cold) and 0.418 dB
 (fast_hot) below the AC gain, because node mid compresses the gyrator pairs,
 and at fast_hot the gain at 1 kHz and 4 kHz lies about 0.09 dB above the AC
-gain. The spread meets the 1 dB row at every corner, but the plan's budgets
-of 0.15 dB of compression and 0.85 dB of spread are not met at fast_hot. This stands in signoff/pending, and the design
+gain. The spread meets the 1 dB row at the three corners. With ff
+transistors and bcs passives at -20 C it fails the row, at 1.08 V and at
+1.32 V. The plan's budgets of 0.15 dB of compression and 0.85 dB of spread
+are not met at fast_hot. This stands in signoff/pending, and the design
 notes record the five attempts that were run and why lower D, which met the
 budget, was not kept.
 

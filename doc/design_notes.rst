@@ -554,8 +554,9 @@ lowers the mid swing to 0.75 times, which by the same square law takes the
 fast_hot compression to about 0.26 dB (scaled, not simulated), at 1.8
 times C_mid. The budget therefore stands in signoff/pending with these
 figures. The fullscale_spread row, which is the specification's 1 dB, is
-met at every corner. With the band sections in place (sign-off run on
-4223307) the compression at 7 kHz is 0.147 dB at tt and 0.061 dB at
+met at the three corners. With ff transistors and bcs passives at -20 C it
+fails, at 1.08 V and at 1.32 V. With the band sections in place (sign-off
+run on 4223307) the compression at 7 kHz is 0.147 dB at tt and 0.061 dB at
 slow_cold, inside the budget, and 0.420 dB at fast_hot, with a spread of
 0.958 dB there and 0.042 dB to spare under the row. The fullscale bench
 runs without mismatch. In the Monte Carlo record on the same commit the

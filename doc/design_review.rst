@@ -305,9 +305,10 @@ that the testbenches could not see.
        cannot see.
      - medium
      - A testbench of 100 mV tones at 1, 4, 6.5 and 7 kHz in one transient at
-       the held code. The spread meets the 1 dB row at every corner. The
-       plan's budgets of 0.15 dB of compression and 0.85 dB of spread are not
-       met at fast_hot. Five attempts were run. Lower D in every trimmed gm
+       the held code. The spread meets the 1 dB row at the three corners.
+       With ff transistors and bcs passives at -20 C it fails the row, at
+       1.08 V and at 1.32 V. The plan's budgets of 0.15 dB of compression
+       and 0.85 dB of spread are not met at fast_hot. Five attempts were run. Lower D in every trimmed gm
        met the budgets but failed the stack_margin row at fast_hot and 1.08 V
        and the noise budget, and longer or wider pairs did not help at a
        centred edge (design notes, Full-scale compression).

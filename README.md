@@ -58,7 +58,7 @@ From the sign-off runs `signoff run signoff/patgyr.toml` and `signoff run signof
 | band codes 1 and 2: -1 dB edge (kHz) | within 3% of 14.6 and 21.9 | 14.68, 22.06 | 14.80, 21.78 | 14.46, 21.71 | extracted core |
 | band switch: output common mode back within 5 mV (us) | at most 200 | 19.5 | 20.9 | 16.8 | extracted core |
 
-At slow_cold and band code 3 the bias starts (15.449 uA after both ramps and after en), but the start-up decks' reference `.op` falls back to ngspice's transient there, so those rows have no figure; a plain `.op` of the filter falls back at slow_cold at band codes 1 and 3. The datasheet says what a testbench must seed. Over ten mismatch samples at tt the least mask margin is 0.291 dB and the trimmed edge lies from 7.271 kHz to 7.371 kHz. The full-scale spread meets its row, but the plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.42 dB at 7 kHz); it stands in `signoff/pending` with the attempts that the design notes record, and so does the plan's typical code of 16 (tt holds code 18). A converter sampling up to 438 kS/s on the outputs keeps 0.2 dB of mask margin at tt, and each band code keeps at least 0.306 dB at its own converter rate of 24 kS/s times k + 1 (`make loading` on dd32169).
+At slow_cold and band code 3 the bias starts (15.449 uA after both ramps and after en), but the start-up decks' reference `.op` falls back to ngspice's transient there, so those rows have no figure; a plain `.op` of the filter falls back at slow_cold at band codes 1 and 3. The datasheet says what a testbench must seed. Over ten mismatch samples at tt the least mask margin is 0.291 dB and the trimmed edge lies from 7.271 kHz to 7.371 kHz. The full-scale spread meets its row at the three corners and fails it with ff transistors and bcs passives at -20 C, at 1.08 V and at 1.32 V. The plan's budget of 0.15 dB of compression per tone is not met at fast_hot (0.42 dB at 7 kHz); it stands in `signoff/pending` with the attempts that the design notes record, and so does the plan's typical code of 16 (tt holds code 18). A converter sampling up to 438 kS/s on the outputs keeps 0.2 dB of mask margin at tt, and each band code keeps at least 0.306 dB at its own converter rate of 24 kS/s times k + 1 (`make loading` on dd32169).
 
 The fresh-clone CI run with an empty HOME took 6,038 s of user CPU and 16 min 59 s on 8 cores, within the plan's 8,000 CPU-s and 20 minutes; no bench reads or writes a result outside its own run folder. A later fresh-clone run of the same benches on fcc03e9 took 6,703 CPU-s and 21 min 13 s, over the 20 minutes, so the wall time stands in `signoff/pending` (ci_time).
 
