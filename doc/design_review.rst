@@ -308,10 +308,11 @@ that the testbenches could not see.
        the held code. The spread meets the 1 dB row at the three corners.
        With ff transistors and bcs passives at -20 C it fails the row, at
        1.08 V and at 1.32 V. The plan's budgets of 0.15 dB of compression
-       and 0.85 dB of spread are not met at fast_hot. Five attempts were run. Lower D in every trimmed gm
-       met the budgets but failed the stack_margin row at fast_hot and 1.08 V
-       and the noise budget, and longer or wider pairs did not help at a
-       centred edge (design notes, Full-scale compression).
+       and 0.85 dB of spread are not met at fast_hot. Five attempts were
+       run. Lower D in every trimmed gm met the budgets but failed the
+       stack_margin row at fast_hot and 1.08 V and the noise budget, and
+       longer or wider pairs did not help at a centred edge (design notes,
+       Full-scale compression).
      - Row fullscale_spread at every corner: 0.967 dB at fast_hot (sign-off
        run on f8004f8), compression printed per tone. The budget stands in
        signoff/pending with its best figures and attempts.
